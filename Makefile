@@ -1,0 +1,47 @@
+# UWB LNA: netlists, benches at typical, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+PYTHON := .venv/bin/python
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := lna_cg lna_cascode lna_feedback lna_follower lna_bias
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+BENCHES := ac noise sparam step iip3 wake power pd
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists benches test pytest signoff feedback clean
+
+all: benches
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, and runs that start together need the
+# undo buffer in memory.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
+
+benches: netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 | grep ' tt: ' || exit 1; \
+	done
+
+feedback: netlists
+	signoff sim design/lna_design.toml feedback --corner tt --samples 0
+	$(PYTHON) design/feedback.py build/signoff/lna_design.sim.feedback/spec/feedback/tt doc/s11_feedback.png
+
+pytest: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

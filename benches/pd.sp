@@ -1,0 +1,28 @@
+* pd: supply current in power-down, taken late in a transient
+.include ../spice/lna_top.spice
+.include fixture.spice
+
+* supplies, reference and enable
+vdd vdd 0 {vdd}
+vddref vddref 0 {vdd}
+xref iref vdd vddref 0 bench_reference
+ven en_drive 0 0
+xenbuf en en_drive vdd 0 sg13g2_buf_1
+
+* quiet 50 ohm source
+vs src 0 dc 0
+rs src rfin 50
+cpad rfin 0 80f
+xdut rfin out en iref vdd 0 lna_top
+cmix out 0 150f
+
+* The current drawn from vdd by the IP, the enable buffer and the bench
+* mirror output, printed positive.
+.control
+save i(vdd)
+tran 1n 2u
+meas tran idd avg i(vdd) from=1.5u to=2u
+let i_pd_ua = -idd*1e6
+print i_pd_ua
+.endc
+.end

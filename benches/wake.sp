@@ -1,0 +1,29 @@
+* wake: 5 GHz tone, enable from a long sleep and again after a 10 ns gap
+.include ../spice/lna_top.spice
+.include fixture.spice
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vddref vddref 0 {vdd}
+xref iref vdd vddref 0 bench_reference
+
+* The operating point is found with EN low, which stands for a long sleep.
+* EN rises at 5 ns, falls at 95 ns and rises again at 105 ns.
+ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 95n {vdd} 95.1n 0 105n 0 105.1n {vdd})
+xenbuf en en_drive vdd 0 sg13g2_buf_1
+
+* -40 dBm tone from the 50 ohm source
+vs src 0 dc 0 sin(0 6.325m 5g)
+rs src rfin 50
+cpad rfin 0 80f
+xdut rfin out en iref vdd 0 lna_top
+cmix out 0 150f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(en)
+tran 2p 200n 0 4p
+wrdata wake.dat v(out) v(en)
+.endc
+.end

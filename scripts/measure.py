@@ -1,0 +1,614 @@
+#!/usr/bin/env python3
+"""Figures of merit of the UWB LNA, taken from ngspice wrdata files."""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import skrf
+from scipy import ndimage
+from scipy.interpolate import CubicSpline, PchipInterpolator
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+Z0 = 50.0
+
+LNA_BAND = (3.1e9, 6.0e9)
+STABILITY_BAND = (0.1e9, 20e9)
+EDGE_TOLERANCE = 1e-3
+MIN_BAND_POINTS = 5
+
+# Magnitudes are floored here before taking dB, so a perfect match reads
+# -300 dB instead of -inf.
+MAGNITUDE_FLOOR = 1e-15
+
+IIP3_WINDOW = 20e-9
+IIP3_SAMPLE_RATE = 200e9
+IIP3_FLOOR_BAND = 20e9
+TONE_MARGIN_DB = 20.0
+IM3_MARGIN_DB = 10.0
+
+WAKE_SAMPLES_PER_CYCLE = 64
+WAKE_FINAL_WINDOW = 5e-9
+WAKE_MIN_SEGMENT = 20e-9
+WAKE_TOLERANCE_DB = 1.0
+WAKE_SETTLED_DB = 0.5
+
+# The final window stops this long before EN falls, so the shutdown of the
+# bias does not reach into it.
+WAKE_EDGE_GUARD = 0.5e-9
+
+STEP_PEAK_WINDOW = 1e-9
+STEP_RING_WINDOW = (3e-9, 5e-9)
+STEP_CORNER = 1e9
+STEP_SAMPLE_STEP = 1e-12
+STEP_LEAD = 2e-9
+STEP_TRAIL = 2e-9
+
+
+class MeasureError(Exception):
+    """Raised when an input cannot give a trustworthy figure."""
+
+
+@dataclass
+class Result:
+    figures: dict
+    notes: list = field(default_factory=list)
+
+
+@dataclass
+class Trace:
+    path: str
+    scale_name: str
+    scale: np.ndarray
+    vectors: dict
+
+    def vector(self, name):
+        names = {key.lower(): key for key in self.vectors}
+        key = name.lower()
+        if key in names:
+            return self.vectors[names[key]]
+
+        # ngspice names a node voltage either v(out) or out, depending on how
+        # the wrdata line was written
+        node = re.fullmatch(r"v\(([^,()]+)\)", key)
+        if node and node.group(1) in names:
+            return self.vectors[names[node.group(1)]]
+
+        have = ", ".join(self.vectors) or "none"
+        raise MeasureError(f"{self.path}: no column '{name}' (columns: {have})")
+
+    def real(self, name):
+        values = self.vector(name)
+        if np.iscomplexobj(values):
+            raise MeasureError(f"{self.path}: '{name}' has real and imaginary columns, expected a real vector")
+        return values
+
+    def complex(self, name):
+        values = self.vector(name)
+        if not np.iscomplexobj(values):
+            raise MeasureError(f"{self.path}: '{name}' has one column, expected real and imaginary columns")
+        return values
+
+
+# wrdata files
+
+def read_wrdata(path, scale_name=None):
+    """Read a file written by wrdata with wr_singlescale and wr_vecnames set.
+
+    The first column is the scale. A complex vector takes two adjacent
+    columns of the same name (real, then imaginary).
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot read ({exc})") from None
+
+    lines = text.splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = lines[0].split()
+    if not names:
+        raise MeasureError(f"{path}: line 1 is blank, expected a header of vector names")
+    if _is_number(names[0]):
+        raise MeasureError(f"{path}: no header line (write it with wr_vecnames set)")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: header but no data")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            raise MeasureError(f"{path}: blank line {number} inside the data (more than one sweep?)")
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, the header has {len(names)}")
+        rows.append(fields)
+
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        for number, fields in enumerate(rows, start=2):
+            bad = [item for item in fields if not _is_number(item)]
+            if bad:
+                raise MeasureError(f"{path}: line {number} holds '{bad[0]}', not a number") from None
+        data = np.array([[float(item) for item in fields] for fields in rows])
+
+    finite = np.isfinite(data)
+    if not finite.all():
+        row, column = np.argwhere(~finite)[0]
+        raise MeasureError(f"{path}: NaN or infinity in '{names[column]}' on line {row + 2}")
+
+    scale_key = names[0].lower()
+    if scale_name is not None and scale_key != scale_name.lower():
+        raise MeasureError(f"{path}: scale is '{names[0]}', expected '{scale_name}'")
+    if any(name.lower() == scale_key for name in names[1:]):
+        raise MeasureError(f"{path}: scale '{names[0]}' repeats (write it with wr_singlescale set)")
+
+    vectors = {}
+    seen = set()
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if name.lower() in seen:
+            raise MeasureError(f"{path}: column '{name}' appears more than once")
+        seen.add(name.lower())
+        if column + 1 < len(names) and names[column + 1].lower() == name.lower():
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+
+    scale = data[:, 0]
+    steps = np.diff(scale)
+    if scale_key == "frequency" and np.any(steps <= 0):
+        raise MeasureError(f"{path}: frequency is not strictly increasing")
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: {names[0]} runs backwards")
+
+    return Trace(str(path), names[0], scale, vectors)
+
+
+def write_wrdata(path, scale_name, scale, vectors):
+    """Write vectors in the layout ngspice wrdata uses, for tests and references."""
+    names = [scale_name]
+    columns = [np.asarray(scale, dtype=float)]
+    for name, values in vectors.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values.astype(float))
+
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    for row in np.column_stack(columns):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# helpers
+
+def _db20(values):
+    return 20.0 * np.log10(np.maximum(np.abs(values), MAGNITUDE_FLOOR))
+
+
+def _band_mask(trace, band):
+    low, high = band
+    freq = trace.scale
+    if freq[0] > low * (1 + EDGE_TOLERANCE) or freq[-1] < high * (1 - EDGE_TOLERANCE):
+        raise MeasureError(
+            f"{trace.path}: covers {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
+            f"needs {low:.4g} to {high:.4g} Hz")
+
+    mask = (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
+    if mask.sum() < MIN_BAND_POINTS:
+        raise MeasureError(
+            f"{trace.path}: only {mask.sum()} points from {low:.4g} to {high:.4g} Hz, "
+            f"needs {MIN_BAND_POINTS}")
+    return mask
+
+
+def _interpolant(trace, name, start=None, stop=None, shape_preserving=False):
+    """Interpolant of a real transient vector, optionally over part of the file."""
+    time = trace.scale
+    values = trace.real(name)
+
+    # ngspice can write a time point twice at a breakpoint; keep the last one
+    keep = np.append(np.diff(time) > 0, True)
+    time, values = time[keep], values[keep]
+
+    if start is not None or stop is not None:
+        first = 0 if start is None else max(np.searchsorted(time, start) - 4, 0)
+        last = len(time) if stop is None else min(np.searchsorted(time, stop) + 4, len(time))
+        time, values = time[first:last], values[first:last]
+
+    if len(time) < 4:
+        raise MeasureError(f"{trace.path}: too few time points in '{name}'")
+    if shape_preserving:
+        return PchipInterpolator(time, values)
+    return CubicSpline(time, values)
+
+
+def _edges(time, values, threshold):
+    above = values >= threshold
+    change = np.flatnonzero(above[1:] != above[:-1])
+    rising, falling = [], []
+    for index in change:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+        (rising if v1 > v0 else falling).append(crossing)
+    return rising, falling
+
+
+# small-signal figures
+
+def measure_ac(trace, band=LNA_BAND):
+    mask = _band_mask(trace, band)
+    freq = trace.scale[mask]
+    source = trace.complex("v(src)")[mask]
+    rfin = trace.complex("v(rfin)")[mask]
+    out = trace.complex("v(out)")[mask]
+    if np.any(source == 0):
+        raise MeasureError(f"{trace.path}: v(src) is zero in band")
+
+    gain = _db20(2 * out / source)
+    s11 = _db20(2 * rfin / source - 1)
+    worst_gain = np.argmin(gain)
+    worst_s11 = np.argmax(s11)
+    return Result(
+        {"gain_db": float(gain[worst_gain]), "s11_db": float(s11[worst_s11])},
+        [f"gain_db is least at {freq[worst_gain] / 1e9:.4g} GHz",
+         f"s11_db is greatest at {freq[worst_s11] / 1e9:.4g} GHz"])
+
+
+def noise_factor(inoise, rs=Z0):
+    """Noise factor from the input-referred noise voltage of a source with rs."""
+    return 1 + np.asarray(inoise) ** 2 / (4 * BOLTZMANN * T0 * rs)
+
+
+def measure_noise(trace, rs=Z0, band=LNA_BAND):
+    if not rs > 0:
+        raise MeasureError(f"source resistance must be positive, got {rs}")
+    mask = _band_mask(trace, band)
+    freq = trace.scale[mask]
+    inoise = trace.real("inoise_spectrum")[mask]
+
+    nf = 10 * np.log10(noise_factor(inoise, rs))
+    worst = np.argmax(nf)
+    return Result(
+        {"nf_db": float(nf[worst])},
+        [f"nf_db is greatest at {freq[worst] / 1e9:.4g} GHz"])
+
+
+def edwards_sinsky_mu(network):
+    """Load-side stability factor mu; above 1 means unconditionally stable."""
+    s = network.s
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    numerator = 1 - np.abs(s11) ** 2
+    denominator = np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mu = numerator / denominator
+    return np.where(denominator > 0, mu, np.copysign(np.inf, numerator))
+
+
+def sparam_network(trace):
+    s = np.empty((len(trace.scale), 2, 2), dtype=complex)
+    for row in (1, 2):
+        for column in (1, 2):
+            s[:, row - 1, column - 1] = trace.complex(f"S_{row}_{column}")
+    frequency = skrf.Frequency.from_f(trace.scale, unit="Hz")
+    return skrf.Network(frequency=frequency, s=s, z0=Z0)
+
+
+def measure_sparam(trace, band=STABILITY_BAND):
+    mask = _band_mask(trace, band)
+    network = sparam_network(trace)
+    mu = edwards_sinsky_mu(network)[mask]
+    k = network.stability[mask]
+    freq = trace.scale[mask]
+    worst = np.argmin(mu)
+    return Result(
+        {"mu_min": float(mu[worst])},
+        [f"mu_min at {freq[worst] / 1e9:.4g} GHz",
+         f"Rollet K is least at {freq[np.argmin(k)] / 1e9:.4g} GHz ({np.min(k):.4g})"])
+
+
+# two-tone intermodulation
+
+def available_power_dbm(amplitude, rs=Z0):
+    """Available power of a tone whose open-circuit amplitude behind rs is given."""
+    return 10 * np.log10(amplitude ** 2 / (8 * rs) / 1e-3)
+
+
+def tone_spectrum(trace, tones, window=IIP3_WINDOW, sample_rate=IIP3_SAMPLE_RATE):
+    """Amplitudes of the given tones in the last window of v(out), and the noise floor."""
+    time = trace.scale
+    start = time[-1] - window
+    if time[0] > start + 1e-15:
+        raise MeasureError(
+            f"{trace.path}: holds {(time[-1] - time[0]) * 1e9:.4g} ns, "
+            f"needs the last {window * 1e9:.4g} ns")
+
+    for tone in tones:
+        cycles = tone * window
+        if abs(cycles - round(cycles)) > 1e-6:
+            raise MeasureError(
+                f"{tone:.6g} Hz does not fit a whole number of cycles "
+                f"in {window * 1e9:.4g} ns")
+
+    count = int(round(window * sample_rate))
+    grid = start + np.arange(count) * (window / count)
+    values = _interpolant(trace, "v(out)", start, time[-1])(grid)
+    values = values - values.mean()
+
+    spectrum = np.abs(np.fft.rfft(values)) * 2 / count
+    bins = [int(round(tone * window)) for tone in tones]
+    levels = spectrum[bins]
+
+    top = min(int(IIP3_FLOOR_BAND * window), len(spectrum) - 1)
+    others = np.setdiff1d(np.arange(1, top + 1), bins)
+    floor = float(np.median(spectrum[others]))
+    return levels, floor
+
+
+def intercept_point(pin_low, pin_high, fund_low, fund_high, im3_low, im3_high):
+    """IIP3 in dBm from fitting lines of slope 1 and 3 through two levels.
+
+    The fund and im3 levels are in dB of any common unit.
+    """
+    pins = np.array([pin_low, pin_high])
+    fund = np.array([fund_low, fund_high])
+    im3 = np.array([im3_low, im3_high])
+    fund_offset = np.mean(fund - pins)
+    im3_offset = np.mean(im3 - 3 * pins)
+    return float((fund_offset - im3_offset) / 2)
+
+
+def measure_iip3(trace_low, trace_high, pin_low, pin_high, f1=5.15e9, f2=5.25e9):
+    if not pin_high > pin_low:
+        raise MeasureError(f"--pin-high ({pin_high}) must be above --pin-low ({pin_low})")
+    if not 0 < f1 < f2:
+        raise MeasureError(f"tones must satisfy 0 < f1 < f2, got {f1} and {f2}")
+    tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
+    if tones[2] <= 0:
+        raise MeasureError(f"2*f1 - f2 is not a positive frequency for {f1} and {f2}")
+
+    notes = []
+    fund_db, im3_db = [], []
+    for trace, pin in ((trace_low, pin_low), (trace_high, pin_high)):
+        levels, floor = tone_spectrum(trace, tones)
+        floor_db = float(_db20(floor))
+        level_db = _db20(levels)
+
+        for tone, level in zip(tones[:2], level_db[:2]):
+            if level < floor_db + TONE_MARGIN_DB:
+                raise MeasureError(
+                    f"{trace.path}: tone at {tone / 1e9:.4g} GHz is absent "
+                    f"({level - floor_db:.1f} dB above the noise floor)")
+        for tone, level in zip(tones[2:], level_db[2:]):
+            if level < floor_db + IM3_MARGIN_DB:
+                raise MeasureError(
+                    f"{trace.path}: IM3 product at {tone / 1e9:.4g} GHz is at the numerical floor "
+                    f"({level - floor_db:.1f} dB above it), no IIP3 can be given")
+
+        fund = float(np.mean(level_db[:2]))
+        im3 = float(np.mean(level_db[2:]))
+        fund_db.append(fund)
+        im3_db.append(im3)
+        notes.append(
+            f"{trace.path}: pin {pin:.4g} dBm, fundamental {fund:.2f} dBV, IM3 {im3:.2f} dBV, "
+            f"floor {floor_db:.1f} dBV, intercept {pin + (fund - im3) / 2:.3f} dBm")
+
+    slope = (im3_db[1] - im3_db[0]) / (pin_high - pin_low)
+    notes.append(f"IM3 slope between levels is {slope:.3f} dB/dB")
+    iip3 = intercept_point(pin_low, pin_high, fund_db[0], fund_db[1], im3_db[0], im3_db[1])
+    return Result({"iip3_dbm": iip3}, notes)
+
+
+# wake-up from enable
+
+def cycle_envelope(spline, start, stop, f0, samples=WAKE_SAMPLES_PER_CYCLE):
+    """Amplitude of the f0 component over each whole period from start.
+
+    Returns the end time of every cycle and its amplitude.
+    """
+    period = 1 / f0
+    cycles = int(math.floor((stop - start) / period + 1e-9))
+    offsets = np.arange(samples) * (period / samples)
+    starts = start + np.arange(cycles) * period
+    values = spline(starts[:, None] + offsets[None, :])
+    phasor = np.exp(-2j * np.pi * np.arange(samples) / samples)
+    return starts + period, np.abs(values @ phasor) * 2 / samples
+
+
+def measure_wake(trace, f0=5e9):
+    if not f0 > 0:
+        raise MeasureError(f"f0 must be positive, got {f0}")
+    time = trace.scale
+    enable = trace.real("v(en)")
+    low, high = float(enable.min()), float(enable.max())
+    if high - low <= 1e-6 * max(abs(high), abs(low), 1.0):
+        raise MeasureError(f"{trace.path}: v(en) never switches")
+
+    rising, falling = _edges(time, enable, (low + high) / 2)
+    if len(rising) != 2:
+        raise MeasureError(f"{trace.path}: v(en) has {len(rising)} rising edges, expected 2")
+
+    spline = _interpolant(trace, "v(out)")
+    notes = []
+    ready = []
+    for number, edge in enumerate(rising, start=1):
+        fall = next((fall for fall in falling if fall > edge), None)
+        stop = time[-1] if fall is None else fall - WAKE_EDGE_GUARD
+        if stop - edge < WAKE_MIN_SEGMENT:
+            raise MeasureError(
+                f"{trace.path}: enabled segment {number} lasts {(stop - edge) * 1e9:.4g} ns, "
+                f"needs {WAKE_MIN_SEGMENT * 1e9:.4g} ns")
+
+        ends, envelope = cycle_envelope(spline, edge, stop, f0)
+        period = 1 / f0
+        tail = ends - period >= stop - WAKE_FINAL_WINDOW - 1e-15
+        final = float(np.mean(envelope[tail]))
+        if final <= MAGNITUDE_FLOOR or final < 1e-6 * envelope.max():
+            raise MeasureError(f"{trace.path}: segment {number} ends with no signal at f0")
+
+        spread = float(_db20(envelope[tail].max()) - _db20(envelope[tail].min()))
+        if spread > WAKE_SETTLED_DB:
+            raise MeasureError(
+                f"{trace.path}: segment {number} has not settled, its last "
+                f"{WAKE_FINAL_WINDOW * 1e9:.4g} ns vary by {spread:.2f} dB")
+
+        error = np.abs(_db20(envelope) - _db20(final))
+        outside = np.flatnonzero(error > WAKE_TOLERANCE_DB)
+        settle = ends[outside[-1]] - edge if len(outside) else 0.0
+        ready.append(settle)
+        notes.append(
+            f"segment {number}: edge at {edge * 1e9:.4g} ns, final envelope {final:.4g} V, "
+            f"ready after {settle * 1e9:.4g} ns")
+
+    return Result({"t_ready_ns": float(max(ready) * 1e9)}, notes)
+
+
+# step response
+
+def high_pass(values, sample_step, corner):
+    """Zero-phase high-pass with its -3 dB point at corner.
+
+    We take a Gaussian low-pass away twice instead of running an IIR filter
+    both ways. The response is (1 - G)^2, so a slow tail leaks in only through
+    its fourth derivative. Each pass reaches 4 sigma (1.2 ns at 1 GHz) either
+    way, so the step edge cannot leak into a window that starts 3 ns later,
+    and an IIR filter's long start-up transient at the end of the file is
+    avoided.
+    """
+    sigma = math.sqrt(-2 * math.log(1 - 2 ** -0.25)) / (2 * math.pi * corner)
+    width = sigma / sample_step
+    pad = int(math.ceil(4 * width)) + 1
+    for _ in range(2):
+        padded = np.pad(values, pad, mode="reflect", reflect_type="odd")
+        values = values - ndimage.gaussian_filter1d(padded, width, truncate=4.0)[pad:-pad]
+    return values
+
+
+def measure_step(trace, t_step):
+    time = trace.scale
+    ring_start, ring_stop = t_step + STEP_RING_WINDOW[0], t_step + STEP_RING_WINDOW[1]
+    if t_step < time[0] or t_step >= time[-1]:
+        raise MeasureError(
+            f"{trace.path}: step at {t_step * 1e9:.4g} ns is outside "
+            f"{time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns")
+    if time[-1] < ring_stop * (1 - 1e-9):
+        raise MeasureError(
+            f"{trace.path}: ends {(time[-1] - t_step) * 1e9:.4g} ns after the step, "
+            f"needs {STEP_RING_WINDOW[1] * 1e9:.4g} ns")
+
+    start = max(time[0], t_step - STEP_LEAD)
+    stop = min(time[-1], ring_stop + STEP_TRAIL)
+    # a cubic spline overshoots at the corners of the input edge, so the
+    # reference level and the first peak use a shape-preserving one
+    spline = _interpolant(trace, "v(out)", start, stop, shape_preserving=True)
+    count = int(round((stop - start) / STEP_SAMPLE_STEP)) + 1
+    grid = np.linspace(start, stop, count)
+    response = spline(grid) - spline(t_step)
+
+    after = (grid > t_step) & (grid <= t_step + STEP_PEAK_WINDOW)
+    peak = float(np.max(np.abs(response[after])))
+    if not peak > MAGNITUDE_FLOOR:
+        raise MeasureError(f"{trace.path}: v(out) does not respond to the step")
+
+    ringing = high_pass(response, (stop - start) / (count - 1), STEP_CORNER)
+
+    window = (grid >= ring_start) & (grid <= ring_stop)
+    ring = float(np.max(np.abs(ringing[window])))
+    return Result(
+        {"ringing_db": float(_db20(ring / peak))},
+        [f"first peak {peak * 1e3:.4g} mV, ringing {ring * 1e3:.4g} mV"])
+
+
+# command line
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+def _build_parser():
+    parser = _Parser(prog="measure.py", description="Figures of merit from ngspice wrdata files.")
+    kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
+
+    ac = kinds.add_parser("ac", help="gain_db and s11_db from .ac v(src) v(rfin) v(out)")
+    ac.add_argument("file")
+    ac.set_defaults(run=lambda args: measure_ac(read_wrdata(args.file, "frequency")))
+
+    noise = kinds.add_parser("noise", help="nf_db from .noise inoise_spectrum")
+    noise.add_argument("file")
+    noise.add_argument("--rs", type=float, default=Z0, help="source resistance in ohm")
+    noise.set_defaults(run=lambda args: measure_noise(read_wrdata(args.file, "frequency"), args.rs))
+
+    sparam = kinds.add_parser("sparam", help="mu_min from .sp S_1_1 S_2_1 S_1_2 S_2_2")
+    sparam.add_argument("file")
+    sparam.set_defaults(run=lambda args: measure_sparam(read_wrdata(args.file, "frequency")))
+
+    iip3 = kinds.add_parser("iip3", help="iip3_dbm from two transient runs")
+    iip3.add_argument("file_low")
+    iip3.add_argument("file_high")
+    iip3.add_argument("--pin-low", type=float, required=True, help="available power per tone, dBm")
+    iip3.add_argument("--pin-high", type=float, required=True, help="available power per tone, dBm")
+    iip3.add_argument("--f1", type=float, default=5.15e9)
+    iip3.add_argument("--f2", type=float, default=5.25e9)
+    iip3.set_defaults(run=lambda args: measure_iip3(
+        read_wrdata(args.file_low, "time"), read_wrdata(args.file_high, "time"),
+        args.pin_low, args.pin_high, args.f1, args.f2))
+
+    wake = kinds.add_parser("wake", help="t_ready_ns from a transient with v(out) and v(en)")
+    wake.add_argument("file")
+    wake.add_argument("--f0", type=float, default=5e9)
+    wake.set_defaults(run=lambda args: measure_wake(read_wrdata(args.file, "time"), args.f0))
+
+    step = kinds.add_parser("step", help="ringing_db from a transient step response")
+    step.add_argument("file")
+    step.add_argument("--t-step", type=float, required=True, help="step time in seconds")
+    step.set_defaults(run=lambda args: measure_step(read_wrdata(args.file, "time"), args.t_step))
+
+    return parser
+
+
+def main(argv=None):
+    args = _build_parser().parse_args(argv)
+    try:
+        result = args.run(args)
+    except MeasureError as exc:
+        print(f"measure.py {args.kind}: {exc}", file=sys.stderr)
+        return 1
+
+    for note in result.notes:
+        print(note, file=sys.stderr)
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,498 @@
+"""Tests of scripts/measure.py on signals and networks with known answers."""
+
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "measure.py"
+CASES = ROOT / "tests" / "cases" / "measure"
+
+_spec = importlib.util.spec_from_file_location("measure", SCRIPT)
+measure = importlib.util.module_from_spec(_spec)
+sys.modules["measure"] = measure
+_spec.loader.exec_module(measure)
+
+BAND_LOW, BAND_HIGH = measure.LNA_BAND
+K = measure.BOLTZMANN
+T0 = 290.0
+
+
+def run_cli(*args):
+    env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), *map(str, args)],
+        capture_output=True, text=True, env=env, timeout=60)
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def write(path, scale_name, scale, vectors):
+    measure.write_wrdata(path, scale_name, scale, vectors)
+    return path
+
+
+def jittered_time(stop, step, seed=1, breakpoints=()):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, int(1.2 * stop / step))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+
+    # like ngspice, put a time point on every source corner
+    time = np.union1d(time[time < stop - 0.1 * step], [*breakpoints, stop])
+    return time
+
+
+def ramp(time, start, edge):
+    return np.clip((time - start) / edge, 0.0, 1.0)
+
+
+# reader
+
+def test_reader_pairs_complex_columns_of_ngspice_output():
+    trace = measure.read_wrdata(CASES / "attenuator_ac.txt", "frequency")
+
+    assert trace.scale_name == "frequency"
+    assert list(trace.vectors) == ["v(src)", "v(rfin)", "v(out)"]
+    assert trace.scale[0] == pytest.approx(3.0e9)
+    assert np.all(trace.complex("V(SRC)") == 1.0)
+    rfin = trace.complex("v(rfin)")
+    assert rfin[0].real == pytest.approx(0.4995, abs=1e-3)
+    assert rfin[0].imag < 0
+
+
+def test_writer_reproduces_ngspice_layout(tmp_path):
+    for name in ("attenuator_ac.txt", "attenuator_noise.txt", "attenuator_sp.txt"):
+        trace = measure.read_wrdata(CASES / name)
+        copy = tmp_path / name
+        measure.write_wrdata(copy, trace.scale_name, trace.scale, trace.vectors)
+        assert copy.read_text() == (CASES / name).read_text()
+
+
+def test_reader_finds_bare_node_names(tmp_path):
+    path = write(tmp_path / "t.txt", "time", [0.0, 1e-9], {"OUT": [1.0, 2.0]})
+    trace = measure.read_wrdata(path, "time")
+    assert list(trace.real("v(out)")) == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "empty"),
+    ("\n\n", "empty"),
+    (" frequency v(out)\n", "no data"),
+    (" 1.0 2.0\n 2.0 3.0\n", "no header"),
+    (" frequency v(out)\n 1e9 0.5\n 2e9 0.5 0.1\n", "3 fields"),
+    (" frequency v(out)\n 1e9 0.5\n 2e9 0.5x\n", "line 3"),
+    (" frequency v(out)\n 1e9 0.5\n 2e9 nan\n", "NaN"),
+    (" frequency v(out)\n 1e9 0.5\n\n 2e9 0.5\n", "blank line"),
+    (" frequency v(out) v(out) frequency v(in) v(in)\n 1e9 1 0 1e9 1 0\n", "wr_singlescale"),
+    (" frequency v(out)\n 2e9 0.5\n 1e9 0.5\n", "increasing"),
+])
+def test_reader_rejects_bad_files(tmp_path, text, reason):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.read_wrdata(path)
+
+
+def test_reader_checks_the_scale(tmp_path):
+    path = write(tmp_path / "t.txt", "time", [0.0, 1e-9], {"v(out)": [1.0, 2.0]})
+    with pytest.raises(measure.MeasureError, match="expected 'frequency'"):
+        measure.read_wrdata(path, "frequency")
+
+
+# ac
+
+def ac_file(path, freq, gain_db, gamma):
+    source = 2.0 * np.exp(0.3j) * np.ones_like(freq)
+    rfin = source * (1 + gamma) / 2
+    out = source / 2 * 10 ** (gain_db / 20) * np.exp(-1.1j * freq / 1e9)
+    return write(path, "frequency", freq, {"v(src)": source, "v(rfin)": rfin, "v(out)": out})
+
+
+def test_ac_gain_of_two_and_resistive_loads(tmp_path):
+    freq = np.linspace(3e9, 6.5e9, 36)
+    gain_db = np.full_like(freq, 20 * math.log10(2))
+
+    for load in (100.0, 25.0):
+        gamma = np.full(freq.shape, (load - 50) / (load + 50), dtype=complex)
+        result = measure.measure_ac(measure.read_wrdata(ac_file(tmp_path / "ac.txt", freq, gain_db, gamma)))
+        assert result.figures["gain_db"] == pytest.approx(6.0206, abs=1e-4)
+        assert result.figures["s11_db"] == pytest.approx(-9.5424, abs=1e-4)
+
+
+@pytest.mark.parametrize("worst_at_low_edge", [True, False])
+def test_ac_picks_the_worst_point_in_band(tmp_path, worst_at_low_edge):
+    freq = np.linspace(2e9, 7e9, 51)
+    position = (freq - BAND_LOW) / (BAND_HIGH - BAND_LOW)
+    if not worst_at_low_edge:
+        position = 1 - position
+    in_band = (position >= 0) & (position <= 1)
+
+    # out of band both figures are worse than anywhere in band
+    gain_db = np.where(in_band, 10 + 8 * position, 0.0)
+    s11_db = np.where(in_band, -8 - 10 * position, -1.0)
+    gamma = 10 ** (s11_db / 20) * np.exp(1j * position)
+
+    result = measure.measure_ac(measure.read_wrdata(ac_file(tmp_path / "ac.txt", freq, gain_db, gamma)))
+    assert result.figures["gain_db"] == pytest.approx(10.0, abs=1e-6)
+    assert result.figures["s11_db"] == pytest.approx(-8.0, abs=1e-6)
+
+
+def test_ac_of_ngspice_attenuator_with_pad():
+    trace = measure.read_wrdata(CASES / "attenuator_ac.txt")
+    freq = trace.scale[(trace.scale >= BAND_LOW) & (trace.scale <= BAND_HIGH)]
+    pad = 2j * np.pi * freq * 80e-15
+    zin = 1 / (pad + 1 / 50)
+    gain_db = 20 * np.log10(2 * np.abs(zin / (zin + 50)) / math.sqrt(2))
+    s11_db = 20 * np.log10(np.abs((zin - 50) / (zin + 50)))
+
+    result = measure.measure_ac(trace)
+    assert result.figures["gain_db"] == pytest.approx(gain_db.min(), abs=1e-5)
+    assert result.figures["s11_db"] == pytest.approx(s11_db.max(), abs=1e-4)
+
+
+@pytest.mark.parametrize("start, stop, points, reason", [
+    (3.2e9, 6.5e9, 30, "needs"),
+    (3.0e9, 5.9e9, 30, "needs"),
+    (3.0e9, 6.5e9, 4, "only"),
+])
+def test_ac_band_not_covered(tmp_path, start, stop, points, reason):
+    freq = np.linspace(start, stop, points)
+    path = ac_file(tmp_path / "ac.txt", freq, np.zeros(points), np.zeros(points, dtype=complex))
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.measure_ac(measure.read_wrdata(path))
+
+
+def test_ac_band_edges_have_tolerance(tmp_path):
+    freq = np.linspace(3.102e9, 5.995e9, 20)
+    path = ac_file(tmp_path / "ac.txt", freq, np.zeros(20), np.zeros(20, dtype=complex))
+    assert measure.measure_ac(measure.read_wrdata(path)).figures["gain_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+# noise
+
+def attenuator_inoise(loss_db, rs=50.0):
+    """Source-referred noise voltage of a matched T attenuator by nodal analysis."""
+    voltage_ratio = 10 ** (loss_db / 20)
+    series = rs * (voltage_ratio - 1) / (voltage_ratio + 1)
+    shunt = 2 * rs * voltage_ratio / (voltage_ratio ** 2 - 1)
+
+    # nodes: input, middle, output; source and load are noiseless
+    g = np.zeros((3, 3))
+    for a, b, r in ((0, 1, series), (1, 2, series), (1, None, shunt), (0, None, rs), (2, None, rs)):
+        g[a, a] += 1 / r
+        if b is not None:
+            g[b, b] += 1 / r
+            g[a, b] -= 1 / r
+            g[b, a] -= 1 / r
+    z = np.linalg.inv(g)
+
+    gain = z[2, 0] / rs
+    output = 0.0
+    for a, b, r in ((0, 1, series), (1, 2, series), (1, None, shunt)):
+        transfer = z[2, a] - (z[2, b] if b is not None else 0.0)
+        output += transfer ** 2 * 4 * K * T0 / r
+    return math.sqrt(output) / gain
+
+
+def test_noise_of_matched_3db_attenuator(tmp_path):
+    freq = np.linspace(3e9, 6.5e9, 20)
+    inoise = np.full_like(freq, attenuator_inoise(10 * math.log10(2)))
+    path = write(tmp_path / "noise.txt", "frequency", freq, {"inoise_spectrum": inoise})
+
+    assert measure.measure_noise(measure.read_wrdata(path)).figures["nf_db"] == pytest.approx(3.0103, abs=1e-4)
+    assert measure.measure_noise(measure.read_wrdata(CASES / "attenuator_noise.txt")).figures["nf_db"] == \
+        pytest.approx(3.0103, abs=1e-4)
+
+
+def test_noise_follows_source_resistance(tmp_path):
+    freq = np.linspace(3e9, 6.5e9, 20)
+    inoise = np.full_like(freq, math.sqrt(4 * K * T0 * 100))
+    path = write(tmp_path / "noise.txt", "frequency", freq, {"inoise_spectrum": inoise})
+
+    assert measure.measure_noise(measure.read_wrdata(path), rs=100).figures["nf_db"] == pytest.approx(3.0103, abs=1e-4)
+    assert measure.measure_noise(measure.read_wrdata(path), rs=50).figures["nf_db"] == pytest.approx(4.7712, abs=1e-4)
+
+
+@pytest.mark.parametrize("worst_at_low_edge", [True, False])
+def test_noise_picks_the_worst_point_in_band(tmp_path, worst_at_low_edge):
+    freq = np.linspace(2e9, 7e9, 51)
+    position = (freq - BAND_LOW) / (BAND_HIGH - BAND_LOW)
+    if not worst_at_low_edge:
+        position = 1 - position
+    nf_db = np.where((position >= 0) & (position <= 1), 4 - 2 * position, 10.0)
+    inoise = np.sqrt((10 ** (nf_db / 10) - 1) * 4 * K * T0 * 50)
+    path = write(tmp_path / "noise.txt", "frequency", freq, {"inoise_spectrum": inoise})
+
+    assert measure.measure_noise(measure.read_wrdata(path)).figures["nf_db"] == pytest.approx(4.0, abs=1e-6)
+
+
+# stability
+
+def sparam_file(path, freq, s11, s21, s12, s22):
+    shape = np.ones_like(freq, dtype=complex)
+    vectors = {"S_1_1": s11, "S_2_1": s21, "S_1_2": s12, "S_2_2": s22}
+    return write(path, "frequency", freq, {name: value * shape for name, value in vectors.items()})
+
+
+def test_mu_of_passive_and_active_networks(tmp_path):
+    freq = np.linspace(0.1e9, 20e9, 12)
+
+    attenuator = sparam_file(tmp_path / "a.txt", freq, 0, 1 / math.sqrt(2), 1 / math.sqrt(2), 0)
+    assert measure.measure_sparam(measure.read_wrdata(attenuator)).figures["mu_min"] == pytest.approx(2.0)
+
+    # unilateral: mu = 1 / |S22|
+    unilateral = sparam_file(tmp_path / "u.txt", freq, 0.5j, 4.0, 0.0, -0.4)
+    assert measure.measure_sparam(measure.read_wrdata(unilateral)).figures["mu_min"] == pytest.approx(2.5)
+
+    reflective = sparam_file(tmp_path / "r.txt", freq, 1.2, 5.0, 0.01, 0.1)
+    assert measure.measure_sparam(measure.read_wrdata(reflective)).figures["mu_min"] < 1
+
+
+def test_mu_of_ngspice_attenuator():
+    result = measure.measure_sparam(measure.read_wrdata(CASES / "attenuator_sp.txt"))
+    assert result.figures["mu_min"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst_at_low_edge", [True, False])
+def test_mu_picks_the_worst_point_in_band(tmp_path, worst_at_low_edge):
+    low, high = measure.STABILITY_BAND
+    freq = np.linspace(0.05e9, 21e9, 80)
+    freq = np.sort(np.concatenate([freq, [low, high]]))
+    position = (freq - low) / (high - low)
+    if not worst_at_low_edge:
+        position = 1 - position
+    loss_db = np.where((position >= 0) & (position <= 1), 1 + 5 * position, 0.1)
+    s21 = 10 ** (-loss_db / 20)
+    path = sparam_file(tmp_path / "s.txt", freq, 0, s21, s21, 0)
+
+    assert measure.measure_sparam(measure.read_wrdata(path)).figures["mu_min"] == pytest.approx(10 ** 0.1)
+
+
+def test_mu_band_not_covered(tmp_path):
+    freq = np.linspace(1e9, 20e9, 20)
+    path = sparam_file(tmp_path / "s.txt", freq, 0, 0.5, 0.5, 0)
+    with pytest.raises(measure.MeasureError, match="needs"):
+        measure.measure_sparam(measure.read_wrdata(path))
+
+
+# intermodulation
+
+F1, F2 = 5.15e9, 5.25e9
+A1 = 10.0
+A_IP3 = 0.2
+
+
+def two_tone_file(path, pin_dbm, a3, stop=25e-9, seed=1):
+    # per-tone amplitude at a matched input, half the open-circuit source amplitude
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+    time = jittered_time(stop, 1e-12, seed)
+    x = amplitude * (np.cos(2 * np.pi * F1 * time + 0.4) + np.cos(2 * np.pi * F2 * time - 1.0))
+    return write(path, "time", time, {"v(out)": 0.7 + A1 * x - a3 * x ** 3})
+
+
+def cubic_intercept(pin_dbm, a3):
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+    fund = A1 * amplitude - 9 / 4 * a3 * amplitude ** 3
+    im3 = 3 / 4 * a3 * amplitude ** 3
+    return pin_dbm + 10 * math.log10(fund / im3)
+
+
+def test_iip3_of_cubic(tmp_path):
+    a3 = 4 * A1 / (3 * A_IP3 ** 2)
+    low = two_tone_file(tmp_path / "low.txt", -40, a3, seed=1)
+    high = two_tone_file(tmp_path / "high.txt", -30, a3, seed=2)
+
+    result = measure.measure_iip3(measure.read_wrdata(low), measure.read_wrdata(high), -40, -30)
+
+    expected = (cubic_intercept(-40, a3) + cubic_intercept(-30, a3)) / 2
+    ideal = 10 * math.log10(A_IP3 ** 2 / (2 * 50) / 1e-3)
+    assert result.figures["iip3_dbm"] == pytest.approx(expected, abs=1e-3)
+    assert result.figures["iip3_dbm"] == pytest.approx(ideal, abs=0.05)
+    assert "IM3 slope between levels is 3.000" in "\n".join(result.notes)
+
+
+def test_available_power_convention():
+    assert measure.available_power_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0)
+
+
+def test_iip3_fails_at_numerical_floor(tmp_path):
+    low = two_tone_file(tmp_path / "low.txt", -40, 0.0)
+    high = two_tone_file(tmp_path / "high.txt", -30, 0.0)
+    with pytest.raises(measure.MeasureError, match="numerical floor"):
+        measure.measure_iip3(measure.read_wrdata(low), measure.read_wrdata(high), -40, -30)
+
+
+def test_iip3_fails_without_a_tone(tmp_path):
+    a3 = 4 * A1 / (3 * A_IP3 ** 2)
+    low = two_tone_file(tmp_path / "low.txt", -40, a3)
+    high = tmp_path / "high.txt"
+    time = jittered_time(25e-9, 1e-12)
+    one_tone = 0.1 * np.cos(2 * np.pi * F1 * time) + 1e-3 * np.cos(2 * np.pi * 5.05e9 * time)
+    write(high, "time", time, {"v(out)": one_tone})
+    with pytest.raises(measure.MeasureError, match="5.25 GHz is absent"):
+        measure.measure_iip3(measure.read_wrdata(low), measure.read_wrdata(high), -40, -30)
+
+
+def test_iip3_needs_20ns(tmp_path):
+    a3 = 4 * A1 / (3 * A_IP3 ** 2)
+    low = two_tone_file(tmp_path / "low.txt", -40, a3)
+    high = two_tone_file(tmp_path / "high.txt", -30, a3, stop=19e-9)
+    with pytest.raises(measure.MeasureError, match="needs the last 20 ns"):
+        measure.measure_iip3(measure.read_wrdata(low), measure.read_wrdata(high), -40, -30)
+
+
+# wake-up
+
+F0 = 5e9
+SETTLE_TO_1DB = math.log(1 / (1 - 10 ** (-1 / 20)))
+
+
+def wake_file(path, envelopes, segments=((5e-9, 35e-9), (45e-9, 80e-9)), stop=80e-9, drift=0.0):
+    time = jittered_time(stop, 2e-12)
+    enable = np.zeros_like(time)
+    out = 0.3 + drift * (1 - np.exp(-time / 15e-9))
+    for (start, end), envelope in zip(segments, envelopes):
+        enable += ramp(time, start - 25e-12, 50e-12) - ramp(time, end - 25e-12, 50e-12)
+        inside = (time >= start) & (time < end)
+        out += np.where(inside, envelope(np.maximum(time - start, 0)), 0) * np.sin(2 * np.pi * F0 * time + 0.5)
+    return write(path, "time", time, {"v(out)": out, "v(en)": 1.2 * enable})
+
+
+def rising(tau, amplitude=0.1):
+    return lambda t: amplitude * (1 - np.exp(-t / tau))
+
+
+@pytest.mark.parametrize("first_tau, second_tau", [(1.5e-9, 0.7e-9), (0.7e-9, 1.5e-9)])
+def test_wake_reports_the_slower_segment(tmp_path, first_tau, second_tau):
+    path = wake_file(tmp_path / "wake.txt", [rising(first_tau), rising(second_tau)])
+    result = measure.measure_wake(measure.read_wrdata(path), F0)
+
+    # a cycle reads the envelope near its middle, so allow most of a period
+    assert result.figures["t_ready_ns"] == pytest.approx(1.5 * SETTLE_TO_1DB, abs=0.15)
+
+
+def test_wake_of_overshooting_envelope_and_drift(tmp_path):
+    overshoot = lambda t: 0.05 * (1 + np.exp(-t / 1e-9))
+    path = wake_file(tmp_path / "wake.txt", [overshoot, rising(0.5e-9)], drift=0.2)
+    result = measure.measure_wake(measure.read_wrdata(path), F0)
+
+    expected = math.log(1 / (10 ** (1 / 20) - 1))
+    assert result.figures["t_ready_ns"] == pytest.approx(expected, abs=0.15)
+
+
+@pytest.mark.parametrize("segments, envelopes, reason", [
+    (((5e-9, 80e-9),), [rising(1e-9)], "1 rising edges"),
+    (((5e-9, 35e-9), (65e-9, 80e-9)), [rising(1e-9), rising(1e-9)], "lasts 15 ns"),
+    (((5e-9, 35e-9), (45e-9, 80e-9)), [rising(20e-9), rising(1e-9)], "not settled"),
+    (((5e-9, 35e-9), (45e-9, 80e-9)), [rising(1e-9), lambda t: 0 * t], "no signal"),
+])
+def test_wake_failures(tmp_path, segments, envelopes, reason):
+    path = wake_file(tmp_path / "wake.txt", envelopes, segments)
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.measure_wake(measure.read_wrdata(path), F0)
+
+
+# step response
+
+T_STEP = 2e-9
+
+
+def step_response(time, ring, tail=5e-9):
+    after = np.maximum(time - T_STEP, 0)
+    return 0.2 + ramp(time, T_STEP, 20e-12) * (0.05 * np.exp(-after / tail) + ring(after))
+
+
+def step_file(path, ring, stop=10e-9):
+    time = jittered_time(stop, 1e-12, breakpoints=(T_STEP, T_STEP + 20e-12))
+    return write(path, "time", time, {"v(out)": step_response(time, ring)})
+
+
+def expected_ringing(ring):
+    first = np.linspace(T_STEP, T_STEP + 1e-9, 100001)
+    peak = np.max(np.abs(step_response(first, ring) - step_response(np.array([T_STEP]), ring)))
+    window = np.linspace(3e-9, 5e-9, 100001)
+    return 20 * math.log10(np.max(np.abs(ring(window))) / peak)
+
+
+@pytest.mark.parametrize("stop", [10e-9, 7e-9])
+def test_step_tail_is_not_ringing(tmp_path, stop):
+    path = step_file(tmp_path / "step.txt", lambda t: 0 * t, stop)
+    assert measure.measure_step(measure.read_wrdata(path), T_STEP).figures["ringing_db"] < -60
+
+
+@pytest.mark.parametrize("stop", [10e-9, 7e-9])
+@pytest.mark.parametrize("ring", [
+    lambda t: 5e-3 * np.sin(2 * np.pi * 5e9 * t),
+    lambda t: 20e-3 * np.exp(-t / 2e-9) * np.sin(2 * np.pi * 5e9 * t),
+], ids=["sustained", "decaying"])
+def test_step_ringing(tmp_path, ring, stop):
+    path = step_file(tmp_path / "step.txt", ring, stop)
+    result = measure.measure_step(measure.read_wrdata(path), T_STEP)
+    assert result.figures["ringing_db"] == pytest.approx(expected_ringing(ring), abs=0.05)
+
+
+def test_step_needs_5ns_after_the_step(tmp_path):
+    step_file(tmp_path / "step.txt", lambda t: 0 * t, stop=6e-9)
+    with pytest.raises(measure.MeasureError, match="needs 5 ns"):
+        measure.measure_step(measure.read_wrdata(tmp_path / "step.txt"), T_STEP)
+
+
+# command line
+
+def test_cli_prints_only_figures():
+    done = run_cli("ac", CASES / "attenuator_ac.txt")
+    assert done.returncode == 0, done.stderr
+    assert list(figures(done.stdout)) == ["gain_db", "s11_db"]
+
+
+def test_cli_iip3_reports_slope_on_stderr(tmp_path, capsys):
+    a3 = 4 * A1 / (3 * A_IP3 ** 2)
+    low = two_tone_file(tmp_path / "low.txt", -40, a3)
+    high = two_tone_file(tmp_path / "high.txt", -30, a3)
+    status = measure.main(["iip3", str(low), str(high), "--pin-low", "-40", "--pin-high", "-30"])
+    captured = capsys.readouterr()
+    assert status == 0
+    assert list(figures(captured.out)) == ["iip3_dbm"]
+    assert "IM3 slope" in captured.err
+
+
+def bad_inputs(tmp_path):
+    freq = np.linspace(3e9, 6.5e9, 30)
+    good = ac_file(tmp_path / "good.txt", freq, np.zeros(30), np.zeros(30, dtype=complex))
+    lines = good.read_text().splitlines()
+
+    (tmp_path / "empty.txt").write_text("")
+    (tmp_path / "garbled.txt").write_text("\n".join(lines[:5] + [lines[5][:20]] + lines[6:]) + "\n")
+    write(tmp_path / "column.txt", "frequency", freq, {"v(src)": freq + 0j, "v(out)": freq + 0j})
+    short = freq[freq < 5e9]
+    ac_file(tmp_path / "band.txt", short, np.zeros(len(short)), np.zeros(len(short), dtype=complex))
+    step_file(tmp_path / "short.txt", lambda t: 0 * t, stop=5e-9)
+
+
+@pytest.mark.parametrize("args, reason", [
+    (["ac", "missing.txt"], "no such file"),
+    (["ac", "empty.txt"], "empty file"),
+    (["ac", "garbled.txt"], "line 6"),
+    (["ac", "column.txt"], "no column 'v(rfin)'"),
+    (["ac", "band.txt"], "needs 3.1e+09 to 6e+09 Hz"),
+    (["step", "short.txt", "--t-step", "2e-9"], "needs 5 ns"),
+])
+def test_cli_fails_on_bad_input(tmp_path, args, reason):
+    bad_inputs(tmp_path)
+    done = run_cli(*[tmp_path / arg if arg.endswith(".txt") else arg for arg in args])
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert reason in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1
