@@ -12,11 +12,19 @@ BENCHES := ac noise sparam step iip3 wake power pd
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists benches test pytest signoff feedback clean
+.PHONY: all netlists venv benches design test pytest signoff clean
 
 all: benches
 
 netlists: $(NETLISTS)
+
+# The benches' post steps and the tests run in this venv.
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # xschem wants a writable ~/.xschem, and runs that start together need the
 # undo buffer in memory.
@@ -26,19 +34,24 @@ build/xschem/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
 
-benches: netlists
+benches: netlists venv
+	@echo "Figures at tt, schematic"
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 | grep ' tt: ' || exit 1; \
 	done
 
-feedback: netlists
-	signoff sim design/lna_design.toml feedback --corner tt --samples 0
+# Design runs at typical, outside CI. The S11 plot in doc/ is written here.
+design: netlists venv
+	@for run in feedback stability noise_shares; do \
+	  signoff sim design/lna_design.toml $$run --corner tt --samples 0 | grep ' tt: ' || exit 1; \
+	done
+	@grep -h '' build/signoff/lna_design.sim.noise_shares/spec/noise_shares/tt/post.log
 	$(PYTHON) design/feedback.py build/signoff/lna_design.sim.feedback/spec/feedback/tt doc/s11_feedback.png
 
-pytest: netlists
+pytest: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists venv
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

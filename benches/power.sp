@@ -17,10 +17,11 @@ xdut rfin out en iref vdd 0 lna_top
 cmix out 0 150f
 
 .control
-save i(vdd) v(vdd)
+save i(vdd) v(vdd) v(out)
 tran 0.1n 100n
 meas tran idd avg i(vdd) from=80n to=100n
 meas tran vsupply avg v(vdd) from=80n to=100n
+meas tran out_v avg v(out) from=80n to=100n
 let p_mw = -idd*vsupply*1e3
 print p_mw
 .endc

@@ -25,9 +25,11 @@ def main(folder, plot=None):
         print(f"s11_{state}_db = {result.figures['s11_db']:.6g}")
         print(f"gain_{state}_db = {result.figures['gain_db']:.6g}")
 
-    # real part of the input impedance at mid-band
+    # S11 at the low band edge, input resistance at mid-band
     for state, (trace, impedance) in runs.items():
+        gamma = (impedance[0] - measure.Z0) / (impedance[0] + measure.Z0)
         middle = int(np.argmin(np.abs(trace.scale - 4.5e9)))
+        print(f"s11_3g1_{state}_db = {20 * np.log10(abs(gamma)):.6g}")
         print(f"rin_{state}_ohm = {impedance[middle].real:.6g}")
 
     if plot:

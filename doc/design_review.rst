@@ -1,0 +1,114 @@
+Design review of the architecture
+=================================
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan. Each finding below was worked through a concrete
+failing case. The table gives the fix that the design carries and the bench,
+run or test that covers it. Benches are in ``benches/`` and run by
+``signoff run signoff/lna.toml``; design runs are in ``design/`` and run by
+``make design``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The secondary's leakage inductance resonates with the gate capacitance
+       of M1 near 10 GHz. Above it the gate swings in phase with the source,
+       the input conductance turns negative and mu falls below 1.
+     - serious
+     - Series gate resistor RG (27 ohm) in ``lna_cg``, and M1 as five
+       parallel devices so the kit's per-device gate resistance does not
+       dominate the noise. No RC snubber: it cost 0.47 of F - 1 at 6 GHz.
+     - ``sparam`` bench (mu from 0.1 to 20 GHz at every corner),
+       ``stability`` design run (mu and the least input resistance to
+       40 GHz), ``step`` bench
+   * - 2
+     - The load noise returns through the feedback loop, so the RD2 share of
+       F - 1 is several times the open-loop figure and NF misses 4.5 dB.
+     - serious
+     - Each share is measured by device at both band edges. The first cut
+       still misses the row (see ``signoff/pending``); the bleed source at
+       ``y`` is the next step.
+     - ``noise`` bench at every corner, ``noise_shares`` design run
+   * - 3
+     - With RD3 of several kilo-ohms and 0.4 mA, M3 would need gm/Id near 40,
+       doubling the capacitance at ``outd`` and dropping IIP3 to -24 dBm.
+     - serious
+     - M3 is 7.5 um / 0.2 um at 0.40 mA (gm/Id near 10), biased from the same
+       reference as M1, with RD3 of 2 kohm and CD3 of 18 fF.
+     - ``ac`` bench (S11) at every corner and in 20 mismatch samples,
+       ``iip3`` bench
+   * - 4
+     - An .sp analysis loads ``out`` with 50 ohm at DC too, so the follower's
+       bias moves and gain reads about 6 dB low.
+     - serious
+     - Gain and S11 come from an .ac run with 150 fF alone on ``out``. The
+       ``sparam`` bench has a DC block on port 2 and keeps the 150 fF.
+     - ``ac`` and ``sparam`` benches; ``tests/test_measure.py`` holds S11
+       and mu against known networks
+   * - 5
+     - A 10 ns sleep leaves the one-shot's delayed enable high, so BOOST does
+       not fire and the bias recharges slowly.
+     - serious
+     - The one-shot's delay node is discharged within 2 ns whenever EN is
+       low.
+     - ``wake`` bench: second enable after a 10 ns gap, t_ready_ns is the
+       worse of the two
+   * - 6
+     - With its path open, an ideal bench current source drives ``iref`` to
+       gmin-limited volts, or a PMOS return makes the power-down current
+       negative.
+     - serious
+     - Every bench feeds ``iref`` from a PMOS mirror output on vdd
+       (``benches/fixture.spice``); ``pd`` prints the positive current drawn
+       from vdd.
+     - ``pd`` bench, ``wake`` bench
+   * - 7
+     - A missing power-down switch on the follower's sink raises the
+       leakage by only 40 nA, so that planted fault would not be caught.
+     - serious
+     - The planted fault is the IREF path switch stuck closed, which moves
+       the power-down current by tens of microamps.
+     - ``[[fault]]`` on ``pd_current``, listed in ``signoff/pending`` until
+       the power-down row is met
+   * - 8
+     - The wake budget left out the mirror restart and the swing of the
+       follower's coupling capacitor, which alone took about 19 ns.
+     - serious
+     - Each AC coupling is at most 5 ns (CC3 0.6 pF with 8 kohm, CC4 0.5 pF
+       with 10 kohm). BOOST recharges the bias nodes.
+     - ``wake`` bench at every corner
+   * - 9
+     - The primary's DC resistance lifts ``in`` by about 9 mV, so M1 and M3
+       run low if their replicas sit at 0 V.
+     - moderate
+     - The coil models state their DC resistance (4.7 ohm on each winding),
+       and the replicas of M1 and M3 carry a scaled copy in their sources.
+     - ``power`` bench, ``ac`` bench, ``tests/test_circuit.py`` (stated DC
+       resistance)
+   * - 10
+     - At ss_cold the follower's gate bias leaves about 0.1 V for its sink,
+       and the loss into 150 fF is near 3.1 dB.
+     - moderate
+     - ``out`` sits at 0.15 to 0.45 V and vb4 at most vdd - 0.2 V.
+     - ``power`` bench (prints the DC level of ``out`` at every corner)
+   * - 11
+     - Run in series, the benches take 25 to 30 minutes.
+     - moderate
+     - signoff runs benches side by side. The wake transient is 200 ns and
+       saves only ``out`` and ``en``; the two IIP3 levels share one run.
+     - CI duration
+   * - 12
+     - A stable circuit can fail the ringing row, because the AC couplings
+       turn the input pulse into a slow tail of about -30 dB.
+     - moderate
+     - ``ringing_db`` counts only the output's content above 1 GHz, and the
+       wake envelope is the 5 GHz component taken cycle by cycle.
+     - ``step`` and ``wake`` benches; ``tests/test_measure.py`` has a
+       5 ns tail and a sustained 5 GHz ring
