@@ -131,12 +131,18 @@ def test_ac_gain_of_two_and_resistive_loads(tmp_path):
         assert result.figures["s11_db"] == pytest.approx(-9.5424, abs=1e-4)
 
 
-@pytest.mark.parametrize("worst_at_low_edge", [True, False])
-def test_ac_picks_the_worst_point_in_band(tmp_path, worst_at_low_edge):
+def band_sweep(worst_at_low_edge):
+    """Sweep from 2 to 7 GHz and the position in band, 0 where the worst point is."""
     freq = np.linspace(2e9, 7e9, 51)
     position = (freq - BAND_LOW) / (BAND_HIGH - BAND_LOW)
     if not worst_at_low_edge:
         position = 1 - position
+    return freq, position
+
+
+@pytest.mark.parametrize("worst_at_low_edge", [True, False])
+def test_ac_picks_the_worst_point_in_band(tmp_path, worst_at_low_edge):
+    freq, position = band_sweep(worst_at_low_edge)
     in_band = (position >= 0) & (position <= 1)
 
     # out of band both figures are worse than anywhere in band
@@ -227,10 +233,7 @@ def test_noise_follows_source_resistance(tmp_path):
 
 @pytest.mark.parametrize("worst_at_low_edge", [True, False])
 def test_noise_picks_the_worst_point_in_band(tmp_path, worst_at_low_edge):
-    freq = np.linspace(2e9, 7e9, 51)
-    position = (freq - BAND_LOW) / (BAND_HIGH - BAND_LOW)
-    if not worst_at_low_edge:
-        position = 1 - position
+    freq, position = band_sweep(worst_at_low_edge)
     nf_db = np.where((position >= 0) & (position <= 1), 4 - 2 * position, 10.0)
     inoise = np.sqrt((10 ** (nf_db / 10) - 1) * 4 * K * T0 * 50)
     path = write(tmp_path / "noise.txt", "frequency", freq, {"inoise_spectrum": inoise})
