@@ -53,6 +53,8 @@ pytest: netlists venv
 
 signoff: netlists venv
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@grep -v -e '^#' -e '^$$' signoff/pending
 
 test: pytest signoff
 
