@@ -45,8 +45,8 @@ design: netlists venv
 	@for run in feedback stability noise_shares; do \
 	  signoff sim design/lna_design.toml $$run --corner tt --samples 0 | grep ' tt: ' || exit 1; \
 	done
-	@grep -h '' build/signoff/lna_design.sim.noise_shares/spec/noise_shares/tt/post.log
-	$(PYTHON) design/feedback.py build/signoff/lna_design.sim.feedback/spec/feedback/tt doc/s11_feedback.png
+	@cat build/signoff/lna_design.sim.noise_shares/spec/noise_shares/tt/post.log
+	cp build/signoff/lna_design.sim.feedback/spec/feedback/tt/s11_feedback.png doc/
 
 pytest: netlists venv
 	$(PYTHON) -m pytest -q tests
