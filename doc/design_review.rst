@@ -6,7 +6,8 @@ requirements and the plan. Each finding below was worked through a concrete
 failing case. The table gives the fix that the design carries and the bench,
 run or test that covers it. Benches are in ``benches/`` and run by
 ``signoff run signoff/lna.toml``; design runs are in ``design/`` and run by
-``make design``.
+``make design``. Figures in the failing cases are hand calculations on the
+plan, and figures of the fixes name their run.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,8 @@ run or test that covers it. Benches are in ``benches/`` and run by
      - serious
      - Series gate resistor RG (27 ohm) in ``lna_cg``, and M1 as five
        parallel devices so the kit's per-device gate resistance does not
-       dominate the noise. No RC snubber: it cost 0.47 of F - 1 at 6 GHz.
+       dominate the noise. No RC snubber: it cost 0.47 of F - 1 at 6 GHz
+       (``noise_shares`` design run, schematic, tt).
      - ``sparam`` bench (mu from 0.1 to 20 GHz at every corner),
        ``stability`` design run (mu and the least input resistance to
        40 GHz), ``step`` bench

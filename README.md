@@ -80,9 +80,9 @@ The match comes from the feedback. With M3 taken out of the circuit (the `feedba
 
 ![S11 with and without M3](doc/s11_feedback.png)
 
-The gain from `in` to `outd` lags by up to about 90 degrees at the top of the band, from the gate network of the transformer, the pole at `x` and the peaking of LD2. The current that M3 returns is then partly out of phase, so the feedback is strongest in the lower half of the band and the series gate resistor RG holds the upper half. `doc/failures.md` records how the first sizing ran into this.
+The gain from `in` to `outd` lags more and more toward the top of the band, from the gate network of the transformer, the pole at `x` and the peaking of LD2. The current that M3 returns is then partly out of phase, so the feedback is strongest in the lower half of the band and the series gate resistor RG holds the upper half. `doc/failures.md` records how the first sizing ran into this.
 
-The kit's RF transistor card adds about 40 ohm of gate resistance to each device regardless of its finger count, so M1 is five devices in parallel. The noise shares of each device at both band edges come from the `noise_shares` design run (`make design`). At tt, F - 1 is 2.16 at 3.1 GHz and 2.19 at 6 GHz. The largest shares at 3.1 GHz are RD2 with its loop term (0.63), M1 (0.52), RG (0.28) and the follower M4 (0.26). At 6 GHz they are M1 (0.51), the cascode M2 (0.39), RD2 (0.33) and RG (0.31).
+The kit's RF transistor card adds a gate resistance of about 40 ohm to each device regardless of its finger count (`noise_shares` design run on a single 80 um M1, schematic, tt), so M1 is five devices in parallel. The noise shares of each device at both band edges come from the `noise_shares` design run (`make design`). On the schematic at tt, F - 1 is 2.16 at 3.1 GHz and 2.19 at 6 GHz. The largest shares at 3.1 GHz are RD2 with its loop term (0.63), M1 (0.52), RG (0.28) and the follower M4 (0.26). At 6 GHz they are M1 (0.51), the cascode M2 (0.39), RD2 (0.33) and RG (0.31).
 
 The `stability` design run takes mu up to 40 GHz, where its least value is 1.16, and the real part of the input impedance stays positive (4.5 ohm at 0.1 GHz, where the transformer shorts the input) (schematic, tt).
 
