@@ -104,7 +104,7 @@ plan, and figures of the fixes name their run.
      - Run in series, the benches take 25 to 30 minutes.
      - moderate
      - signoff runs benches side by side. The wake transient is 200 ns and
-       saves only ``out`` and ``en``; the two IIP3 levels share one run.
+       saves only ``out`` and ``en``; the three IIP3 levels share one run.
      - CI duration
    * - 12
      - A stable circuit can fail the ringing row, because the AC couplings

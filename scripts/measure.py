@@ -30,7 +30,9 @@ IIP3_WINDOW = 20e-9
 IIP3_SAMPLE_RATE = 200e9
 IIP3_FLOOR_BAND = 20e9
 TONE_MARGIN_DB = 20.0
-IM3_MARGIN_DB = 10.0
+IM3_MARGIN_DB = 40.0
+FUND_SLOPE_TOLERANCE = 0.2
+IM3_SLOPE_TOLERANCE = 0.3
 
 WAKE_SAMPLES_PER_CYCLE = 64
 WAKE_FINAL_WINDOW = 5e-9
@@ -358,37 +360,49 @@ def tone_spectrum(trace, tones, window=IIP3_WINDOW, sample_rate=IIP3_SAMPLE_RATE
                 f"{tone:.6g} Hz does not fit a whole number of cycles "
                 f"in {window * 1e9:.4g} ns")
 
+    bins = np.array([int(round(tone * window)) for tone in tones])
+    if np.any(np.diff(np.sort(bins)) < 2):
+        raise MeasureError(f"tones closer than 2 / {window * 1e9:.4g} ns cannot be told apart")
+
     count = int(round(window * sample_rate))
     grid = start + np.arange(count) * (window / count)
     values = _interpolant(trace, "v(out)", start, time[-1])(grid)
     values = values - values.mean()
 
-    spectrum = np.abs(np.fft.rfft(values)) * 2 / count
-    bins = [int(round(tone * window)) for tone in tones]
+    # A Hann window keeps the leakage of the output's slow drift (the AC
+    # couplings are still settling) out of the floor. Each tone then fills its
+    # own bin and half of each neighbour.
+    hann = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    spectrum = np.abs(np.fft.rfft(values * hann)) * 2 / hann.sum()
     levels = spectrum[bins]
 
     top = min(int(IIP3_FLOOR_BAND * window), len(spectrum) - 1)
-    others = np.setdiff1d(np.arange(1, top + 1), bins)
+    others = np.setdiff1d(np.arange(2, top + 1), np.concatenate([bins - 1, bins, bins + 1]))
     floor = float(np.median(spectrum[others]))
     return levels, floor
 
 
-def intercept_point(pin_low, pin_high, fund_low, fund_high, im3_low, im3_high):
-    """IIP3 in dBm from fitting lines of slope 1 and 3 through two levels.
+def intercept_point(pins, fund_db, im3_db):
+    """IIP3 in dBm from lines of slope 1 and 3 fitted through every level.
 
     The fund and im3 levels are in dB of any common unit.
     """
-    pins = np.array([pin_low, pin_high])
-    fund = np.array([fund_low, fund_high])
-    im3 = np.array([im3_low, im3_high])
-    fund_offset = np.mean(fund - pins)
-    im3_offset = np.mean(im3 - 3 * pins)
+    pins, fund_db, im3_db = (np.asarray(values, dtype=float) for values in (pins, fund_db, im3_db))
+    fund_offset = np.mean(fund_db - pins)
+    im3_offset = np.mean(im3_db - 3 * pins)
     return float((fund_offset - im3_offset) / 2)
 
 
-def measure_iip3(trace_low, trace_high, pin_low, pin_high, f1=5.15e9, f2=5.25e9):
-    if not pin_high > pin_low:
-        raise MeasureError(f"--pin-high ({pin_high}) must be above --pin-low ({pin_low})")
+def measure_iip3(traces, pins, f1=5.15e9, f2=5.25e9):
+    if len(traces) != len(pins):
+        raise MeasureError(f"{len(traces)} files for {len(pins)} input levels")
+    if len(pins) < 2:
+        raise MeasureError(f"needs at least two input levels, got {len(pins)}")
+    order = np.argsort(pins)
+    pins = [float(pins[index]) for index in order]
+    traces = [traces[index] for index in order]
+    if np.any(np.diff(pins) <= 0):
+        raise MeasureError(f"input levels repeat: {pins}")
     if not 0 < f1 < f2:
         raise MeasureError(f"tones must satisfy 0 < f1 < f2, got {f1} and {f2}")
     tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
@@ -397,7 +411,7 @@ def measure_iip3(trace_low, trace_high, pin_low, pin_high, f1=5.15e9, f2=5.25e9)
 
     notes = []
     fund_db, im3_db = [], []
-    for trace, pin in ((trace_low, pin_low), (trace_high, pin_high)):
+    for trace, pin in zip(traces, pins):
         levels, floor = tone_spectrum(trace, tones)
         floor_db = float(_db20(floor))
         level_db = _db20(levels)
@@ -410,8 +424,9 @@ def measure_iip3(trace_low, trace_high, pin_low, pin_high, f1=5.15e9, f2=5.25e9)
         for tone, level in zip(tones[2:], level_db[2:]):
             if level < floor_db + IM3_MARGIN_DB:
                 raise MeasureError(
-                    f"{trace.path}: IM3 product at {tone / 1e9:.4g} GHz is at the numerical floor "
-                    f"({level - floor_db:.1f} dB above it), no IIP3 can be given")
+                    f"{trace.path}: IM3 product at {tone / 1e9:.4g} GHz is too near the numerical floor "
+                    f"({level - floor_db:.1f} dB above it, needs {IM3_MARGIN_DB:g} dB), "
+                    f"tighten the simulator's tolerances")
 
         fund = float(np.mean(level_db[:2]))
         im3 = float(np.mean(level_db[2:]))
@@ -421,9 +436,23 @@ def measure_iip3(trace_low, trace_high, pin_low, pin_high, f1=5.15e9, f2=5.25e9)
             f"{trace.path}: pin {pin:.4g} dBm, fundamental {fund:.2f} dBV, IM3 {im3:.2f} dBV, "
             f"floor {floor_db:.1f} dBV, intercept {pin + (fund - im3) / 2:.3f} dBm")
 
-    slope = (im3_db[1] - im3_db[0]) / (pin_high - pin_low)
-    notes.append(f"IM3 slope between levels is {slope:.3f} dB/dB")
-    iip3 = intercept_point(pin_low, pin_high, fund_db[0], fund_db[1], im3_db[0], im3_db[1])
+    # slopes between neighbouring levels
+    for index in range(len(pins) - 1):
+        step = pins[index + 1] - pins[index]
+        fund_slope = (fund_db[index + 1] - fund_db[index]) / step
+        im3_slope = (im3_db[index + 1] - im3_db[index]) / step
+        span = f"from {pins[index]:.4g} to {pins[index + 1]:.4g} dBm"
+        notes.append(f"slopes {span}: fundamental {fund_slope:.3f} dB/dB, IM3 {im3_slope:.3f} dB/dB")
+        if abs(fund_slope - 1) > FUND_SLOPE_TOLERANCE:
+            raise MeasureError(
+                f"the fundamental grows {fund_slope:.3f} dB/dB {span}, "
+                f"needs 1 within {FUND_SLOPE_TOLERANCE:g}, so no IIP3 can be given")
+        if abs(im3_slope - 3) > IM3_SLOPE_TOLERANCE:
+            raise MeasureError(
+                f"IM3 grows {im3_slope:.3f} dB/dB {span}, "
+                f"needs 3 within {IM3_SLOPE_TOLERANCE:g}, so no IIP3 can be given")
+
+    iip3 = intercept_point(pins, fund_db, im3_db)
     return Result({"iip3_dbm": iip3}, notes)
 
 
@@ -571,16 +600,14 @@ def _build_parser():
     sparam.add_argument("file")
     sparam.set_defaults(run=lambda args: measure_sparam(read_wrdata(args.file, "frequency")))
 
-    iip3 = kinds.add_parser("iip3", help="iip3_dbm from two transient runs")
-    iip3.add_argument("file_low")
-    iip3.add_argument("file_high")
-    iip3.add_argument("--pin-low", type=float, required=True, help="available power per tone, dBm")
-    iip3.add_argument("--pin-high", type=float, required=True, help="available power per tone, dBm")
+    iip3 = kinds.add_parser("iip3", help="iip3_dbm from transient runs at two or more input levels")
+    iip3.add_argument("files", nargs="+", metavar="file")
+    iip3.add_argument("--pin", type=float, nargs="+", required=True,
+                      help="available power per tone of each file, dBm")
     iip3.add_argument("--f1", type=float, default=5.15e9)
     iip3.add_argument("--f2", type=float, default=5.25e9)
     iip3.set_defaults(run=lambda args: measure_iip3(
-        read_wrdata(args.file_low, "time"), read_wrdata(args.file_high, "time"),
-        args.pin_low, args.pin_high, args.f1, args.f2))
+        [read_wrdata(path, "time") for path in args.files], args.pin, args.f1, args.f2))
 
     wake = kinds.add_parser("wake", help="t_ready_ns from a transient with v(out) and v(en)")
     wake.add_argument("file")

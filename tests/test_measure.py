@@ -295,65 +295,173 @@ def test_mu_band_not_covered(tmp_path):
 F1, F2 = 5.15e9, 5.25e9
 A1 = 10.0
 A_IP3 = 0.2
+A3 = -4 * A1 / (3 * A_IP3 ** 2)
+LEVELS = (-45, -40, -35)
 
 
-def two_tone_file(path, pin_dbm, a3, stop=25e-9, seed=1):
+def input_amplitude(pin_dbm):
     # per-tone amplitude at a matched input, half the open-circuit source amplitude
-    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def cubic_file(path, pin_dbm, a3=A3, stop=30e-9, seed=1):
+    """A memoryless y = a1 x + a3 x^3 on a 1 ps grid, written as the iip3 bench writes it."""
+    amplitude = input_amplitude(pin_dbm)
     time = jittered_time(stop, 1e-12, seed)
     x = amplitude * (np.cos(2 * np.pi * F1 * time + 0.4) + np.cos(2 * np.pi * F2 * time - 1.0))
-    return write(path, "time", time, {"v(out)": 0.7 + A1 * x - a3 * x ** 3})
+    return write(path, "time", time, {"out": 0.3 + A1 * x + a3 * x ** 3})
 
 
-def cubic_intercept(pin_dbm, a3):
-    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
-    fund = A1 * amplitude - 9 / 4 * a3 * amplitude ** 3
-    im3 = 3 / 4 * a3 * amplitude ** 3
+def tones_file(path, fund, im3, stop=30e-9, seed=1, noise=0.0):
+    """Both tones at the amplitude fund and both IM3 products at im3, in volts."""
+    time = jittered_time(stop, 1e-12, seed)
+    out = 0.3 + fund * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time + 1.0))
+    out += im3 * (np.cos(2 * np.pi * (2 * F1 - F2) * time + 0.3) + np.cos(2 * np.pi * (2 * F2 - F1) * time))
+    out += noise * np.random.default_rng(seed).standard_normal(len(time))
+    return write(path, "time", time, {"out": out})
+
+
+def cubic_intercept(pin_dbm, a3=A3):
+    amplitude = input_amplitude(pin_dbm)
+    fund = abs(A1 * amplitude + 9 / 4 * a3 * amplitude ** 3)
+    im3 = 3 / 4 * abs(a3) * amplitude ** 3
     return pin_dbm + 10 * math.log10(fund / im3)
 
 
-def test_iip3_of_cubic(tmp_path):
-    a3 = 4 * A1 / (3 * A_IP3 ** 2)
-    low = two_tone_file(tmp_path / "low.txt", -40, a3, seed=1)
-    high = two_tone_file(tmp_path / "high.txt", -30, a3, seed=2)
+def iip3_of(paths, pins):
+    return measure.measure_iip3([measure.read_wrdata(path) for path in paths], list(pins))
 
-    result = measure.measure_iip3(measure.read_wrdata(low), measure.read_wrdata(high), -40, -30)
 
-    expected = (cubic_intercept(-40, a3) + cubic_intercept(-30, a3)) / 2
+@pytest.mark.parametrize("sign", [1, -1], ids=["compressive", "expansive"])
+@pytest.mark.parametrize("levels", [LEVELS, LEVELS[::-1], LEVELS[1:]], ids=["rising", "falling", "two"])
+def test_iip3_of_cubic(tmp_path, sign, levels):
+    paths = [cubic_file(tmp_path / f"{index}.txt", pin, sign * A3, seed=index + 1)
+             for index, pin in enumerate(levels)]
+    result = iip3_of(paths, levels)
+
+    # small-signal intercept of the cubic: A^2 = 4/3 |a1/a3| per tone at the input
     ideal = 10 * math.log10(A_IP3 ** 2 / (2 * 50) / 1e-3)
+    expected = np.mean([cubic_intercept(pin, sign * A3) for pin in levels])
+    assert ideal == pytest.approx(-3.979, abs=1e-3)
     assert result.figures["iip3_dbm"] == pytest.approx(expected, abs=1e-3)
-    assert result.figures["iip3_dbm"] == pytest.approx(ideal, abs=0.05)
-    assert "IM3 slope between levels is 3.000" in "\n".join(result.notes)
+    assert result.figures["iip3_dbm"] == pytest.approx(ideal, abs=0.02)
+    assert "IM3 3.000 dB/dB" in "\n".join(result.notes)
 
 
 def test_available_power_convention():
     assert measure.available_power_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0)
 
 
+def level_files(tmp_path, fund_slopes, im3_slopes, pins=LEVELS):
+    """Files whose fundamental and IM3 grow with the given slopes between neighbouring levels."""
+    fund_db, im3_db = [-40.0], [-100.0]
+    for step, fund_slope, im3_slope in zip(np.diff(pins), fund_slopes, im3_slopes):
+        fund_db.append(fund_db[-1] + fund_slope * step)
+        im3_db.append(im3_db[-1] + im3_slope * step)
+    return [tones_file(tmp_path / f"{index}.txt", 10 ** (fund / 20), 10 ** (im3 / 20), seed=index + 1)
+            for index, (fund, im3) in enumerate(zip(fund_db, im3_db))]
+
+
+@pytest.mark.parametrize("fund_slopes, im3_slopes", [
+    ((0.85, 1.15), (2.75, 3.25)),
+    ((1.15, 0.85), (3.25, 2.75)),
+])
+def test_iip3_slopes_within_tolerance(tmp_path, fund_slopes, im3_slopes):
+    result = iip3_of(level_files(tmp_path, fund_slopes, im3_slopes), LEVELS)
+
+    # lines of slope 1 and 3 through the mean of the levels
+    fund_db = np.array([-40.0, -40 + 5 * fund_slopes[0], -40 + 5 * sum(fund_slopes)])
+    im3_db = np.array([-100.0, -100 + 5 * im3_slopes[0], -100 + 5 * sum(im3_slopes)])
+    pins = np.array(LEVELS, dtype=float)
+    expected = np.mean(pins + (fund_db - im3_db) / 2)
+    assert result.figures["iip3_dbm"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("fund_slopes, im3_slopes, reason", [
+    ((1.0, 1.0), (3.0, 2.6), "IM3 grows 2.600 dB/dB from -40 to -35 dBm"),
+    ((1.0, 1.0), (2.6, 3.0), "IM3 grows 2.600 dB/dB from -45 to -40 dBm"),
+    ((1.0, 1.0), (3.4, 3.0), "IM3 grows 3.400 dB/dB from -45 to -40 dBm"),
+    ((1.0, 0.75), (3.0, 3.0), "fundamental grows 0.750 dB/dB from -40 to -35 dBm"),
+    ((0.75, 1.0), (3.0, 3.0), "fundamental grows 0.750 dB/dB from -45 to -40 dBm"),
+    ((1.25, 1.0), (3.0, 3.0), "fundamental grows 1.250 dB/dB from -45 to -40 dBm"),
+])
+def test_iip3_fails_where_a_slope_does_not_hold(tmp_path, fund_slopes, im3_slopes, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        iip3_of(level_files(tmp_path, fund_slopes, im3_slopes), LEVELS)
+
+
+def test_iip3_fails_where_the_cubic_compresses(tmp_path):
+    # at -14 dBm the cubic has lost 3 dB of gain, so the fundamental grows
+    # about 0.6 dB/dB from -20 dBm
+    paths = [cubic_file(tmp_path / f"{pin}.txt", pin) for pin in (-20, -14)]
+    with pytest.raises(measure.MeasureError, match="fundamental grows 0.599"):
+        iip3_of(paths, (-20, -14))
+
+
+def test_iip3_fails_on_levels_that_compress(tmp_path):
+    # -35 and -25 dBm on the first-cut schematic at tt, where the fundamental
+    # grows 9.1 dB and IM3 24.1 dB
+    fund = (10 ** (-28.87 / 20), 10 ** (-19.75 / 20))
+    im3 = (10 ** (-70.33 / 20), 10 ** (-46.24 / 20))
+    paths = [tones_file(tmp_path / f"{index}.txt", fund[index], im3[index]) for index in range(2)]
+    with pytest.raises(measure.MeasureError, match="IM3 grows 2.409 dB/dB"):
+        iip3_of(paths, (-35, -25))
+
+
 def test_iip3_fails_at_numerical_floor(tmp_path):
-    low = two_tone_file(tmp_path / "low.txt", -40, 0.0)
-    high = two_tone_file(tmp_path / "high.txt", -30, 0.0)
+    paths = [cubic_file(tmp_path / f"{pin}.txt", pin, a3=0.0) for pin in LEVELS]
     with pytest.raises(measure.MeasureError, match="numerical floor"):
-        measure.measure_iip3(measure.read_wrdata(low), measure.read_wrdata(high), -40, -30)
+        iip3_of(paths, LEVELS)
+
+
+@pytest.mark.parametrize("noise, fails", [(1e-6, False), (1e-5, True)])
+def test_iip3_needs_40db_over_the_floor(tmp_path, noise, fails):
+    # IM3 is 10 uV at the lowest level. White noise of 1 uV on the 1 ps grid
+    # puts the floor 50 dB under it, and of 10 uV 30 dB under it.
+    paths = [tones_file(tmp_path / f"{index}.txt", 1e-2 * 10 ** (index * 5 / 20), 1e-5 * 10 ** (index * 15 / 20),
+                        seed=index + 1, noise=noise)
+             for index in range(3)]
+    if fails:
+        with pytest.raises(measure.MeasureError, match="needs 40 dB"):
+            iip3_of(paths, LEVELS)
+    else:
+        assert iip3_of(paths, LEVELS).figures["iip3_dbm"] == pytest.approx(-15.0, abs=0.05)
 
 
 def test_iip3_fails_without_a_tone(tmp_path):
-    a3 = 4 * A1 / (3 * A_IP3 ** 2)
-    low = two_tone_file(tmp_path / "low.txt", -40, a3)
-    high = tmp_path / "high.txt"
-    time = jittered_time(25e-9, 1e-12)
+    time = jittered_time(30e-9, 1e-12)
     one_tone = 0.1 * np.cos(2 * np.pi * F1 * time) + 1e-3 * np.cos(2 * np.pi * 5.05e9 * time)
-    write(high, "time", time, {"v(out)": one_tone})
+    paths = [cubic_file(tmp_path / "low.txt", -45), write(tmp_path / "high.txt", "time", time, {"out": one_tone})]
     with pytest.raises(measure.MeasureError, match="5.25 GHz is absent"):
-        measure.measure_iip3(measure.read_wrdata(low), measure.read_wrdata(high), -40, -30)
+        iip3_of(paths, (-45, -40))
 
 
 def test_iip3_needs_20ns(tmp_path):
-    a3 = 4 * A1 / (3 * A_IP3 ** 2)
-    low = two_tone_file(tmp_path / "low.txt", -40, a3)
-    high = two_tone_file(tmp_path / "high.txt", -30, a3, stop=19e-9)
+    paths = [cubic_file(tmp_path / "low.txt", -45), cubic_file(tmp_path / "high.txt", -40, stop=19e-9)]
     with pytest.raises(measure.MeasureError, match="needs the last 20 ns"):
-        measure.measure_iip3(measure.read_wrdata(low), measure.read_wrdata(high), -40, -30)
+        iip3_of(paths, (-45, -40))
+
+
+@pytest.mark.parametrize("pins, reason", [
+    ((-45,), "2 files for 1 input levels"),
+    ((-45, -45), "input levels repeat"),
+])
+def test_iip3_levels_must_match_the_files(tmp_path, pins, reason):
+    paths = [cubic_file(tmp_path / f"{index}.txt", -45 + 5 * index) for index in range(2)]
+    with pytest.raises(measure.MeasureError, match=reason):
+        iip3_of(paths, pins)
+
+
+def test_iip3_tones_must_be_two_bins_apart(tmp_path):
+    paths = [cubic_file(tmp_path / f"{index}.txt", -45 + 5 * index) for index in range(2)]
+    traces = [measure.read_wrdata(path) for path in paths]
+    with pytest.raises(measure.MeasureError, match="cannot be told apart"):
+        measure.measure_iip3(traces, [-45, -40], F1, F1 + 50e6)
+
+
+def test_iip3_needs_two_levels(tmp_path):
+    with pytest.raises(measure.MeasureError, match="at least two input levels"):
+        iip3_of([cubic_file(tmp_path / "only.txt", -45)], (-45,))
 
 
 # wake-up
@@ -460,15 +568,21 @@ def test_cli_prints_only_figures():
     assert list(figures(done.stdout)) == ["gain_db", "s11_db"]
 
 
-def test_cli_iip3_reports_slope_on_stderr(tmp_path, capsys):
-    a3 = 4 * A1 / (3 * A_IP3 ** 2)
-    low = two_tone_file(tmp_path / "low.txt", -40, a3)
-    high = two_tone_file(tmp_path / "high.txt", -30, a3)
-    status = measure.main(["iip3", str(low), str(high), "--pin-low", "-40", "--pin-high", "-30"])
+def test_cli_iip3_reports_slopes_on_stderr(tmp_path, capsys):
+    paths = [str(cubic_file(tmp_path / f"{pin}.txt", pin)) for pin in LEVELS]
+    status = measure.main(["iip3", *paths, "--pin", *map(str, LEVELS)])
     captured = capsys.readouterr()
     assert status == 0
     assert list(figures(captured.out)) == ["iip3_dbm"]
-    assert "IM3 slope" in captured.err
+    assert "slopes from -45 to -40 dBm" in captured.err
+
+
+def test_cli_iip3_fails_on_a_slope(tmp_path):
+    paths = level_files(tmp_path, (1.0, 1.0), (3.0, 2.0))
+    done = run_cli("iip3", *paths, "--pin", *LEVELS)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "IM3 grows 2.000 dB/dB" in done.stderr
 
 
 def bad_inputs(tmp_path):
