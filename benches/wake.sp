@@ -8,8 +8,13 @@ vddref vddref 0 {vdd}
 xref iref vdd vddref 0 bench_reference
 
 * The operating point is found with EN low, which stands for a long sleep.
-* EN rises at 5 ns, falls at 95 ns and rises again at 105 ns.
-ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 95n {vdd} 95.1n 0 105n 0 105.1n {vdd})
+* EN rises at 5 ns, falls at 125 ns and rises again at 135 ns. The first
+* segment is long enough for vb2 to charge without the boost (about 42 ns at
+* ss_cold), so a dead one-shot reads as a slow wake. The second segment
+* lasts 65 ns, past the 60 ns limit and the 5 ns final window, so any wake
+* that meets the row is measured in it, and one that ends unsettled reads
+* over 60 ns.
+ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 125n {vdd} 125.1n 0 135n 0 135.1n {vdd})
 xenbuf en en_drive vdd 0 sg13g2_buf_1
 
 * -40 dBm tone from the 50 ohm source

@@ -503,11 +503,19 @@ def measure_wake(trace, f0=5e9):
         if final <= MAGNITUDE_FLOOR or final < 1e-6 * envelope.max():
             raise MeasureError(f"{trace.path}: segment {number} ends with no signal at f0")
 
+        # An envelope that still moves at the end has no final value, so the
+        # segment's whole length stands for its wake time, as a lower bound.
         spread = float(_db20(envelope[tail].max()) - _db20(envelope[tail].min()))
         if spread > WAKE_SETTLED_DB:
-            raise MeasureError(
-                f"{trace.path}: segment {number} has not settled, its last "
-                f"{WAKE_FINAL_WINDOW * 1e9:.4g} ns vary by {spread:.2f} dB")
+            length = stop - edge
+            ready.append(length)
+            notes.append(
+                f"segment {number}: edge at {edge * 1e9:.4g} ns, its last {WAKE_FINAL_WINDOW * 1e9:.4g} ns "
+                f"vary by {spread:.2f} dB, not settled after {length * 1e9:.4g} ns")
+            notes.append(
+                f"note: segment {number} ends unsettled, so its length ({length * 1e9:.4g} ns) "
+                f"stands for its wake time as a lower bound")
+            continue
 
         error = np.abs(_db20(envelope) - _db20(final))
         outside = np.flatnonzero(error > WAKE_TOLERANCE_DB)

@@ -503,10 +503,53 @@ def test_wake_of_overshooting_envelope_and_drift(tmp_path):
     assert result.figures["t_ready_ns"] == pytest.approx(expected, abs=0.15)
 
 
+def test_wake_of_slow_recharge_in_the_bench_timing(tmp_path):
+    # vb2 recharging with 42 ns and no boost, EN as in benches/wake.sp
+    path = wake_file(tmp_path / "wake.txt", [rising(42e-9), rising(1e-9)],
+                     segments=((5e-9, 125e-9), (135e-9, 200e-9)), stop=200e-9)
+    result = measure.measure_wake(measure.read_wrdata(path), F0)
+
+    tail = np.linspace(114.5e-9, 119.5e-9, 1001)
+    final = np.mean(1 - np.exp(-tail / 42e-9))
+    expected = -42 * math.log(1 - 10 ** (-1 / 20) * final)
+    assert expected == pytest.approx(75.9, abs=0.1)
+    assert result.figures["t_ready_ns"] == pytest.approx(expected, abs=0.3)
+    assert not any(note.startswith("note:") for note in result.notes)
+
+
+def ramping(t):
+    return 0.1 * t / 30e-9
+
+
+@pytest.mark.parametrize("envelopes, unsettled", [
+    ([rising(40e-9), rising(1e-9)], 1),
+    ([rising(1e-9), rising(40e-9)], 2),
+    ([ramping, rising(1e-9)], 1),
+    ([rising(1e-9), ramping], 2),
+])
+def test_wake_of_an_envelope_that_never_settles(tmp_path, envelopes, unsettled):
+    path = wake_file(tmp_path / "wake.txt", envelopes)
+    result = measure.measure_wake(measure.read_wrdata(path), F0)
+
+    # the first ends half a ns before EN falls, the second with the file
+    length = {1: 30 - measure.WAKE_EDGE_GUARD * 1e9, 2: 35.0}[unsettled]
+    assert result.figures["t_ready_ns"] == pytest.approx(length, abs=0.02)
+    notes = [note for note in result.notes if note.startswith("note:")]
+    assert len(notes) == 1
+    assert f"segment {unsettled} ends unsettled" in notes[0] and "lower bound" in notes[0]
+
+
+def test_cli_wake_marks_a_lower_bound(tmp_path):
+    path = wake_file(tmp_path / "wake.txt", [rising(1e-9), ramping])
+    done = run_cli("wake", path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["t_ready_ns"] == pytest.approx(35.0, abs=0.02)
+    assert "lower bound" in done.stderr
+
+
 @pytest.mark.parametrize("segments, envelopes, reason", [
     (((5e-9, 80e-9),), [rising(1e-9)], "1 rising edges"),
     (((5e-9, 35e-9), (65e-9, 80e-9)), [rising(1e-9), rising(1e-9)], "lasts 15 ns"),
-    (((5e-9, 35e-9), (45e-9, 80e-9)), [rising(20e-9), rising(1e-9)], "not settled"),
     (((5e-9, 35e-9), (45e-9, 80e-9)), [rising(1e-9), lambda t: 0 * t], "no signal"),
 ])
 def test_wake_failures(tmp_path, segments, envelopes, reason):
