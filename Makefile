@@ -12,7 +12,7 @@ BENCHES := ac noise sparam step iip3 wake power pd
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists venv benches design test pytest signoff clean
+.PHONY: all netlists venv benches design crossings test pytest signoff clean
 
 all: benches
 
@@ -47,6 +47,11 @@ design: netlists venv
 	done
 	@cat build/signoff/lna_design.sim.noise_shares/spec/noise_shares/tt/post.log
 	cp build/signoff/lna_design.sim.feedback/spec/feedback/tt/s11_feedback.png doc/
+
+# The shortest benches at every crossing of the specification's ranges,
+# outside CI. doc/crossings.md is written here.
+crossings: netlists venv
+	$(PYTHON) design/crossings.py
 
 pytest: netlists venv
 	$(PYTHON) -m pytest -q tests
