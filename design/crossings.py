@@ -163,8 +163,9 @@ def write(crossings, corners, rows, results, version, state):
             status = statuses.get(row.get("about", ""), "")
             bench = row["figure"].split(".")[0]
             if value is None:
-                text = f"failed: {bench_message(stdout, bench, crossing['name'])}"
-                failures.append(f"{row['name']} at {crossing['name']}: {text}")
+                text = f"failed, {status or 'no figure'}"
+                failures.append(f"{row['name']} at {crossing['name']}: {status or 'no figure'} "
+                                f"(the {bench} bench printed: {bench_message(stdout, bench, crossing['name'])})")
             elif not stated_at(row, crossing, corners):
                 text = f"({float(value['value']):.4g})"
             elif status.startswith("met"):
