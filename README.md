@@ -41,7 +41,7 @@ The input is a cascode common-gate stage whose transconductance is raised past t
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` (signoff 1.6c) on the schematic netlists of the leaf cells with the estimated wire loads of `lna_core`. No layout has been drawn yet, so every figure is schematic. The mismatch rows take 20 samples at tt.
+The figures below come from `signoff run signoff/lna.toml` (signoff 1.6c) on the schematic netlists of the leaf cells with the estimated wire loads of `lna_core`. No layout has been drawn yet, so every figure is schematic. The mismatch rows take 20 samples at tt. The IIP3 and wake rows come from `signoff sim signoff/lna.toml iip3` and `wake` at their corners with `--samples 0`, run after the two-tone test moved to three levels and the first wake segment to 120 ns.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -49,8 +49,8 @@ The figures below come from `signoff run signoff/lna.toml` (signoff 1.6c) on the
 | S11, greatest over the band (dB) | at most -7 | -7.60 | -7.04 | -8.22 | met |
 | NF, greatest over the band (dB) | at most 4.5 | 5.04 | 4.49 | 5.67 | missed, in `signoff/pending` |
 | Stability factor mu, least over 0.1 to 20 GHz | at least 1 | 1.494 | 1.478 | 1.496 | met |
-| IIP3, 5.15 and 5.25 GHz (dBm) | at least -18 at tt | -13.0 | | | met |
-| Wake time (ns) | at most 60 | 21.4 | 30.6 | 16.6 | met |
+| IIP3, 5.15 and 5.25 GHz, from -45, -40 and -35 dBm (dBm) | at least -18 at tt | -14.36 | | | met |
+| Wake time (ns) | at most 60 | 21.6 | 30.6 | 16.6 | met |
 | Supply power, enabled (mW) | at most 7 at tt | 4.53 | | | met |
 | Power-down current (uA) | at most 2 at ff_hot | | | 0.452 | met |
 | Ringing above 1 GHz (dB) | at most -40 | -108.2 | -108.2 | -108.9 | met |
@@ -68,6 +68,7 @@ The verdict of that run is SIGNOFF OPEN: the lock passed, the planted fault `tra
 make          # netlists, then every bench at tt with its figures
 make test     # netlists from source, pytest, then signoff run on each configuration in signoff/
 make design   # design runs at tt: feedback on and off, stability to 40 GHz, noise shares
+make crossings  # ac, noise, wake, pd and power at the crossings, into doc/crossings.md
 ```
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows not yet met are listed with their reasons in `signoff/pending`, which `signoff run` prints. `.ci/run` installs the Python packages into `.venv` and calls `make test`.
@@ -87,3 +88,9 @@ The kit's RF transistor card adds a gate resistance of about 40 ohm to each devi
 The `stability` design run takes mu up to 40 GHz, where its least value is 1.16, and the real part of the input impedance stays positive (4.5 ohm at 0.1 GHz, where the transformer shorts the input) (schematic, tt).
 
 The bias cell mirrors the 50 uA on `iref` into one replica diode for each bias node, each with a noise filter and a MIM decoupling capacitor. The replica of M1 stands under a copy of the cascode, and its source carries a scaled copy of the primary's DC resistance, so M1 keeps its current and its drain headroom at ss_cold. When EN rises, an RC one-shot asserts BOOST. For its length a second mirror 31 times wider recharges every bias node, and transmission gates short the filter resistors. A low EN discharges the one-shot's delay node at once, so the second enable after a 10 ns gap boosts as well. In power-down the IREF path opens at its source, every mirror leg is stacked off and the bias nodes of the core are pulled to ground.
+
+The two-tone test drives three copies of the amplifier at -45, -40 and -35 dBm per tone in one transient. Between neighbouring levels the fundamental grows 0.997 and 0.990 dB/dB and IM3 3.000 and 2.928 dB/dB (`iip3` bench, schematic, tt). `scripts/measure.py` gives no intercept when the fundamental strays from 1 dB/dB by more than 0.2 or IM3 from 3 dB/dB by more than 0.3, so the earlier levels of -35 and -25 dBm, with an IM3 slope of 2.41, would now fail. The deck runs at reltol=1e-5 and vntol=1e-8, where IM3 at -45 dBm stands 115 dB over the floor of the windowed spectrum. At the configuration's reltol=1e-4 it stood 96 dB over it with the same IM3 levels within 0.01 dB, so for now the tighter tolerance is margin rather than need. At reltol=1e-7 the transient fails at its first step.
+
+A wake segment that ends unsettled gives its length as `t_ready_ns`, with a note that the figure is a lower bound. With the one-shot's delay capacitor taken out of a copy of the bias netlist, the `wake` bench at ss_cold reads 88.6 ns from the first segment, and the second segment ends unsettled after 64.85 ns (schematic).
+
+The crossings of the specification's ranges are run by `make crossings`, outside CI, and `doc/crossings.md` holds their table. On the first-cut schematic every row is met there except NF, which misses 4.5 dB at all six crossings, from 4.53 dB at ss with bcs passives to 6.44 dB at ss, 85 C and 1.08 V. S11 at ss with bcs passives is -7.02 dB, on its limit. A reference current of 45 or 55 uA moves the enabled supply current at tt from 3.77 mA to 3.47 and 4.06 mA (`power` bench).
