@@ -20,7 +20,7 @@ C {iopin.sym} 640 40 0 0 {name=p3 lab=outd}
 C {iopin.sym} 420 -100 3 0 {name=p4 lab=pk}
 C {iopin.sym} 520 100 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 100 0 0 {name=M2 l=0.13u w=42u ng=16 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rsil.sym} 300 100 1 0 {name=RG2 w=1e-6 l=3.751e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 100 1 0 {name=RG2 w=9.43e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 360 100 0 0 {name=l1 lab=g2}
 C {sg13g2_pr/rppd.sym} 420 -20 0 0 {name=RD2 w=3e-6 l=1.811e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 420 -100 420 -50 {lab=pk}
