@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "design/crossings.toml"
-BENCHES = ("ac", "noise", "wake", "pd", "power")
+BENCHES = ("ac", "noise", "sparam", "wake", "pd", "power")
 BUILD = ROOT / "build" / "crossings"
 OUTPUT = ROOT / "doc" / "crossings.md"
 

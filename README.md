@@ -68,7 +68,7 @@ The verdict of that run is SIGNOFF OPEN: the lock passed, the planted fault `tra
 make          # netlists, then every bench at tt with its figures
 make test     # netlists from source, pytest, then signoff run on each configuration in signoff/
 make design   # design runs at tt: feedback on and off, stability to 40 GHz, noise shares
-make crossings  # ac, noise, wake, pd and power at the crossings, into doc/crossings.md
+make crossings  # ac, noise, sparam, wake, pd and power at the crossings, into doc/crossings.md
 ```
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows not yet met are listed with their reasons in `signoff/pending`, which `signoff run` prints. `.ci/run` installs the Python packages into `.venv` and calls `make test`.

@@ -46,4 +46,28 @@ Fix: the replica of M2 carries a source resistor that lifts it to the level of `
 
 ## Noise figure of the first cut
 
-The first cut gives NF of 5.04 dB at tt and 5.67 dB at ff_hot against the 4.5 dB row (`signoff run signoff/lna.toml`, schematic). In the `noise_shares` design run the largest shares of F - 1 at 3.1 GHz are RD2 with its loop term (0.63), M1 (0.52), the follower's M4 and M5 (0.39) and RG (0.28), and at 6 GHz M2 adds 0.39. Lowering RG to 15 ohm gave 4.8 dB but S11 of -6.5 dB, and raising RD2 to 300 ohm lost gain at 6 GHz (`noise` and `ac` benches at tt with an ideal bias stand-in used only for these trials). The row stays in `signoff/pending` until the corner work takes it up.
+The first cut gave NF of 5.04 dB at tt and 5.67 dB at ff_hot against the 4.5 dB row (`signoff run signoff/lna.toml`, schematic). In the `noise_shares` design run the largest shares of F - 1 at 3.1 GHz were RD2 with its loop term (0.63), M1 (0.52), the follower's M4 and M5 (0.39) and RG (0.28), and at 6 GHz M2 added 0.39. Lowering RG to 15 ohm gave 4.8 dB but S11 of -6.5 dB, and raising RD2 to 300 ohm lost gain at 6 GHz (`noise` and `ac` benches at tt with an ideal bias stand-in used only for these trials).
+
+The attempts below were trial runs of the `ac`, `noise` and `sparam` decks at tt, ss_cold and ff_hot on edited copies of the leaf netlists (schematic, sizes only, not drawn, not kept). Figures are tt / ss_cold / ff_hot.
+
+### Attempt 1: more M1 current, M3 in triode
+
+M1 at 1.86 mA, RG 10 ohm, RD2 300 ohm with LD2 at 6.5 nH, Lc 1.2 nH, and M3 at 15 um with RD3 at 3.1 kohm gave NF 3.66 / 3.29 / 4.20 dB and S11 -8.24 / -7.70 / -8.55 dB. M3 then sat 190 mV below its Vdsat, so the match hung on the drop across RD3, and M1 kept only 34 mV over Vdsat at ss_cold. Rejected for both.
+
+### Attempt 2: the same with M3 saturated
+
+M3 at 5 um and about 0.2 mA, saturated, took S11 at 6 GHz to -4.9 dB. The input impedance at 6 GHz was 14 - 6j ohm. Probing the nodes showed why: the gate boost (vgs over vin) rose from 1.93 at 3.1 GHz to 3.54 at 6 GHz, because Lc let `x` swing 3 to 6 times the input and the Miller load of M1's gate-drain capacitance pulled the gate resonance down, and the gain from `in` to `outd` lagged by 93 degrees at 6 GHz, so M3 no longer cancelled conductance there.
+
+### Attempt 3: a sizing search without stability
+
+A search over M1's width and current, RG, RD2, LD2, Lc, the transformer, M2, M3, RD3, the coupling capacitors and the follower, held to the noise, match, gain, power and headroom targets, reached NF 3.61 / 3.11 / 4.11 dB and S11 -9.3 dB with a small M1 (five devices of 9 um). Its mu was -2.3: with RG at 4.8 ohm and the gate resonance moved up to 10 to 15 GHz, the input resistance fell to -96 ohm at 14.9 GHz (`stability` deck). Even RG at 45 ohm left mu at -1.9 at that M1 current.
+
+### Attempt 4: the search with mu, and the extracted devices
+
+With mu held above 1.1 in the search, the best point gave NF 3.98 / 3.40 / 4.45 dB, S11 -9.5 dB and mu 1.18. The same point with M1 to M4 split into single fingers, as extraction simulates them, lost the kit RF card's lumped gate resistance of about 40 ohm a device. The cascode M2 then showed negative input resistance near 12 GHz (mu -2.0) and the follower M4, driven from the inductive `outd`, mu -0.15. This is the failure that the gate resistors RG2 and RG4 fix.
+
+### Attempt 5: the search on finger-by-finger devices, with RG2 and RG4
+
+The search was rerun with every RF device split into single fingers (junction areas as the multi-finger devices have them), RG2 and RG4 as free values, and mu also held at ss, -40 C with bcs passives and at ss, 85 C, 1.08 V. The design taken from it has five M1 devices of 12 um, RG 22 ohm, a 3 nH transformer, Lc 1.5 nH, RD2 180 ohm with LD2 at 11 nH, M2 at 42 um with RG2, M3 at 3.2 um / 0.4 um and 85 uA with RD3 at 8 kohm, and M4 at 60 um with RG4. Split finger by finger it gives NF 3.76 / 3.21 / 4.23 dB, S11 -9.34 / -9.55 / -9.32 dB, gain at least 13.35 dB and mu 1.54. RG2 at 22 ohm let mu fall to 0.43 with IREF at 55 uA, so RG2 is 35 ohm. On the schematic netlists, where the RF card still lumps about 40 ohm into each device's gate, the same circuit gives NF 4.06 / 3.48 / 4.56 dB (`signoff sim signoff/lna.toml noise`), so the schematic reads about 0.3 dB worse than the extracted core will.
+
+The trade that remains is the one between the noise at 3.1 GHz and the match at 6 GHz. A larger M1 or more of its current lowers the noise but raises the gate boost near 6 GHz and the negative conductance above the gate resonance, and the damping that holds mu costs noise in RG.
