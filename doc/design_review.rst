@@ -114,3 +114,76 @@ plan, and figures of the fixes name their run.
        wake envelope is the 5 GHz component taken cycle by cycle.
      - ``step`` and ``wake`` benches; ``tests/test_measure.py`` has a
        5 ns tail and a sustained 5 GHz ring
+
+Second round: layout, faults and measurements
+---------------------------------------------
+
+The plan's crossings, layout and model sections were reviewed before the
+corner work, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Once ``lna_core`` has a layout every bench simulates the extracted
+       netlist, so a fault patched into ``lna_bias.sch`` alone changes
+       nothing that is simulated, or breaks LVS.
+     - serious
+     - The two bias faults patch the schematic and the layout script with
+       the same slip, and their ``build`` remakes the netlists and the GDS.
+       The layout fault is a ``[[fault]]`` of ``signoff/lna_core.toml``,
+       where LVS runs.
+     - the ``iref_switch``, ``oneshot_capacitor`` and ``layout_mirror``
+       faults of ``signoff run``
+   * - 14
+     - Without BOOST the first wake segment at ss_cold ends unsettled, and
+       the measurement raised an error instead of giving a figure.
+     - serious
+     - A segment that ends unsettled gives its length as ``t_ready_ns``
+       with a note that it is a lower bound. The first segment is 120 ns.
+     - ``wake`` bench, ``oneshot_capacitor`` fault,
+       ``tests/test_measure.py`` (an envelope that never settles)
+   * - 17
+     - Extraction removes most of the RF card's gate resistance, which is
+       lumped at about 40 ohm into each multi-finger device, and adds gate
+       capacitance. The gate resonance moves down and S11 at 6 GHz loses
+       margin.
+     - serious
+     - RG is chosen on finger-by-finger devices. The same effect made the
+       cascode and the follower unstable near 12 GHz (see the third
+       round), so M2 and M4 have series gate resistors too.
+     - ``sparam`` and ``ac`` benches on the extracted core, ``stability``
+       and ``noise_shares`` design runs on the extracted core
+   * - 18
+     - At -45 dBm the IM3 product sits near the simulator's numerical floor,
+       and at -25 dBm the fundamental already compresses, so the two
+       intercepts disagree.
+     - moderate
+     - Three levels (-45, -40 and -35 dBm). The measurement checks that the
+       fundamental grows 1 dB/dB within 0.2 and IM3 3 dB/dB within 0.3, and
+       that IM3 stands 40 dB over the floor, and fails otherwise.
+     - ``iip3`` bench, ``tests/test_measure.py`` (a known cubic and the
+       failing slopes)
+   * - 
+     - The match at 6 GHz against the noise at 3.1 GHz. More gm in M1 lowers
+       the noise but raises the gate boost near 6 GHz, where the gain to
+       ``outd`` also lags, so M3 stops cancelling conductance there.
+     - serious
+     - A smaller M1, a 3 nH transformer, a weak saturated M3 and a mostly
+       inductive drain load. The five sizing attempts are in
+       ``doc/failures.md``.
+     - ``ac`` and ``noise`` benches at every corner, crossings
+   * - 
+     - M1 and M2 headroom at ss_cold: M1 had 87 mV over Vdsat in the first
+       cut and 34 mV in the first trial with more current.
+     - serious
+     - vb2 is set close to the supply and M2 has spare headroom, so M1
+       keeps about 90 mV over Vdsat at ss_cold.
+     - operating points of the ``power`` bench at ss_cold, crossings at
+       1.08 V
