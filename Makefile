@@ -9,10 +9,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lna_cg lna_cascode lna_feedback lna_follower lna_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ac noise sparam step iip3 wake power pd
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/lna_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists venv benches design test pytest signoff clean
+.DELETE_ON_ERROR:
+
+.PHONY: all netlists venv layout benches design test pytest signoff clean
 
 all: benches
 
@@ -34,6 +38,20 @@ build/xschem/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
 
+# Magic draws the core and writes its GDS, then EXTBlock goes over the rppd bodies.
+# Stale .mag files in the folder would be read back in place of the new cells.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/lna_core.tcl layout/extblock.py $(PYTHON)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { grep -v '^ ' magic.log | tail -20; exit 1; }
+	@grep '^lna_core:' $(@D)/magic.log
+	$(PYTHON) layout/extblock.py $@ $@
+
+doc/lna_core_layout.png: $(LAYOUT) doc/lna_core_layout.py
+	klayout -zz -r doc/lna_core_layout.py -rd gds=$(LAYOUT) -rd png=$@
+
 benches: netlists venv
 	@echo "Figures at tt, schematic"
 	@for bench in $(BENCHES); do \
@@ -51,7 +69,7 @@ design: netlists venv
 pytest: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv
+signoff: netlists venv layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@grep -v -e '^#' -e '^$$' signoff/pending

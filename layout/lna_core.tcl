@@ -1,0 +1,925 @@
+# Layout of lna_core from the kit's device generators. Run by `make layout` in build/layout.
+
+# Device table
+#
+# Rows are listed from the bottom up. Within a row, slots 0, 1, 2 ... are placed from the
+# left edge of the row zone and slots -1, -2 ... from its right edge.
+# MOS (nmos, pmos): w is the total width in um as in the netlist, nf the finger count,
+# strips the nets of the source and drain strips from the left, repeated to nf + 1 strips.
+# Matched cells (nmos_iso, pmos_iso) draw each finger on its own diffusion: w is the width
+# of one finger and strips gives two nets a finger, dummies included.
+# Resistors (rppd, rsil): strips is {top bottom}. MIMs (cmim): strips is {top-plate
+# bottom-plate}, the row is a MIM column and the slot its place in it.
+
+set rows {n_logic p_logic p_mirror p_boost1 p_boost2 p_boost3 p_boost4 n_mirror n_replica
+    r_long r_short r_rf rf_a rf_b r_top}
+
+set devices {
+    {MEN1N  nmos  0.5    0.13 1   n_logic  0   en      {vss en_b}}
+    {MEN2N  nmos  2      0.13 1   n_logic  1   en_b    {vss en_i}}
+    {MDLYR  nmos  2      0.13 1   n_logic  2   en_b    {vss dly}}
+    {MDL1N  nmos  0.5    0.13 1   n_logic  3   dly     {vss dly_b}}
+    {MDL2N  nmos  0.5    0.13 1   n_logic  4   dly_b   {vss dly_i}}
+    {MNR1N  nmos  0.5    0.13 1   n_logic  5   en_b    {vss bst0}}
+    {MNR2N  nmos  0.5    0.13 1   n_logic  6   dly_i   {vss bst0}}
+    {MBS1N  nmos  3      0.13 1   n_logic  7   bst0    {vss bst_b}}
+    {MBS2N  nmos  8      0.13 2   n_logic  8   bst_b   {vss bst}}
+    {MBS3N  nmos  1      0.5  1   n_logic  9   bst     {vss bdl_b}}
+    {MBS4N  nmos  6      0.13 2   n_logic  10  bdl_b   {vss bstd}}
+    {MBS5N  nmos  3      0.13 1   n_logic  11  bstd    {vss bstd_b}}
+    {MGBN   nmos  2      0.13 1   n_logic  12  bst     {gn1b iref}}
+    {MGBD   nmos  1      0.13 1   n_logic  13  bstd_b  {vss gn1b}}
+    {MTBN   nmos  4      0.13 1   n_logic  14  bst     {vpbb vpb}}
+    {MSN0   nmos  4      0.13 1   n_logic  15  en_i    {vss ns0}}
+    {MSN1   nmos  2      0.13 1   n_logic  16  en_i    {vss ns1}}
+    {MN1C   nmos  1      0.13 1   n_logic  17  en_i    {nc1 vpb}}
+    {MS2    nmos  2      0.13 1   n_logic  18  en_i    {vss t2}}
+    {MS4    nmos  2      0.13 1   n_logic  19  en_i    {vss t4}}
+    {MPD1   nmos  2      0.13 1   n_logic  20  en_b    {vss vb1}}
+    {MPD2   nmos  2      0.13 1   n_logic  21  en_b    {vss vb2}}
+    {MPD3   nmos  2      0.13 1   n_logic  22  en_b    {vss vb3}}
+    {MPD4   nmos  2      0.13 1   n_logic  23  en_b    {vss vb4}}
+    {MPDn   nmos  2      0.13 1   n_logic  24  en_b    {vss vbn}}
+
+    {MEN1P  pmos  1      0.13 1   p_logic  0   en      {vdd en_b}}
+    {MEN2P  pmos  4      0.2  1   p_logic  1   en_b    {vdd en_i}}
+    {MDL1P  pmos  1.5    0.13 1   p_logic  2   dly     {vdd dly_b}}
+    {MDL2P  pmos  1      0.13 1   p_logic  3   dly_b   {vdd dly_i}}
+    {MNR1P  pmos  2      0.13 1   p_logic  4   en_b    {vdd nor_m}}
+    {MNR2P  pmos  2      0.13 1   p_logic  5   dly_i   {nor_m bst0}}
+    {MBS1P  pmos  6      0.13 2   p_logic  6   bst0    {vdd bst_b}}
+    {MBS2P  pmos  16     0.2  4   p_logic  7   bst_b   {vdd bst}}
+    {MBS3P  pmos  2      0.5  1   p_logic  8   bst     {vdd bdl_b}}
+    {MBS4P  pmos  12     0.2  3   p_logic  9   bdl_b   {vdd bstd}}
+    {MBS5P  pmos  12     0.13 3   p_logic  10  bstd    {vdd bstd_b}}
+    {MGBP   pmos  4      0.13 1   p_logic  11  bst_b   {gn1b iref}}
+    {MPUP   pmos  1      0.13 1   p_logic  12  en_i    {vdd vpb}}
+    {MPUB   pmos  2      0.13 1   p_logic  13  bstd    {vdd vpbb}}
+    {MTBP   pmos  8      0.13 2   p_logic  14  bst_b   {vpbb vpb}}
+    {MD1    pmos  4      0.13 2   p_logic  15  en_b    {p1 r1}}
+    {MD2    pmos  4      0.13 2   p_logic  16  en_b    {p2 r2}}
+    {MD3    pmos  2      0.13 1   p_logic  17  en_b    {p3 vb3}}
+    {MD4    pmos  4      0.13 2   p_logic  18  en_b    {p4 vb4}}
+    {MDn    pmos  2      0.13 1   p_logic  19  en_b    {pn rn}}
+
+    {XMP    pmos_iso 2   0.3  -   p_mirror 0   vpb     {[interdigitate vpb {5 vdd vpb} {24 vdd p1} {13 vdd p3}]}}
+    {MP2    pmos  16     0.3  8   p_mirror 1   vpb     {vdd p2}}
+    {MP4    pmos  32     0.3  16  p_mirror 2   vpb     {vdd p4}}
+    {MPn    pmos  16     0.3  8   p_mirror 3   vpb     {vdd pn}}
+    {MT1P   pmos  40     0.13 10  p_mirror 4   bst_b   {vb1 rb1}}
+    {MT2P   pmos  16     0.13 4   p_mirror 5   bst_b   {vb2 rb2}}
+    {MT3P   pmos  16     0.13 4   p_mirror 6   bst_b   {vb3 rb3}}
+    {MT4P   pmos  16     0.13 4   p_mirror 7   bst_b   {vb4 rb4}}
+    {MTnP   pmos  16     0.13 4   p_mirror 8   bst_b   {vbn rbn}}
+
+    {MP1B   pmos  336    0.3  168 p_boost1 0   vpbb    {vdd pb1}}
+    {MP0B   pmos  310    0.3  155 p_boost2 0   vpbb    {vdd vpbb}}
+    {MD1B   pmos  28     0.13 14  p_boost2 1   bstd_b  {pb1 rb1}}
+    {MP4B   pmos  224    0.3  112 p_boost3 0   vpbb    {vdd pb4}}
+    {MP2B   pmos  112    0.3  56  p_boost3 1   vpbb    {vdd pb2}}
+    {MP3B   pmos  182    0.3  91  p_boost4 0   vpbb    {vdd pb3}}
+    {MPnB   pmos  112    0.3  56  p_boost4 1   vpbb    {vdd pbn}}
+    {MD2B   pmos  28     0.13 14  p_boost4 2   bstd_b  {pb2 rb2}}
+    {MD3B   pmos  14     0.13 7   p_boost4 3   bstd_b  {pb3 rb3}}
+    {MD4B   pmos  28     0.13 14  p_boost3 2   bstd_b  {pb4 rb4}}
+    {MDnB   pmos  14     0.13 7   p_boost4 4   bstd_b  {pbn rbn}}
+
+    {XMN    nmos_iso 2   0.3  -   n_mirror 0   iref    {[interdigitate iref {2 nd0 iref} {1 nd1 nc1}]}}
+    {MN1BC  nmos  31     0.13 15  n_mirror 1   bstd    {nc1B vpbb}}
+    {MN1B   nmos  62     0.3  31  n_mirror 2   gn1b    {nd1B nc1B}}
+    {MSN1B  nmos  62     0.13 15  n_mirror 3   en_i    {vss ns1B}}
+    {MT1N   nmos  20     0.13 5   n_mirror 4   bst     {vb1 rb1}}
+    {MT2N   nmos  8      0.13 2   n_mirror 5   bst     {vb2 rb2}}
+    {MT3N   nmos  8      0.13 2   n_mirror 6   bst     {vb3 rb3}}
+    {MT4N   nmos  8      0.13 2   n_mirror 7   bst     {vb4 rb4}}
+    {MTnN   nmos  8      0.13 2   n_mirror 8   bst     {vbn rbn}}
+
+    {MC1    nmos  3.3    0.13 2   n_replica 0  r2      {d1 r1}}
+    {MR1    nmos  6.152  0.13 2   n_replica 1  r1      {s1 d1}}
+    {MC1B   nmos  23.1   0.13 14  n_replica 2  r2      {db1 rb1}}
+    {MR1B   nmos  43.064 0.13 14  n_replica 3  vb1     {sb1 db1}}
+    {MR2    nmos  1.1    0.13 1   n_replica 4  r2      {s2 r2}}
+    {MR2B   nmos  7.7    0.13 7   n_replica 5  rb2     {sb2 rb2}}
+    {MS2B   nmos  14     0.13 7   n_replica 6  bstd    {vss tb2}}
+    {MR3    nmos  1.113  0.2  1   n_replica 7  vb3     {s3 vb3}}
+    {MR3B   nmos  7.791  0.2  7   n_replica 8  vb3     {sb3 rb3}}
+    {MR4    nmos  1.376  0.13 1   n_replica 9  vb4     {s4 vb4}}
+    {MR4B   nmos  9.632  0.13 7   n_replica 10 rb4     {sb4 rb4}}
+    {MS4B   nmos  14     0.13 7   n_replica 11 bstd    {vss tb4}}
+    {MRn    nmos  0.663  0.4  1   n_replica 12 rn      {vss rn}}
+    {MRnB   nmos  4.641  0.4  7   n_replica 13 vbn     {vss rbn}}
+
+    {RS2    rppd  1      42.0096 - r_long 0  -       {s2 t2}}
+    {RS2B   rppd  7      42.0096 - r_long 1  -       {sb2 tb2}}
+    {RF2    rppd  1      38.3269 - r_long 2  -       {r2 vb2}}
+    {RDLY   rppd  0.5    38.5    - r_long 3  -       {en_i dly}}
+    {RN0    rppd  2      21.6923 - r_long 4  -       {nd0 ns0}}
+    {RN1    rppd  1      21.6923 - r_long 5  -       {nd1 ns1}}
+    {RN1B   rppd  31     21.6923 - r_long 6  -       {nd1B ns1B}}
+    {RFn    rppd  1      19.0962 - r_long 7  -       {rn vbn}}
+    {RS4    rppd  1      17.2452 - r_long 8  -       {s4 t4}}
+    {RS4B   rppd  7      17.2452 - r_long 9  -       {sb4 tb4}}
+    {RS1    rppd  4      0.884615 - r_short 0 -      {s1 vss}}
+    {RS1B   rppd  28     0.884615 - r_short 1 -      {sb1 vss}}
+    {RF1    rppd  1      3.71154 - r_short 2 -       {r1 vb1}}
+    {RS3    rppd  4      1.74704 - r_short 3 -       {s3 vss}}
+    {RS3B   rppd  28     1.74704 - r_short 4 -       {sb3 vss}}
+
+    {RG     rsil  1      2.7     - r_rf   0  -       {gate g1}}
+    {RB3    rppd  0.5    15.5    - r_rf   1  -       {g3 vb3}}
+    {RB4    rppd  0.5    19.3    - r_rf   2  -       {g4 vb4}}
+    {M3     nmos  7.5    0.2  3   rf_a    0  g3      {d3 in}}
+    {M1     nmos  80     0.13 30  rf_a    1  gate    {in x}}
+    {M5     nmos  30     0.4  12  rf_a    2  vbn     {vss out}}
+    {M4     nmos  27.5   0.13 11  rf_a    3  g4      {out vdd}}
+    {M2     nmos  40     0.13 16  rf_b    0  vb2     {y outd}}
+    {RD2    rppd  3      2.17    - r_top  0  -       {pk outd}}
+    {RD3    rppd  1      7.56    - r_top  1  -       {vdd d3}}
+
+    {CC3    cmim  20     20      - mim_left  0 -     {outd g3}}
+    {CC4    cmim  18.2   18.2    - mim_left  1 -     {outd g4}}
+    {CD3    cmim  3.4    3.4     - mim_left  2 -     {d3 vss}}
+    {CD1    cmim  64.3   64.3    - mim_left  3 -     {vb1 vss}}
+    {CDLY   cmim  25.8   25.8    - mim_right 0 -     {dly vss}}
+    {CDn    cmim  36.5   36.5    - mim_right 1 -     {vbn vss}}
+    {CD4B   cmim  25.8   25.8    - mim_right 2 -     {vb4 vss}}
+    {CD3B   cmim  25.8   25.8    - mim_right 3 -     {vb3 vss}}
+    {CD2    cmim  31.6   31.6    - mim_right 4 -     {vb2 vss}}
+}
+
+# Pins by edge
+set pins {
+    left   {in g1 vb1}
+    top    {x y pk}
+    right  {out}
+    bottom {en iref vdd vss}
+}
+
+# RF rows and nets get substrate ties on both sides of the devices
+set rf_rows {rf_a rf_b}
+
+# Layout rules in grid units of 5 nm
+set G 200
+set track_pitch 112
+set track_width 60
+set column_pitch 120
+set device_gap 120
+set resistor_gap 240
+set tap_height 60
+set tap_gap 80
+set gate_drop 80
+set channel_margin 120
+set mim_gap 600
+set lane_pitch 400
+
+# Helpers
+
+proc u {value} { return [expr {int(round($value * $::G))}] }
+proc um {grid} { return [format %.3fum [expr {$grid / double($::G)}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc via {layer x y {half 20}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc port_label {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make
+}
+
+proc interdigitate {dummy args} {
+    set total 0
+    foreach spec $args { incr total [lindex $spec 0] }
+    set placed [lrepeat [llength $args] 0]
+    set strips [list $dummy $dummy]
+    for {set i 0} {$i < $total} {incr i} {
+        set best -1
+        set best_deficit -1e9
+        for {set j 0} {$j < [llength $args]} {incr j} {
+            lassign [lindex $args $j] count source drain
+            if {[lindex $placed $j] >= $count} continue
+            set deficit [expr {$count * ($i + 0.5) / $total - [lindex $placed $j]}]
+            if {$deficit > $best_deficit + 1e-9} {
+                set best $j
+                set best_deficit $deficit
+            }
+        }
+        lassign [lindex $args $best] count source drain
+        if {[lindex $placed $best] % 2 == 0} {
+            lappend strips $source $drain
+        } else {
+            lappend strips $drain $source
+        }
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+    }
+    lappend strips $dummy $dummy
+    return $strips
+}
+
+proc bbox_of {rects} {
+    set x0 1e12; set y0 1e12; set x1 -1e12; set y1 -1e12
+    foreach r $rects {
+        lassign $r a b c d
+        if {$a < $x0} { set x0 $a }
+        if {$b < $y0} { set y0 $b }
+        if {$c > $x1} { set x1 $c }
+        if {$d > $y1} { set y1 $d }
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Rectangles of a generated cell by layer, in grid units of the cell
+proc read_mag {file} {
+    set handle [open $file]
+    set scale 2
+    set layer ""
+    set layers [dict create]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {2 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            if {$layer ne "checkpaint"} {
+                dict lappend layers $layer [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
+                    [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
+            }
+        }
+    }
+    close $handle
+    return $layers
+}
+
+proc layer_rects {layers names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $layers $name]} { lappend rects {*}[dict get $layers $name] }
+    }
+    return $rects
+}
+
+proc all_rects {layers {skip {}}} {
+    set rects {}
+    dict for {name list} $layers {
+        if {$name ni $skip} { lappend rects {*}$list }
+    }
+    return $rects
+}
+
+# Strips of a generated MOS are the metal2 columns over the channel, its gate pads the
+# metal1 below it.
+proc mos_geometry {layers} {
+    lassign [bbox_of [layer_rects $layers {nmos pmos}]] gx0 gy0 gx1 gy1
+    set pieces {}
+    foreach r [layer_rects $layers {metal2 via1}] {
+        if {[lindex $r 3] > $gy0} { lappend pieces $r }
+    }
+    set strips {}
+    set current {}
+    foreach r [lsort -integer -index 0 $pieces] {
+        lassign $r x0 y0 x1 y1
+        if {$current ne "" && $x0 <= [lindex $current 1]} {
+            lset current 1 [expr {max([lindex $current 1], $x1)}]
+            lset current 2 [expr {max([lindex $current 2], $y1)}]
+        } else {
+            if {$current ne ""} { lappend strips $current }
+            set current [list $x0 $x1 $y1]
+        }
+    }
+    if {$current ne ""} { lappend strips $current }
+    set gate_m1 {}
+    foreach r [layer_rects $layers {metal1 polycont via1}] {
+        if {[lindex $r 3] <= $gy0} { lappend gate_m1 $r }
+    }
+    return [dict create strips $strips gate_m1 [bbox_of $gate_m1]]
+}
+
+proc res_geometry {layers} {
+    lassign [bbox_of [layer_rects $layers {ppolyres npolyres xpolyres}]] bx0 by0 bx1 by1
+    set top {}
+    set bottom {}
+    foreach r [layer_rects $layers {metal2 via1}] {
+        if {[lindex $r 1] >= $by1} { lappend top $r } else { lappend bottom $r }
+    }
+    return [dict create top [bbox_of $top] bottom [bbox_of $bottom] body [list $bx0 $by0 $bx1 $by1]]
+}
+
+proc cap_geometry {layers} {
+    return [dict create plate [bbox_of [layer_rects $layers metal5]] \
+        contact [bbox_of [layer_rects $layers mimcapcontact]]]
+}
+
+# Generate every device once in a scratch cell and measure it
+
+drc off
+load scratch
+set generators {nmos sg13_lv_nmos pmos sg13_lv_pmos nmos_iso sg13_lv_nmos pmos_iso sg13_lv_pmos
+    rppd rppd rsil rsil cmim cap_cmim}
+
+set scratch_x 0
+set def_owner [dict create]
+foreach entry $devices {
+    lassign $entry name kind w l nf row slot gate strips
+    set strips [subst -nobackslashes -novariables $strips]
+    set generator sg13g2::[dict get $generators $kind]
+    box ${scratch_x}um 0um ${scratch_x}um 0um
+    incr scratch_x 400
+    switch $kind {
+        nmos - pmos {
+            # A finger of odd 5 nm steps lands off grid at both edges and grows by 5 nm,
+            # which is over 1 % at 0.66 um, so fingers are rounded to 10 nm.
+            set finger [expr {round(100.0 * $w / $nf) / 100.0}]
+            set params [list w $finger l $l nf $nf m 1 guard 0 topc 0 botc 1 viagate 0]
+            set strips [lrange [lrepeat [expr {$nf + 1}] {*}$strips] 0 $nf]
+        }
+        nmos_iso - pmos_iso {
+            set nf [expr {[llength $strips] / 2}]
+            set params [list w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 viagate 0 doverlap 0]
+        }
+        rppd - rsil { set params [list w $w l $l m 1 bar 0 guard 0] }
+        cmim {
+            # The generator stops at 30 um a side, the kit's rules do not.
+            set params [list w $w l $l wmax 100 lmax 100]
+        }
+    }
+    # The generator names its cells by a hash of the parameter values, which collides
+    # (w 3 nf 1 and w 4 nf 5 gave one name, and the second device was drawn into the
+    # first cell). The device name as an extra value keeps the hashes apart.
+    magic::gencell $generator $name {*}$params tag $name
+    set def [instance list celldef $name]
+    if {[dict exists $def_owner $def]} { error "$name: cell $def already holds [dict get $def_owner $def]" }
+    dict set def_owner $def $name
+    writeall force $def
+    set layers [read_mag $def.mag]
+    set info [dict create name $name kind $kind row $row slot $slot gate $gate nets $strips def $def]
+    dict set info bbox [bbox_of [all_rects $layers]]
+    dict set info core [bbox_of [all_rects $layers {nwell pwell}]]
+    switch $kind {
+        nmos - pmos - nmos_iso - pmos_iso {
+            set info [dict merge $info [mos_geometry $layers]]
+            if {[llength [dict get $info strips]] != [llength $strips]} {
+                error "$name: [llength [dict get $info strips]] strips drawn, [llength $strips] nets given"
+            }
+        }
+        rppd - rsil { set info [dict merge $info [res_geometry $layers]] }
+        cmim { set info [dict merge $info [cap_geometry $layers]] }
+    }
+    dict set geometry $name $info
+}
+
+# Row placement, each row from its slots
+
+proc row_kind {row} {
+    set kinds {}
+    foreach {name info} $::geometry {
+        if {[dict get $info row] eq $row} { lappend kinds [dict get $info kind] }
+    }
+    if {[lsearch -regexp $kinds {^(rppd|rsil)$}] >= 0} { return res }
+    if {[lsearch -regexp $kinds {^pmos}] >= 0} { return pmos }
+    return nmos
+}
+
+set row_left 300
+set row_devices [dict create]
+set zone_right 0
+foreach row $rows {
+    set members {}
+    foreach {name info} $geometry {
+        if {[dict get $info row] eq $row} { lappend members [list $name [dict get $info slot]] }
+    }
+    set left {}
+    set right {}
+    foreach member [lsort -integer -index 1 $members] {
+        if {[lindex $member 1] >= 0} { lappend left [lindex $member 0] } else { lappend right [lindex $member 0] }
+    }
+    dict set row_devices $row [list $left $right]
+    set gap [expr {[row_kind $row] eq "res" ? $resistor_gap : $device_gap}]
+    set width 0
+    foreach name [concat $left $right] {
+        lassign [dict get $geometry $name core] x0 y0 x1 y1
+        incr width [expr {$x1 - $x0 + $gap}]
+    }
+    if {$row_left + $width > $zone_right} { set zone_right [expr {$row_left + $width}] }
+}
+set zone_right [expr {$zone_right + 300}]
+
+foreach row $rows {
+    lassign [dict get $row_devices $row] left right
+    set gap [expr {[row_kind $row] eq "res" ? $resistor_gap : $device_gap}]
+    set x $row_left
+    foreach name $left {
+        lassign [dict get $geometry $name core] x0 y0 x1 y1
+        dict set geometry $name x [expr {$x - $x0}]
+        set x [expr {$x + $x1 - $x0 + $gap}]
+    }
+    set x [expr {$zone_right - 300}]
+    foreach name $right {
+        lassign [dict get $geometry $name core] x0 y0 x1 y1
+        set x [expr {$x - ($x1 - $x0)}]
+        dict set geometry $name x [expr {$x - $x0}]
+        set x [expr {$x - $gap}]
+    }
+}
+
+# Row heights: MOS rows align their gate pads, resistor rows their bottom edges.
+# Each MOS row has a tap row below it and one above.
+
+foreach row $rows {
+    lassign [dict get $row_devices $row] left right
+    set names [concat $left $right]
+    set kind [row_kind $row]
+    set below 0
+    set above 0
+    set extent_x0 1e12
+    set extent_x1 -1e12
+    foreach name $names {
+        set info [dict get $geometry $name]
+        lassign [dict get $info core] x0 y0 x1 y1
+        set gx [dict get $info x]
+        if {$gx + $x0 < $extent_x0} { set extent_x0 [expr {$gx + $x0}] }
+        if {$gx + $x1 > $extent_x1} { set extent_x1 [expr {$gx + $x1}] }
+        if {$kind eq "res"} {
+            set ref $y0
+        } else {
+            set ref [lindex [dict get $info gate_m1] 1]
+        }
+        dict set geometry $name ref $ref
+        if {$ref - $y0 > $below} { set below [expr {$ref - $y0}] }
+        if {$y1 - $ref > $above} { set above [expr {$y1 - $ref}] }
+    }
+    if {$kind eq "res"} {
+        set height [expr {$below + $above}]
+        dict set row_info $row [dict create kind $kind ref_offset $below height $height \
+            x0 $extent_x0 x1 $extent_x1]
+    } else {
+        if {$below < $gate_drop} { set below $gate_drop }
+        set tap [expr {$tap_height + $tap_gap}]
+        dict set row_info $row [dict create kind $kind ref_offset [expr {$tap + $below}] \
+            height [expr {2 * $tap + $below + $above}] x0 $extent_x0 x1 $extent_x1 \
+            core_below $below core_above $above]
+    }
+}
+
+# Nets of each half channel. Channel c lies below row c. Up pins (strips, top terminals,
+# top taps) use the lower half of the channel above their row and down pins (gates,
+# bottom terminals, bottom taps) the upper half of the channel below it, so a metal2 stub
+# never crosses another one.
+
+proc tap_net {kind} { return [expr {$kind eq "pmos" ? "vdd" : "vss"}] }
+
+set row_count [llength $rows]
+for {set c 0} {$c <= $row_count} {incr c} {
+    dict set half_nets $c,lo {}
+    dict set half_nets $c,hi {}
+}
+set r 0
+foreach row $rows {
+    set kind [dict get $row_info $row kind]
+    lassign [dict get $row_devices $row] left right
+    set up {}
+    set down {}
+    foreach name [concat $left $right] {
+        set info [dict get $geometry $name]
+        if {[dict get $info kind] in {rppd rsil}} {
+            lappend up [lindex [dict get $info nets] 0]
+            lappend down [lindex [dict get $info nets] 1]
+        } else {
+            lappend up {*}[dict get $info nets]
+            lappend down [dict get $info gate]
+        }
+    }
+    if {$kind ne "res"} {
+        lappend up [tap_net $kind]
+        lappend down [tap_net $kind]
+    }
+    dict set half_nets [expr {$r + 1}],lo [lsort -unique $up]
+    dict set half_nets $r,hi [lsort -unique $down]
+    incr r
+}
+
+# Channel tracks and row heights
+
+set y 0
+for {set c 0} {$c <= $row_count} {incr c} {
+    set ty [expr {$y + $channel_margin}]
+    foreach half {lo hi} {
+        foreach net [dict get $half_nets $c,$half] {
+            dict set track $c,$half $net $ty
+            incr ty $track_pitch
+        }
+    }
+    set top [expr {$ty - $track_pitch + $channel_margin}]
+    if {$top < $y + 2 * $channel_margin} { set top [expr {$y + 2 * $channel_margin}] }
+    dict set channel_span $c [list $y $top]
+    if {$c < $row_count} {
+        set row [lindex $rows $c]
+        dict set row_info $row y0 $top
+        set y [expr {$top + [dict get $row_info $row height]}]
+        dict set row_info $row y1 $y
+    } else {
+        set stack_top $top
+    }
+}
+
+# Device origins
+
+foreach row $rows {
+    lassign [dict get $row_devices $row] left right
+    set base [expr {[dict get $row_info $row y0] + [dict get $row_info $row ref_offset]}]
+    foreach name [concat $left $right] {
+        dict set geometry $name y [expr {$base - [dict get $geometry $name ref]}]
+    }
+}
+
+# MIM columns: the left one hangs from the top of the rows, the right one stands on the
+# bottom. Each MIM has its own pair of metal4 lanes between the column and the rows.
+
+set mims {left {} right {}}
+foreach {name info} $geometry {
+    if {[dict get $info kind] eq "cmim"} {
+        set side [string range [dict get $info row] 4 end]
+        dict lappend mims $side [list $name [dict get $info slot]]
+    }
+}
+foreach side {left right} {
+    set list {}
+    foreach item [lsort -integer -index 1 [dict get $mims $side]] { lappend list [lindex $item 0] }
+    dict set mims $side $list
+}
+set lane_zone_left [expr {200 + [llength [dict get $mims left]] * $lane_pitch + 200}]
+set lane_zone_right [expr {200 + [llength [dict get $mims right]] * $lane_pitch + 200}]
+set mim_edge_left [expr {-$lane_zone_left - 200}]
+set mim_edge_right [expr {$zone_right + $lane_zone_right + 200}]
+
+set cell_x0 $mim_edge_left
+set cell_x1 $mim_edge_right
+set cell_y0 0
+set cell_y1 $stack_top
+
+set y $stack_top
+set k 0
+foreach name [dict get $mims left] {
+    lassign [dict get $geometry $name plate] px0 py0 px1 py1
+    dict set geometry $name x [expr {$mim_edge_left - $px1}]
+    dict set geometry $name y [expr {$y - $py1}]
+    dict set geometry $name lanes [list [expr {$mim_edge_left + 200 + $k * $lane_pitch}] \
+        [expr {$mim_edge_left + 400 + $k * $lane_pitch}]]
+    dict set geometry $name facing 1
+    if {$mim_edge_left - ($px1 - $px0) < $cell_x0} { set cell_x0 [expr {$mim_edge_left - ($px1 - $px0)}] }
+    set y [expr {$y - ($py1 - $py0) - $mim_gap}]
+    if {$y < $cell_y0} { set cell_y0 $y }
+    incr k
+}
+set y 0
+set k 0
+foreach name [dict get $mims right] {
+    lassign [dict get $geometry $name plate] px0 py0 px1 py1
+    dict set geometry $name x [expr {$mim_edge_right - $px0}]
+    dict set geometry $name y [expr {$y - $py0}]
+    dict set geometry $name lanes [list [expr {$mim_edge_right - 200 - $k * $lane_pitch}] \
+        [expr {$mim_edge_right - 400 - $k * $lane_pitch}]]
+    dict set geometry $name facing -1
+    if {$mim_edge_right + ($px1 - $px0) > $cell_x1} { set cell_x1 [expr {$mim_edge_right + ($px1 - $px0)}] }
+    set y [expr {$y + ($py1 - $py0) + $mim_gap}]
+    if {$y > $cell_y1} { set cell_y1 $y }
+    incr k
+}
+set cell_x0 [expr {$cell_x0 - 200}]
+set cell_x1 [expr {$cell_x1 + 200}]
+
+# Stubs: every strip, gate, terminal and tap reaches its track with metal2
+
+proc add_stub {half net x half_width y_from} {
+    global stubs
+    dict lappend stubs "$half $net" [list $x $half_width $y_from]
+}
+
+set stubs [dict create]
+set r 0
+foreach row $rows {
+    set rinfo [dict get $row_info $row]
+    set kind [dict get $rinfo kind]
+    lassign [dict get $row_devices $row] left right
+    set up [expr {$r + 1}],lo
+    set down $r,hi
+    foreach name [concat $left $right] {
+        set info [dict get $geometry $name]
+        set ox [dict get $info x]
+        set oy [dict get $info y]
+        if {[dict get $info kind] in {rppd rsil}} {
+            lassign [dict get $info nets] top_net bottom_net
+            lassign [dict get $info top] x0 y0 x1 y1
+            add_stub $up $top_net [expr {$ox + ($x0 + $x1) / 2}] 30 [expr {$oy + $y0}]
+            lassign [dict get $info bottom] x0 y0 x1 y1
+            add_stub $down $bottom_net [expr {$ox + ($x0 + $x1) / 2}] 30 [expr {$oy + $y1}]
+        } else {
+            foreach strip [dict get $info strips] net [dict get $info nets] {
+                lassign $strip x0 x1 ytop
+                add_stub $up $net [expr {$ox + ($x0 + $x1) / 2}] [expr {($x1 - $x0) / 2}] [expr {$oy + $ytop - 20}]
+            }
+            lassign [dict get $info gate_m1] x0 y0 x1 y1
+            add_stub $down [dict get $info gate] [expr {$ox + ($x0 + $x1) / 2}] 20 [expr {$oy + $y0 - $gate_drop + 60}]
+        }
+    }
+    if {$kind ne "res"} {
+        set net [tap_net $kind]
+        foreach x [list [expr {[dict get $rinfo x0] - 120}] [expr {[dict get $rinfo x1] + 120}]] {
+            add_stub $up $net $x 20 [expr {[dict get $rinfo y1] - $tap_height / 2 - 30}]
+            add_stub $down $net $x 20 [expr {[dict get $rinfo y0] + $tap_height / 2 + 30}]
+        }
+    }
+    incr r
+}
+
+proc track_y {half net} { return [dict get $::track $half $net] }
+
+proc halves_of {net} {
+    set list {}
+    dict for {half nets} $::half_nets {
+        if {$net in $nets} { lappend list $half }
+    }
+    return $list
+}
+
+# MIM terminals and edge pins join the nearest half channel that already holds their net
+
+set attachments [dict create]
+foreach side {left right} {
+    foreach name [dict get $mims $side] {
+        set info [dict get $geometry $name]
+        lassign [dict get $info plate] px0 py0 px1 py1
+        set tab_y [expr {[dict get $info y] + ($py0 + $py1) / 2}]
+        dict set geometry $name tab_y $tab_y
+        set chosen {}
+        foreach net [dict get $info nets] lane [lreverse [dict get $info lanes]] {
+            set best {}
+            foreach half [halves_of $net] {
+                set distance [expr {abs([track_y $half $net] - $tab_y)}]
+                if {$best eq "" || $distance < [lindex $best 1]} { set best [list $half $distance] }
+            }
+            if {$best eq ""} { error "$name: net $net has no other terminal" }
+            dict lappend attachments "[lindex $best 0] $net" $lane
+            lappend chosen [lindex $best 0]
+        }
+        dict set geometry $name halves $chosen
+    }
+}
+
+set edge_halves [dict create]
+foreach side {left right} {
+    foreach net [dict get $pins $side] {
+        set half ""
+        foreach candidate [halves_of $net] {
+            if {$half eq "" || [track_y $candidate $net] > [track_y $half $net]} { set half $candidate }
+        }
+        dict set edge_halves $net $half
+        dict lappend attachments "$half $net" [expr {$side eq "left" ? $cell_x0 : $cell_x1}]
+    }
+}
+
+# Columns: metal4 joins the tracks of a net in different half channels and carries the
+# top and bottom pins to the edge. vss and vdd get a column at each end of the row zone.
+
+set columns {}
+proc column_free {x y0 y1} {
+    foreach column $::columns {
+        lassign $column net cx cy0 cy1
+        if {abs($cx - $x) < $::column_pitch && $cy0 < $y1 + 100 && $y0 < $cy1 + 100} { return 0 }
+    }
+    return 1
+}
+
+set column_nets {}
+foreach net [lsort -unique [concat {*}[dict values $half_nets]]] {
+    set halves [halves_of $net]
+    set edge ""
+    foreach side {top bottom} {
+        if {$net in [dict get $pins $side]} { set edge $side }
+    }
+    if {[llength $halves] < 2 && $edge eq ""} continue
+    set ys {}
+    foreach half $halves { lappend ys [track_y $half $net] }
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 30}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 30}]
+    if {$edge eq "top"} { set y1 $cell_y1 }
+    if {$edge eq "bottom"} { set y0 $cell_y0 }
+    lappend column_nets [list $net $y0 $y1]
+}
+
+set power_x [dict create vss {60 -60} vdd {180 -180}]
+foreach item $column_nets {
+    lassign $item net y0 y1
+    if {[dict exists $power_x $net]} {
+        foreach offset [dict get $power_x $net] {
+            set x [expr {$offset > 0 ? $offset : $zone_right + $offset}]
+            lappend columns [list $net $x $y0 $y1]
+        }
+    }
+}
+foreach item $column_nets {
+    lassign $item net y0 y1
+    if {[dict exists $power_x $net]} continue
+    set xs {}
+    dict for {key stub_list} $stubs {
+        if {[lindex $key 1] eq $net} { foreach stub $stub_list { lappend xs [lindex $stub 0] } }
+    }
+    set xs [lsort -integer $xs]
+    set want [lindex $xs [expr {[llength $xs] / 2}]]
+    set found ""
+    for {set step 0} {$step < 4000} {incr step} {
+        foreach sign {1 -1} {
+            set x [expr {(($want + $sign * $step * $column_pitch / 2) / 20) * 20}]
+            if {$x < 300 || $x > $zone_right - 300} continue
+            if {[column_free $x $y0 $y1]} { set found $x; break }
+        }
+        if {$found ne ""} break
+    }
+    if {$found eq ""} { error "no column left for $net" }
+    lappend columns [list $net $found $y0 $y1]
+}
+
+# Drawing
+
+load lna_core
+box 0um 0um 0um 0um
+
+foreach {name info} $geometry {
+    box [um [dict get $info x]] [um [dict get $info y]] [um [dict get $info x]] [um [dict get $info y]]
+    getcell [dict get $info def] child 0 0
+    identify $name
+}
+
+# Gate bars join the gate pads of a cell in metal1. The via to metal2 sits on a tab below
+# the bar, because the generator's own gate via comes closer than 0.21 um to the drain and
+# source metal2 of fingers under 1 um.
+
+foreach {name info} $geometry {
+    if {[dict get $info kind] ni {nmos pmos nmos_iso pmos_iso}} continue
+    set ox [dict get $info x]
+    set oy [dict get $info y]
+    lassign [dict get $info gate_m1] x0 y0 x1 y1
+    rect metal1 [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]
+    set xc [expr {$ox + ($x0 + $x1) / 2}]
+    rect metal1 [expr {$xc - 26}] [expr {$oy + $y0 - $gate_drop}] [expr {$xc + 26}] [expr {$oy + $y0 + 10}]
+    via via1 $xc [expr {$oy + $y0 - $gate_drop + 30}]
+}
+
+# Tap rows, and an n-well over each PMOS row
+
+foreach row $rows {
+    set rinfo [dict get $row_info $row]
+    set kind [dict get $rinfo kind]
+    if {$kind eq "res"} continue
+    set x0 [dict get $rinfo x0]
+    set x1 [dict get $rinfo x1]
+    if {$kind eq "pmos"} {
+        set diff nsubdiff
+        set contact nsubdiffcont
+        rect nwell [expr {$x0 - 200}] [expr {[dict get $rinfo y0] - 60}] \
+            [expr {$x1 + 200}] [expr {[dict get $rinfo y1] + 60}]
+    } else {
+        set diff psubdiff
+        set contact psubdiffcont
+    }
+    foreach ty [list [dict get $rinfo y0] [expr {[dict get $rinfo y1] - $tap_height}]] {
+        rect $diff $x0 $ty $x1 [expr {$ty + $tap_height}]
+        rect $contact [expr {$x0 + 14}] [expr {$ty + 14}] [expr {$x1 - 14}] [expr {$ty + $tap_height - 14}]
+        rect metal1 [expr {$x0 - 200}] $ty [expr {$x1 + 200}] [expr {$ty + $tap_height}]
+        foreach x [list [expr {$x0 - 120}] [expr {$x1 + 120}]] {
+            via via1 $x [expr {$ty + $tap_height / 2}]
+        }
+    }
+}
+
+# Stubs and via2
+
+dict for {key stub_list} $stubs {
+    set ty [track_y {*}$key]
+    foreach stub $stub_list {
+        lassign $stub x hw y_from
+        if {$y_from < $ty} {
+            rect metal2 [expr {$x - $hw}] $y_from [expr {$x + $hw}] [expr {$ty + 30}]
+        } else {
+            rect metal2 [expr {$x - $hw}] [expr {$ty - 30}] [expr {$x + $hw}] $y_from
+        }
+        via via2 $x $ty
+    }
+}
+
+# Trunks, one a net in each half channel
+
+dict for {half nets} $half_nets {
+    foreach net $nets {
+        set ty [track_y $half $net]
+        set xs {}
+        if {[dict exists $stubs "$half $net"]} {
+            foreach stub [dict get $stubs "$half $net"] { lappend xs [lindex $stub 0] }
+        }
+        foreach column $columns {
+            if {[lindex $column 0] eq $net} { lappend xs [lindex $column 1] }
+        }
+        if {[dict exists $attachments "$half $net"]} { lappend xs {*}[dict get $attachments "$half $net"] }
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 50}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 50}]
+        if {$x1 - $x0 < 200} { set x1 [expr {$x0 + 200}] }
+        if {[dict exists $edge_halves $net] && [dict get $edge_halves $net] eq $half} {
+            set x0 [expr {max($x0, $cell_x0)}]
+            set x1 [expr {min($x1, $cell_x1)}]
+        }
+        rect metal3 $x0 [expr {$ty - $track_width / 2}] $x1 [expr {$ty + $track_width / 2}]
+    }
+}
+
+# Columns and via3
+
+foreach column $columns {
+    lassign $column net x y0 y1
+    rect metal4 [expr {$x - 30}] $y0 [expr {$x + 30}] $y1
+    foreach half [halves_of $net] {
+        via via3 $x [track_y $half $net]
+    }
+}
+
+# MIM terminals: the bottom plate by a metal5 tab, the top plate by a TopMetal1 tab onto
+# a metal5 island, each to its lane, then metal4 to the track. via4 keeps 0.81 um from the
+# MIM and TopVia1 1.17 um from the MIM contact, hence the lane offsets.
+
+foreach side {left right} {
+    foreach name [dict get $mims $side] {
+        set info [dict get $geometry $name]
+        set ox [dict get $info x]
+        set oy [dict get $info y]
+        set facing [dict get $info facing]
+        lassign [dict get $info plate] px0 py0 px1 py1
+        lassign [dict get $info contact] cx0 cy0 cx1 cy1
+        set edge [expr {$facing > 0 ? $ox + $px1 : $ox + $px0}]
+        set contact_edge [expr {$facing > 0 ? $ox + $cx1 : $ox + $cx0}]
+        set ty [dict get $info tab_y]
+        lassign [dict get $info lanes] bottom_lane top_lane
+        lassign [dict get $info nets] top_net bottom_net
+        lassign [dict get $info halves] top_half bottom_half
+
+        rect metal5 $edge [expr {$ty - 50}] [expr {$bottom_lane + $facing * 50}] [expr {$ty + 50}]
+        via via4 $bottom_lane $ty
+
+        rect metal6 [expr {$contact_edge - $facing * 400}] [expr {$ty - 164}] \
+            [expr {$top_lane + $facing * 130}] [expr {$ty + 164}]
+        rect metal5 [expr {$top_lane - 90}] [expr {$ty - 90}] [expr {$top_lane + 90}] [expr {$ty + 90}]
+        via via5 $top_lane $ty 62
+        via via4 $top_lane $ty
+
+        foreach lane [list $bottom_lane $top_lane] net [list $bottom_net $top_net] half [list $bottom_half $top_half] {
+            set lane_y [track_y $half $net]
+            rect metal4 [expr {$lane - 30}] [expr {min($ty, $lane_y) - 30}] [expr {$lane + 30}] [expr {max($ty, $lane_y) + 30}]
+            via via3 $lane $lane_y
+        }
+    }
+}
+
+# Pins
+
+foreach net [dict get $pins left] {
+    set ty [track_y [dict get $edge_halves $net] $net]
+    port_label $net metal3 $cell_x0 [expr {$ty - 30}] [expr {$cell_x0 + 100}] [expr {$ty + 30}]
+}
+foreach net [dict get $pins right] {
+    set ty [track_y [dict get $edge_halves $net] $net]
+    port_label $net metal3 [expr {$cell_x1 - 100}] [expr {$ty - 30}] $cell_x1 [expr {$ty + 30}]
+}
+foreach side {top bottom} {
+    foreach net [dict get $pins $side] {
+        set column [lsearch -inline -index 0 $columns $net]
+        set x [lindex $column 1]
+        if {$side eq "top"} {
+            port_label $net metal4 [expr {$x - 30}] [expr {$cell_y1 - 100}] [expr {$x + 30}] $cell_y1
+        } else {
+            port_label $net metal4 [expr {$x - 30}] $cell_y0 [expr {$x + 30}] [expr {$cell_y0 + 100}]
+        }
+    }
+}
+
+# Checks and output
+
+select top cell
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "lna_core: [dict size $geometry] devices, [llength $columns] columns, [format %.1f [expr {($cell_x1 - $cell_x0) / double($G)}]] x [format %.1f [expr {($cell_y1 - $cell_y0) / double($G)}]] um, Magic DRC errors: $errors"
+if {$errors > 0} {
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes]"
+        foreach b [lrange $boxes 0 2] { puts "    at $b" }
+    }
+}
+writeall force lna_core
+gds write lna_core.gds
+if {$errors > 0} { exit 1 }
+quit -noprompt
