@@ -155,8 +155,8 @@ set pins {
     bottom {en iref vdd vss}
 }
 
-# RF rows and nets get substrate ties on both sides of the devices
-set rf_rows {rf_a rf_b}
+# RF nets, in the order in which they get the tracks nearest to their rows
+set rf_nets {in x gate g1 y outd out g3 g4 d3 pk}
 
 # Layout rules in grid units of 5 nm
 set G 200
@@ -506,11 +506,26 @@ foreach row $rows {
 
 # Channel tracks and row heights
 
+# RF nets take the tracks next to their rows, which keeps their strips and stubs short.
+
+proc track_order {nets half} {
+    set rf {}
+    set other {}
+    foreach net $::rf_nets {
+        if {$net in $nets} { lappend rf $net }
+    }
+    foreach net $nets {
+        if {$net ni $::rf_nets} { lappend other $net }
+    }
+    if {$half eq "lo"} { return [concat $rf $other] }
+    return [concat $other [lreverse $rf]]
+}
+
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
     set ty [expr {$y + $channel_margin}]
     foreach half {lo hi} {
-        foreach net [dict get $half_nets $c,$half] {
+        foreach net [track_order [dict get $half_nets $c,$half] $half] {
             dict set track $c,$half $net $ty
             incr ty $track_pitch
         }
