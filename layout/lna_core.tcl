@@ -174,7 +174,6 @@ set lane_pitch 400
 
 # Helpers
 
-proc u {value} { return [expr {int(round($value * $::G))}] }
 proc um {grid} { return [format %.3fum [expr {$grid / double($::G)}]] }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -194,6 +193,9 @@ proc port_label {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
+
+# Strips of a matched cell: each device's fingers spread evenly over the cell, every
+# other finger turned, and a dummy at each end with all its strips on the gate net.
 
 proc interdigitate {dummy args} {
     set total 0
@@ -462,8 +464,7 @@ foreach row $rows {
         if {$below < $gate_drop} { set below $gate_drop }
         set tap [expr {$tap_height + $tap_gap}]
         dict set row_info $row [dict create kind $kind ref_offset [expr {$tap + $below}] \
-            height [expr {2 * $tap + $below + $above}] x0 $extent_x0 x1 $extent_x1 \
-            core_below $below core_above $above]
+            height [expr {2 * $tap + $below + $above}] x0 $extent_x0 x1 $extent_x1]
     }
 }
 
