@@ -171,6 +171,7 @@ set gate_drop 80
 set channel_margin 120
 set mim_gap 600
 set lane_pitch 400
+set body_clearance 200
 
 # Helpers
 
@@ -703,11 +704,28 @@ foreach side {left right} {
 # Columns: metal4 joins the tracks of a net in different half channels and carries the
 # top and bottom pins to the edge. vss and vdd get a column at each end of the row zone.
 
+# Columns keep clear of resistor bodies. Extraction gives a body no net of its own, and
+# a body coupled to other nets stopped the wake transient at its first step.
+
+set keepouts {}
+foreach {name info} $geometry {
+    if {[dict get $info kind] ni {rppd rsil}} continue
+    lassign [dict get $info body] x0 y0 x1 y1
+    set ox [dict get $info x]
+    set oy [dict get $info y]
+    lappend keepouts [list [expr {$ox + $x0 - $body_clearance}] [expr {$oy + $y0}] \
+        [expr {$ox + $x1 + $body_clearance}] [expr {$oy + $y1}]]
+}
+
 set columns {}
 proc column_free {x y0 y1} {
     foreach column $::columns {
         lassign $column net cx cy0 cy1
         if {abs($cx - $x) < $::column_pitch && $cy0 < $y1 + 100 && $y0 < $cy1 + 100} { return 0 }
+    }
+    foreach keepout $::keepouts {
+        lassign $keepout kx0 ky0 kx1 ky1
+        if {$x + 30 > $kx0 && $x - 30 < $kx1 && $ky0 < $y1 && $y0 < $ky1} { return 0 }
     }
     return 1
 }

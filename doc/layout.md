@@ -63,9 +63,9 @@ Extracted from the GDS of this script and simulated with the lumped coils (`sign
 
 | Corner | Gain, least in band (dB) | S11, greatest in band (dB) |
 |---|---|---|
-| tt | 14.10 | -7.61 |
-| ss_cold | 13.08 | -7.22 |
-| ff_hot | 13.50 | -8.07 |
+| tt | 14.11 | -7.61 |
+| ss_cold | 13.09 | -7.22 |
+| ff_hot | 13.51 | -8.06 |
 
 At tt, from `signoff sim signoff/lna.toml ac` and `noise` with `--corner tt --samples 0`:
 
@@ -73,6 +73,24 @@ At tt, from `signoff sim signoff/lna.toml ac` and `noise` with `--corner tt --sa
 |---|---|---|---|
 | schematic with the former wire-load estimates (`signoff run signoff/lna.toml`, in the README) | 14.26 | -7.60 | 5.04 |
 | schematic without wire loads (`--schematic`) | 14.22 | -8.85 | 5.00 |
-| extracted | 14.10 | -7.61 | 4.65 |
+| extracted | 14.11 | -7.61 | 4.65 |
 
-The extracted M1 is simulated finger by finger, with much less gate resistance than the RF card gives five whole devices (finding 17 of the design review), which is the likely reason why the noise figure falls. This was not run apart. S11 loses 1.2 dB against the schematic without wire loads. With every wiring capacitance of the RF nets left out of the extracted netlist, S11 is -8.50 dB, so the devices as drawn cost about 0.35 dB and the wiring about 0.9 dB. Most of the wiring's share is on `outd` (33 fF in all, 18.5 fF of it to `y` between the strips of M2): without the capacitances of `outd`, S11 is -8.06 dB. The 36 fF between `in` and `x` (the interleaved strips of M1 and their tracks) helps the match (-6.89 dB without it), and so do the capacitances of `g3` and `d3` (-7.36 dB without them).
+The extracted M1 is simulated finger by finger, with much less gate resistance than the RF card gives five whole devices (finding 17 of the design review), which is the likely reason why the noise figure falls. This was not run apart. S11 loses 1.2 dB against the schematic without wire loads. The following runs were made on the extracted netlist of the layout before its columns were kept clear of the resistor bodies, whose ac figures differ from the present ones by under 0.01 dB. With every wiring capacitance of the RF nets left out of the extracted netlist, S11 is -8.50 dB, so the devices as drawn cost about 0.35 dB and the wiring about 0.9 dB. Most of the wiring's share is on `outd` (33 fF in all, 18.5 fF of it to `y` between the strips of M2): without the capacitances of `outd`, S11 is -8.06 dB. The 36 fF between `in` and `x` (the interleaved strips of M1 and their tracks) helps the match (-6.89 dB without it), and so do the capacitances of `g3` and `d3` (-7.36 dB without them).
+
+The whole amplifier configuration on the extracted core (`signoff run -j 2 signoff/lna.toml`, same layout revision as above, 23 minutes) met every row but three. The noise figure misses 4.5 dB at ff_hot, the model row has no bench yet, and the wake bench gave no value at any corner:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain (dB) | 14.10 | 13.08 | 13.50 |
+| S11 (dB) | -7.61 | -7.22 | -8.07 |
+| NF (dB) | 4.65 | 3.98 | 5.29 |
+| mu, least | 1.399 | 1.390 | 1.399 |
+| ringing (dB) | -108.0 | -108.1 | -108.4 |
+| IIP3 (dBm) | -12.8 | | |
+| power (mW) | 4.53 | | |
+| power-down current (uA) | | | 0.450 |
+| wake | no value | no value | no value |
+
+Under mismatch (20 samples at tt) the least gain was 13.73 dB and the greatest S11 -7.39 dB.
+
+The wake transient stops at its first step on the extracted core ("Timestep too small" at 20 fs, node `vddref#branch`), while the schematic gives 21.8 ns at tt (`signoff sim signoff/lna.toml wake --corner tt --samples 0 --schematic`). Its operating point in power-down needs gmin stepping there. On copies of the tt deck, run by hand for 20 ns, the step went through once the nodes that extraction gives the resistor bodies were left out together with their capacitances, or tied through 1 kohm instead of the 1e15 ohm that extraction writes. It still stopped with those nodes tied to vss, with capacitances under 0.02 fF left out, and with a 1 ps step limit. The transients are also slow on this netlist, which has 1084 MOS fingers in place of 96 devices: 20 ns of the wake deck took 4 minutes.
