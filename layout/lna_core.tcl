@@ -348,7 +348,8 @@ foreach entry $devices {
         }
         rppd - rsil { set params [list w $w l $l m 1 bar 0 guard 0] }
         cmim {
-            # The generator stops at 30 um a side, the kit's rules do not.
+            # The generator stops at 30 um a side. Wider plates pass the kit's KLayout deck,
+            # though Magic's full style asks for slots in their TopMetal1 (Slt.c).
             set params [list w $w l $l wmax 100 lmax 100]
         }
     }
