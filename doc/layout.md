@@ -93,4 +93,4 @@ The whole amplifier configuration on the extracted core (`signoff run -j 2 signo
 
 Under mismatch (20 samples at tt) the least gain was 13.73 dB and the greatest S11 -7.39 dB.
 
-The wake transient stops at its first step on the extracted core ("Timestep too small" at 20 fs, node `vddref#branch`), while the schematic gives 21.8 ns at tt (`signoff sim signoff/lna.toml wake --corner tt --samples 0 --schematic`). Its operating point in power-down needs gmin stepping there. On copies of the tt deck, run by hand for 20 ns, the step went through once the nodes that extraction gives the resistor bodies were left out together with their capacitances, or tied through 1 kohm instead of the 1e15 ohm that extraction writes. It still stopped with those nodes tied to vss, with capacitances under 0.02 fF left out, and with a 1 ps step limit. The transients are also slow on this netlist, which has 1084 MOS fingers in place of 96 devices: 20 ns of the wake deck took 4 minutes.
+The wake transient stops at its first step on the extracted core ("Timestep too small" at 20 fs, node `vddref#branch`), while the schematic gives 21.8 ns at tt (`signoff sim signoff/lna.toml wake --corner tt --samples 0 --schematic`). Its operating point in power-down needs gmin stepping on this netlist, and the first step then fails or passes on small changes. On copies of the decks run by hand, it went through with the nodes that extraction gives the resistor bodies left out, and with ngspice's abstol at 1e-11 in place of 1e-12 at tt and ff_hot, but at ss_cold only with 1e-10. It still stopped with those nodes tied to vss, with every capacitance under 0.02 fF left out, with the dummies left out, with rshunt and with a 1 ps step limit. The tt deck with abstol at 1e-11 ran its full 200 ns and gave 20.6 ns (`scripts/measure.py wake`), but took 37 minutes on one thread, because this netlist has 1084 MOS fingers in place of 96 devices.
