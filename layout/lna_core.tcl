@@ -65,52 +65,52 @@ set devices {
     {XMP    pmos_iso 2   0.3  -   p_mirror 0   vpb     {[interdigitate vpb {5 vdd vpb} {24 vdd p1} {13 vdd p3}]}}
     {MP2    pmos  16     0.3  8   p_mirror 1   vpb     {vdd p2}}
     {MP4    pmos  32     0.3  16  p_mirror 2   vpb     {vdd p4}}
-    {MPn    pmos  16     0.3  8   p_mirror 3   vpb     {vdd pn}}
-    {MT1P   pmos  40     0.13 10  p_mirror 4   bst_b   {vb1 rb1}}
-    {MT2P   pmos  16     0.13 4   p_mirror 5   bst_b   {vb2 rb2}}
-    {MT3P   pmos  16     0.13 4   p_mirror 6   bst_b   {vb3 rb3}}
-    {MT4P   pmos  16     0.13 4   p_mirror 7   bst_b   {vb4 rb4}}
-    {MTnP   pmos  16     0.13 4   p_mirror 8   bst_b   {vbn rbn}}
+    {MPn    pmos  28     0.3  14  p_mirror 3   vpb     {vdd pn}}
+    {MT1P   pmos  40     0.13 4   p_mirror 4   bst_b   {vb1 rb1}}
+    {MT2P   pmos  16     0.13 2   p_mirror 5   bst_b   {vb2 rb2}}
+    {MT3P   pmos  16     0.13 2   p_mirror 6   bst_b   {vb3 rb3}}
+    {MT4P   pmos  16     0.13 2   p_mirror 7   bst_b   {vb4 rb4}}
+    {MTnP   pmos  16     0.13 2   p_mirror 8   bst_b   {vbn rbn}}
 
-    {MP1B   pmos  336    0.3  168 p_boost1 0   vpbb    {vdd pb1}}
-    {MP0B   pmos  310    0.3  155 p_boost2 0   vpbb    {vdd vpbb}}
-    {MD1B   pmos  28     0.13 14  p_boost2 1   bstd_b  {pb1 rb1}}
-    {MP4B   pmos  224    0.3  112 p_boost3 0   vpbb    {vdd pb4}}
-    {MP2B   pmos  112    0.3  56  p_boost3 1   vpbb    {vdd pb2}}
-    {MP3B   pmos  182    0.3  91  p_boost4 0   vpbb    {vdd pb3}}
-    {MPnB   pmos  112    0.3  56  p_boost4 1   vpbb    {vdd pbn}}
-    {MD2B   pmos  28     0.13 14  p_boost4 2   bstd_b  {pb2 rb2}}
-    {MD3B   pmos  14     0.13 7   p_boost4 3   bstd_b  {pb3 rb3}}
-    {MD4B   pmos  28     0.13 14  p_boost3 2   bstd_b  {pb4 rb4}}
-    {MDnB   pmos  14     0.13 7   p_boost4 4   bstd_b  {pbn rbn}}
+    {MP1B   pmos  336    0.3  42  p_boost1 0   vpbb    {vdd pb1}}
+    {MP0B   pmos  310    0.3  40  p_boost2 0   vpbb    {vdd vpbb}}
+    {MD1B   pmos  28     0.13 4   p_boost2 1   bstd_b  {pb1 rb1}}
+    {MP4B   pmos  224    0.3  28  p_boost3 0   vpbb    {vdd pb4}}
+    {MP2B   pmos  112    0.3  14  p_boost3 1   vpbb    {vdd pb2}}
+    {MP3B   pmos  182    0.3  23  p_boost4 0   vpbb    {vdd pb3}}
+    {MPnB   pmos  196    0.3  25  p_boost4 1   vpbb    {vdd pbn}}
+    {MD2B   pmos  28     0.13 4   p_boost4 2   bstd_b  {pb2 rb2}}
+    {MD3B   pmos  14     0.13 2   p_boost4 3   bstd_b  {pb3 rb3}}
+    {MD4B   pmos  28     0.13 4   p_boost3 2   bstd_b  {pb4 rb4}}
+    {MDnB   pmos  14     0.13 2   p_boost4 4   bstd_b  {pbn rbn}}
 
     {XMN    nmos_iso 2   0.3  -   n_mirror 0   iref    {[interdigitate iref {2 nd0 iref} {1 nd1 nc1}]}}
-    {MN1BC  nmos  31     0.13 15  n_mirror 1   bstd    {nc1B vpbb}}
+    {MN1BC  nmos  31     0.13 4   n_mirror 1   bstd    {nc1B vpbb}}
     {MN1B   nmos  62     0.3  31  n_mirror 2   gn1b    {nd1B nc1B}}
-    {MSN1B  nmos  62     0.13 15  n_mirror 3   en_i    {vss ns1B}}
-    {MT1N   nmos  20     0.13 5   n_mirror 4   bst     {vb1 rb1}}
+    {MSN1B  nmos  62     0.13 4   n_mirror 3   en_i    {vss ns1B}}
+    {MT1N   nmos  20     0.13 2   n_mirror 4   bst     {vb1 rb1}}
     {MT2N   nmos  8      0.13 2   n_mirror 5   bst     {vb2 rb2}}
     {MT3N   nmos  8      0.13 2   n_mirror 6   bst     {vb3 rb3}}
     {MT4N   nmos  8      0.13 2   n_mirror 7   bst     {vb4 rb4}}
     {MTnN   nmos  8      0.13 2   n_mirror 8   bst     {vbn rbn}}
 
     {MC1    nmos  3.3    0.13 2   n_replica 0  r2      {d1 r1}}
-    {MR1    nmos  6.152  0.13 2   n_replica 1  r1      {s1 d1}}
+    {MR1    nmos  4.614  0.13 2   n_replica 1  r1      {s1 d1}}
     {MC1B   nmos  23.1   0.13 14  n_replica 2  r2      {db1 rb1}}
-    {MR1B   nmos  43.064 0.13 14  n_replica 3  vb1     {sb1 db1}}
-    {MR2    nmos  1.1    0.13 1   n_replica 4  r2      {s2 r2}}
-    {MR2B   nmos  7.7    0.13 7   n_replica 5  rb2     {sb2 rb2}}
-    {MS2B   nmos  14     0.13 7   n_replica 6  bstd    {vss tb2}}
-    {MR3    nmos  1.113  0.2  1   n_replica 7  vb3     {s3 vb3}}
-    {MR3B   nmos  7.791  0.2  7   n_replica 8  vb3     {sb3 rb3}}
+    {MR1B   nmos  32.3   0.13 14  n_replica 3  vb1     {sb1 db1}}
+    {MR2    nmos  1.155  0.13 1   n_replica 4  r2      {s2 r2}}
+    {MR2B   nmos  8.085  0.13 7   n_replica 5  rb2     {sb2 rb2}}
+    {MS2B   nmos  14     0.13 2   n_replica 6  bstd    {vss tb2}}
+    {MR3    nmos  2.374  0.4  1   n_replica 7  vb3     {s3 vb3}}
+    {MR3B   nmos  16.62  0.4  7   n_replica 8  vb3     {sb3 rb3}}
     {MR4    nmos  1.376  0.13 1   n_replica 9  vb4     {s4 vb4}}
     {MR4B   nmos  9.632  0.13 7   n_replica 10 rb4     {sb4 rb4}}
-    {MS4B   nmos  14     0.13 7   n_replica 11 bstd    {vss tb4}}
+    {MS4B   nmos  14     0.13 2   n_replica 11 bstd    {vss tb4}}
     {MRn    nmos  0.663  0.4  1   n_replica 12 rn      {vss rn}}
     {MRnB   nmos  4.641  0.4  7   n_replica 13 vbn     {vss rbn}}
 
-    {RS2    rppd  1      42.0096 - r_long 0  -       {s2 t2}}
-    {RS2B   rppd  7      42.0096 - r_long 1  -       {sb2 tb2}}
+    {RS2    rppd  1      67.215  - r_long 0  -       {s2 t2}}
+    {RS2B   rppd  7      67.215  - r_long 1  -       {sb2 tb2}}
     {RF2    rppd  1      38.3269 - r_long 2  -       {r2 vb2}}
     {RDLY   rppd  0.5    38.5    - r_long 3  -       {en_i dly}}
     {RN0    rppd  2      21.6923 - r_long 4  -       {nd0 ns0}}
@@ -125,20 +125,22 @@ set devices {
     {RS3    rppd  4      1.74704 - r_short 3 -       {s3 vss}}
     {RS3B   rppd  28     1.74704 - r_short 4 -       {sb3 vss}}
 
-    {RG     rsil  1      2.7     - r_rf   0  -       {gate g1}}
-    {RB3    rppd  0.5    15.5    - r_rf   1  -       {g3 vb3}}
-    {RB4    rppd  0.5    19.3    - r_rf   2  -       {g4 vb4}}
-    {M3     nmos  7.5    0.2  3   rf_a    0  g3      {d3 in}}
-    {M1     nmos  80     0.13 30  rf_a    1  gate    {in x}}
+    {RG     rppd  10.31  1       - r_rf   0  -       {gate g1}}
+    {RB3    rppd  0.5    62      - r_rf   1  -       {g3 vb3}}
+    {RB4    rppd  0.5    20.64   - r_rf   2  -       {g4 vb4}}
+    {RG2    rppd  4      1       - r_rf   3  -       {g2 vb2}}
+    {RG4    rppd  9      1       - r_rf   4  -       {g4r g4}}
+    {M3     nmos  3.2    0.4  1   rf_a    0  g3      {d3 in}}
+    {M1     nmos  60     0.13 20  rf_a    1  gate    {in x}}
     {M5     nmos  30     0.4  12  rf_a    2  vbn     {vss out}}
-    {M4     nmos  27.5   0.13 11  rf_a    3  g4      {out vdd}}
-    {M2     nmos  40     0.13 16  rf_b    0  vb2     {y outd}}
-    {RD2    rppd  3      2.17    - r_top  0  -       {pk outd}}
-    {RD3    rppd  1      7.56    - r_top  1  -       {vdd d3}}
+    {M4     nmos  60     0.13 24  rf_a    3  g4r     {out vdd}}
+    {M2     nmos  42     0.13 16  rf_b    0  g2      {y outd}}
+    {RD2    rppd  3      1.811   - r_top  0  -       {pk outd}}
+    {RD3    rppd  1      30.68   - r_top  1  -       {vdd d3}}
 
-    {CC3    cmim  20     20      - mim_left  0 -     {outd g3}}
-    {CC4    cmim  18.2   18.2    - mim_left  1 -     {outd g4}}
-    {CD3    cmim  3.4    3.4     - mim_left  2 -     {d3 vss}}
+    {CC3    cmim  10     10      - mim_left  0 -     {outd g3}}
+    {CC4    cmim  17.6   17.6    - mim_left  1 -     {outd g4}}
+    {CD3    cmim  2.8    2.8     - mim_left  2 -     {d3 vss}}
     {CD1    cmim  64.3   64.3    - mim_left  3 -     {vb1 vss}}
     {CDLY   cmim  25.8   25.8    - mim_right 0 -     {dly vss}}
     {CDn    cmim  36.5   36.5    - mim_right 1 -     {vbn vss}}
@@ -156,7 +158,7 @@ set pins {
 }
 
 # RF nets, in the order in which they get the tracks nearest to their rows
-set rf_nets {in x gate g1 y outd out g3 g4 d3 pk}
+set rf_nets {in x gate g1 y outd out g2 g3 g4 g4r d3 pk}
 
 # Layout rules in grid units of 5 nm
 set G 200

@@ -11,9 +11,9 @@ and its mismatch small.} 560 130 0 0 0.2 0.2 {}
 T {RD3 (8 kohm) drops about 0.7 V. CD3 grounds d3
 above about 1.3 GHz, so M3 works with its whole gm
 in band and RD3 weakens the feedback only below.} 560 -130 0 0 0.2 0.2 {}
-T {CC3 and RB3: 44 fF with 110 kohm gives 4.8 ns,
+T {CC3 and RB3: 0.15 pF with 32 kohm gives 4.8 ns,
 inside the 5 ns of the wake budget. The small CC3
-keeps its plate capacitance off outd.} 100 370 0 0 0.2 0.2 {}
+keeps the load on outd light.} 100 370 0 0 0.2 0.2 {}
 C {iopin.sym} 100 100 0 1 {name=p1 lab=outd}
 C {iopin.sym} 600 260 0 0 {name=p2 lab=in}
 C {iopin.sym} 100 240 0 1 {name=p3 lab=vb3}
@@ -22,8 +22,8 @@ C {iopin.sym} 100 340 0 1 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 100 0 0 {name=M3 l=0.4u w=3.2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 420 -40 0 0 {name=RD3 w=1e-6 l=30.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 820 50 0 0 {name=CD3 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 200 100 3 0 {name=CC3 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 300 160 0 0 {name=RB3 w=0.5e-6 l=212.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 100 3 0 {name=CC3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 160 0 0 {name=RB3 w=0.5e-6 l=62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 360 100 0 0 {name=l1 lab=g3}
 C {lab_wire.sym} 600 20 0 0 {name=l2 lab=d3}
 C {lab_pin.sym} 520 100 0 1 {name=l3 lab=vss}

@@ -7,7 +7,7 @@ E {}
 T {Source follower into the mixer} 100 -140 0 0 0.35 0.35 {}
 T {60u/0.13u, 24 fingers at 2.6 mA. A large gm4 keeps
 the follower's noise small against the 150 fF load.} 560 120 0 0 0.2 0.2 {}
-T {18 ohm. Without the RF card's gate resistance the
+T {37 ohm. Without the RF card's gate resistance the
 follower driven from LD2 shows negative resistance.} 260 20 0 0 0.2 0.2 {}
 T {30u/0.4u sink, long enough to keep its noise
 current below that of the follower.} 560 300 0 0 0.2 0.2 {}
@@ -23,7 +23,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 270 0 0 {name=M5 l=0.4u w=30u ng=12 m=1 model
 C {sg13g2_pr/cap_cmim.sym} 200 100 3 0 {name=CC4 model=cap_cmim w=17.6e-6 l=17.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 130 0 0 {name=RB4 w=0.5e-6 l=20.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 260 100 0 0 {name=l1 lab=g4}
-C {sg13g2_pr/rppd.sym} 340 100 1 0 {name=RG4 w=18.33e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 100 1 0 {name=RG4 w=9e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 378 100 0 0 {name=l3 lab=g4r}
 C {lab_pin.sym} 520 100 0 1 {name=l2 lab=vss}
 N 100 -60 420 -60 {lab=vdd}
