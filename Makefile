@@ -59,8 +59,12 @@ benches: netlists venv
 	done
 
 # Design runs at typical, outside CI. The S11 plot in doc/ is written here.
-design: netlists venv
-	@for run in feedback stability noise_shares; do \
+# The feedback run takes M3 out by its schematic name, which the extracted
+# netlist renumbers, so it runs on the schematic. The others run on the
+# extracted core.
+design: netlists venv layout
+	signoff sim design/lna_design.toml feedback --corner tt --samples 0 --schematic | grep ' tt: '
+	@for run in stability noise_shares; do \
 	  signoff sim design/lna_design.toml $$run --corner tt --samples 0 | grep ' tt: ' || exit 1; \
 	done
 	@cat build/signoff/lna_design.sim.noise_shares/spec/noise_shares/tt/post.log

@@ -35,16 +35,17 @@ xref35 iref35 vdd vddref 0 bench_reference
 xdut35 rf35 out35 en iref35 vdd 0 lna_top
 cmix35 out35 0 150f
 
-* IM3 at -45 dBm is about 10 uV on a node near 0.3 V, close to what
-* reltol=1e-4 resolves, so the deck tightens its own tolerances. Below
-* reltol=1e-6 the first time step fails.
-.options reltol=1e-5 vntol=1e-8
+* IM3 at -45 dBm is about 2 uV on a node near 0.3 V. At the configuration's
+* reltol=1e-4 and a 2 ps step it still stands about 90 dB over the floor of
+* the windowed spectrum, which the measurement checks, and the intercept
+* moved by 0.02 dB against reltol=1e-5 and a 1 ps step, which took twice as
+* long on the extracted core.
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out45) v(out40) v(out35)
-tran 1p 30n 0 1p
+tran 2p 30n 0 2p
 let out = v(out45)
 wrdata iip3_45.dat out
 let out = v(out40)

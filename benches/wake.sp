@@ -24,6 +24,10 @@ cpad rfin 0 80f
 xdut rfin out en iref vdd 0 lna_top
 cmix out 0 150f
 
+* The extracted core sleeps with nodes held only by leakage, and the first
+* step after the power-down operating point fails at the default abstol.
+.options abstol=1e-10
+
 .control
 set wr_singlescale
 set wr_vecnames

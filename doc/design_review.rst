@@ -187,3 +187,76 @@ corner work, by reading and hand calculation.
        keeps about 90 mV over Vdsat at ss_cold.
      - operating points of the ``power`` bench at ss_cold, crossings at
        1.08 V
+
+Third round: the closed sizes and the new gate resistors
+--------------------------------------------------------
+
+The sizes that close noise and match, and the two gate resistors they added
+(RG2 on the cascode, RG4 on the follower), were reviewed by one reviewer who
+saw only the specification and the changed part of the plan, by reading and
+hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The noise figure at ss, 85 C and 1.08 V reads 4.81 dB in the trial on
+       finger-by-finger devices, over the 4.5 dB row, and the plan neither
+       mends nor lists it.
+     - serious
+     - Not mended. Temperature and the slow devices at a fixed bias current
+       take gm1 down together, and more M1 current costs stability at the
+       fast cold corner. The case is listed in ``signoff/pending`` with its
+       figure.
+     - ``make crossings`` (``doc/crossings.md``)
+   * - 21
+     - RG2 and RG4 were rsil, whose value falls by about a third at -40 C with
+       bcs passives, back to where the cascode was unstable. The fast corner
+       at -40 C was not run.
+     - serious
+     - The three gate resistors are rppd, whose value hardly moves with
+       temperature. The crossing ff, -40 C, 1.32 V, bcs was added; on the
+       extracted core it oscillated near 11.5 GHz until RG2 went to 82 ohm
+       and RG4 to 37 ohm, with Lc at 2 nH.
+     - ``sparam`` at the ``ff_cold_bcs`` crossing
+   * - 22
+     - The margins depend on how extraction writes the RF devices (finger by
+       finger, with or without the RF card), not only on the drawing.
+     - serious
+     - signoff simulates the extracted RF devices finger by finger with
+       ``rfmode=1``, as the trial assumed. Every binding row is judged on
+       that netlist.
+     - ``signoff run signoff/lna.toml``
+   * - 23
+     - The gain at 6 GHz falls about 1 dB for each 10 fF on ``outd``, and the
+       margin covered only about 23 fF of layout capacitance.
+     - moderate
+     - The drawn ``outd`` carries 37 fF, 19 fF of it to ``y`` between the
+       strips of M2, and ``out`` 54 fF. Lc and LD2, which lie outside the
+       core, were set again on the extracted core.
+     - ``ac`` bench on the extracted core
+   * - 24
+     - The PMOS source of the vb2 replica leg is out of saturation, so M1's
+       headroom at ss_cold follows the on-chip supply one for one.
+     - minor
+     - Kept from the first cut. M1 keeps about 90 mV over Vdsat at
+       ss_cold. A run at a supply under 1.08 V was not made.
+     - ``power`` bench operating point at ss_cold, crossings at 1.08 V
+   * - 25
+     - The stretch rows are missed, though the change was called closed for
+       noise and match.
+     - minor
+     - Both are printed as missed in the results.
+     - ``signoff run``, ``README.md``
+   * - 26
+     - The coupling time constants ignore the gate capacitance and the
+       resistor corners. At wcs and -40 C they reach about 11 and 8 ns.
+     - minor
+     - No row fails. The wake time at ss_cold is measured, not budgeted.
+     - ``wake`` bench at every corner

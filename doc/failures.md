@@ -71,3 +71,17 @@ With mu held above 1.1 in the search, the best point gave NF 3.98 / 3.40 / 4.45 
 The search was rerun with every RF device split into single fingers (junction areas as the multi-finger devices have them), RG2 and RG4 as free values, and mu also held at ss, -40 C with bcs passives and at ss, 85 C, 1.08 V. The design taken from it has five M1 devices of 12 um, RG 22 ohm, a 3 nH transformer, Lc 1.5 nH, RD2 180 ohm with LD2 at 11 nH, M2 at 42 um with RG2, M3 at 3.2 um / 0.4 um and 85 uA with RD3 at 8 kohm, and M4 at 60 um with RG4. Split finger by finger it gives NF 3.76 / 3.21 / 4.23 dB, S11 -9.34 / -9.55 / -9.32 dB, gain at least 13.35 dB and mu 1.54. RG2 at 22 ohm let mu fall to 0.43 with IREF at 55 uA, so RG2 is 35 ohm. On the schematic netlists, where the RF card still lumps about 40 ohm into each device's gate, the same circuit gives NF 4.06 / 3.48 / 4.56 dB (`signoff sim signoff/lna.toml noise`), so the schematic reads about 0.3 dB worse than the extracted core will.
 
 The trade that remains is the one between the noise at 3.1 GHz and the match at 6 GHz. A larger M1 or more of its current lowers the noise but raises the gate boost near 6 GHz and the negative conductance above the gate resonance, and the damping that holds mu costs noise in RG.
+
+### Attempt 6: the fast corner at -40 C, and the extracted core
+
+The design review of attempt 5 pointed out that RG, RG2 and RG4 were rsil, which loses about a fifth of its value at -40 C, and that the fast corner at -40 C had never been run. There (ff, 1.32 V, -40 C, bcs passives) the trial circuit had mu of -2.0 near 12.5 GHz. The gate resistors became rppd, whose value hardly moves with temperature, and RG went to 32 ohm, which cost NF at ff_hot about 0.1 dB (trial, finger by finger).
+
+The drawn core then behaved as the finger-by-finger trial did on noise (NF 3.99 / 3.54 / 4.37 dB extracted against 3.99 / 3.54 / 4.36 dB in the trial) but lost 1.2 dB of gain at 6 GHz to the wiring, mostly on `outd` (19 fF to `y` between the strips of M2) and `out` (36 fF to vdd between the strips of M4), and it oscillated again at the fast corner at -40 C (mu -1.2 near 11.5 GHz). Raising RG alone to 44 ohm cured it but took NF at ff_hot to 4.61 dB. RG2 at 82 ohm and RG4 at 37 ohm with Lc at 2 nH cured it at no cost in noise, and RG4 also lifted the gain at 6 GHz by about 0.7 dB. LD2 at 13 nH then traded gain for noise (`signoff sim` of `ac`, `noise` and `sparam` on the extracted core, and of `sparam` at the crossings). The figures of the design as it stands are in the README.
+
+## Wake bench stopped at its first step on the extracted core
+
+On the extracted core the `wake` transient stopped at its first step at every corner ("Timestep too small" at 20 fs, node `vddref#branch`), while the schematic ran. The core sleeps with several nodes held only by leakage (the `iref` pin with its path open, and the bodies of the poly resistors, which extraction writes as nodes of their own with capacitance only), and the first step after the power-down operating point did not converge at the default abstol of 1 pA. Fix: the wake deck sets `abstol=1e-10`, which passed the first steps at tt in a run by hand, and the bench runs on the extracted core at every corner.
+
+## Slow transients on the extracted core
+
+The first drawing had 1084 MOS fingers against 96 devices in the schematic, because every finger of the boost mirror (2 um fingers, up to 168 of them a device) is a device of its own in the extracted netlist. One wake transient took 37 minutes at tt. Fix: the boost PMOS devices and the switches have fingers of about 8 um, which leaves 532 fingers and about 3 s of CPU for each ns of the wake transient.

@@ -6,7 +6,7 @@ The core is drawn by one Magic script, `layout/lna_core.tcl`, from the kit's own
 
 ## Floorplan
 
-Devices sit in rows, listed from the bottom up: the one-shot and enable logic (NMOS, then PMOS), the PMOS mirror with its legs, four rows of PMOS boost legs, the NMOS mirror, the NMOS replicas, two rows of bias resistors, the RF resistors (RG, RB3, RB4), M3 with M1 and the follower M5 and M4, then M2 above M1, and RD2 and RD3 at the top. Every MOS row has a tap row below and above it, so each RF device has substrate ties on both sides. Each PMOS row has its own n-well with ntap rows to vdd.
+Devices sit in rows, listed from the bottom up: the one-shot and enable logic (NMOS, then PMOS), the PMOS mirror with its legs, four rows of PMOS boost legs, the NMOS mirror, the NMOS replicas, two rows of bias resistors, the RF resistors (RG, RG2, RG4, RB3, RB4), M3 with M1 and the follower M5 and M4, then M2 above M1, and RD2 and RD3 at the top. Every MOS row has a tap row below and above it, so each RF device has substrate ties on both sides. Each PMOS row has its own n-well with ntap rows to vdd.
 
 The MIMs stand in two columns beside the rows. The left one holds CC3, CC4, CD3 and CD1 next to the RF rows and the `in`, `g1` and `vb1` pins. The right one holds the bias decoupling (CD2, CD3B, CD4B, CDn) and the one-shot's CDLY, near the bottom.
 
