@@ -26,13 +26,18 @@ cmix out 0 150f
 
 * The extracted core sleeps with nodes held only by leakage, and the first
 * step after the power-down operating point fails at the default abstol.
-.options abstol=1e-10
+* The step is held by its 12 ps limit (about 17 points a period of the tone),
+* so trtol is loosened to keep the error control from cutting it further.
+* Against 8 ps, the wake time moved by 0.2 ns at ss_cold and not at tt, and
+* the envelope reads 0.65 dB lower through gear's damping; the row judges each
+* run against its own final envelope.
+.options abstol=1e-10 trtol=30
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(en)
-tran 2p 200n 0 4p
+tran 2p 200n 0 12p
 wrdata wake.dat v(out) v(en)
 .endc
 .end

@@ -15,8 +15,8 @@ BENCHES = ("ac", "noise", "sparam", "wake", "pd", "power")
 BUILD = ROOT / "build" / "crossings"
 OUTPUT = ROOT / "doc" / "crossings.md"
 
-# two crossings at once, one ngspice run each
-WORKERS = 2
+# four crossings at once, one ngspice run each
+WORKERS = 4
 
 
 def load(path):

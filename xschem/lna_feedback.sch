@@ -12,8 +12,9 @@ T {RD3 (8 kohm) drops about 0.7 V. CD3 grounds d3
 above about 1.3 GHz, so M3 works with its whole gm
 in band and RD3 weakens the feedback only below.} 560 -130 0 0 0.2 0.2 {}
 T {CC3 and RB3: 0.15 pF with 32 kohm gives 4.8 ns,
-inside the 5 ns of the wake budget. The small CC3
-keeps the load on outd light.} 100 370 0 0 0.2 0.2 {}
+inside the 5 ns of the wake budget. CC3 is about
+ten times M3's gate capacitance (by estimate), so
+it passes nearly all of outd's swing to g3.} 100 370 0 0 0.2 0.2 {}
 C {iopin.sym} 100 100 0 1 {name=p1 lab=outd}
 C {iopin.sym} 600 260 0 0 {name=p2 lab=in}
 C {iopin.sym} 100 240 0 1 {name=p3 lab=vb3}
