@@ -18,6 +18,11 @@ cmix out 0 150f
 
 * The current drawn from vdd by the IP, the enable buffer and the bench
 * mirror output, printed positive.
+* The sleeping core has nodes held only by leakage. At the default abstol of
+* 1 pA the transient once ran past its 30 minutes at tt with IREF at 55 uA;
+* 0.1 nA is still 5000 times finer than the 0.5 uA that is measured.
+.options abstol=1e-10
+
 .control
 save i(vdd)
 tran 1n 2u

@@ -172,8 +172,26 @@ set tap_gap 80
 set gate_drop 80
 set channel_margin 120
 set mim_gap 600
-set lane_pitch 400
+set lane_pitch 800
+set lane_width 300
 set body_clearance 200
+
+# Wide wiring. The supply, the nets that carry the signal or M1's current, and vb1 and
+# vb2, whose decoupling closes the gate loops of M1 and M2, get tracks
+# and columns of 1.5 um: a 0.3 um track of metal3 is 0.34 ohm a micron, and on the first
+# drawing, with every net at 0.3 um, the extracted wire resistance took the gain at tt
+# from 12.6 dB to 2.4 dB. vdd and vss run up the row zone in TopMetal1 (metal6), 4 um
+# wide, at both ends of the rows, with a stack of vias onto each of their tracks.
+set wide_nets {vss vdd in x y outd pk out gate g1 vb1 vb2}
+set wide_width 300
+set wide_space 60
+set power_width 800
+set power_x [dict create vss {700 -700} vdd {1900 -1900}]
+set power_margin 2600
+
+proc net_width {net} {
+    return [expr {$net in $::wide_nets ? $::wide_width : $::track_width}]
+}
 
 # Helpers
 
@@ -392,7 +410,7 @@ proc row_kind {row} {
     return nmos
 }
 
-set row_left 300
+set row_left $power_margin
 set row_devices [dict create]
 set zone_right 0
 foreach row $rows {
@@ -414,7 +432,7 @@ foreach row $rows {
     }
     if {$row_left + $width > $zone_right} { set zone_right [expr {$row_left + $width}] }
 }
-set zone_right [expr {$zone_right + 300}]
+set zone_right [expr {$zone_right + $power_margin}]
 
 foreach row $rows {
     lassign [dict get $row_devices $row] left right
@@ -425,7 +443,7 @@ foreach row $rows {
         dict set geometry $name x [expr {$x - $x0}]
         set x [expr {$x + $x1 - $x0 + $gap}]
     }
-    set x [expr {$zone_right - 300}]
+    set x [expr {$zone_right - $power_margin}]
     foreach name $right {
         lassign [dict get $geometry $name core] x0 y0 x1 y1
         set x [expr {$x - ($x1 - $x0)}]
@@ -528,14 +546,28 @@ proc track_order {nets half} {
 
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
-    set ty [expr {$y + $channel_margin}]
+    # cursor: lower edge of the next track
+    set cursor [expr {$y + $channel_margin - $track_width / 2}]
+    set previous ""
+    set last_edge ""
     foreach half {lo hi} {
         foreach net [track_order [dict get $half_nets $c,$half] $half] {
-            dict set track $c,$half $net $ty
-            incr ty $track_pitch
+            set w [net_width $net]
+            if {$previous ne ""} {
+                set space [expr {max($w, $previous) > $track_width ? $wide_space : $track_pitch - $track_width}]
+                set cursor [expr {$cursor + $space}]
+            }
+            dict set track $c,$half $net [expr {$cursor + $w / 2}]
+            set cursor [expr {$cursor + $w}]
+            set last_edge $cursor
+            set previous $w
         }
     }
-    set top [expr {$ty - $track_pitch + $channel_margin}]
+    if {$last_edge eq ""} {
+        set top 0
+    } else {
+        set top [expr {$last_edge - $track_width / 2 + $channel_margin}]
+    }
     if {$top < $y + 2 * $channel_margin} { set top [expr {$y + 2 * $channel_margin}] }
     dict set channel_span $c [list $y $top]
     if {$c < $row_count} {
@@ -589,8 +621,8 @@ foreach name [dict get $mims left] {
     lassign [dict get $geometry $name plate] px0 py0 px1 py1
     dict set geometry $name x [expr {$mim_edge_left - $px1}]
     dict set geometry $name y [expr {$y - $py1}]
-    dict set geometry $name lanes [list [expr {$mim_edge_left + 200 + $k * $lane_pitch}] \
-        [expr {$mim_edge_left + 400 + $k * $lane_pitch}]]
+    dict set geometry $name lanes [list [expr {$mim_edge_left + 300 + $k * $lane_pitch}] \
+        [expr {$mim_edge_left + 700 + $k * $lane_pitch}]]
     dict set geometry $name facing 1
     if {$mim_edge_left - ($px1 - $px0) < $cell_x0} { set cell_x0 [expr {$mim_edge_left - ($px1 - $px0)}] }
     set y [expr {$y - ($py1 - $py0) - $mim_gap}]
@@ -603,8 +635,8 @@ foreach name [dict get $mims right] {
     lassign [dict get $geometry $name plate] px0 py0 px1 py1
     dict set geometry $name x [expr {$mim_edge_right - $px0}]
     dict set geometry $name y [expr {$y - $py0}]
-    dict set geometry $name lanes [list [expr {$mim_edge_right - 200 - $k * $lane_pitch}] \
-        [expr {$mim_edge_right - 400 - $k * $lane_pitch}]]
+    dict set geometry $name lanes [list [expr {$mim_edge_right - 300 - $k * $lane_pitch}] \
+        [expr {$mim_edge_right - 700 - $k * $lane_pitch}]]
     dict set geometry $name facing -1
     if {$mim_edge_right + ($px1 - $px0) > $cell_x1} { set cell_x1 [expr {$mim_edge_right + ($px1 - $px0)}] }
     set y [expr {$y + ($py1 - $py0) + $mim_gap}]
@@ -721,14 +753,15 @@ foreach {name info} $geometry {
 }
 
 set columns {}
-proc column_free {x y0 y1} {
+proc column_free {x y0 y1 w} {
     foreach column $::columns {
-        lassign $column net cx cy0 cy1
-        if {abs($cx - $x) < $::column_pitch && $cy0 < $y1 + 100 && $y0 < $cy1 + 100} { return 0 }
+        lassign $column net cx cy0 cy1 cw
+        set pitch [expr {max($::column_pitch, ($w + $cw) / 2 + $::wide_space)}]
+        if {abs($cx - $x) < $pitch && $cy0 < $y1 + 100 && $y0 < $cy1 + 100} { return 0 }
     }
     foreach keepout $::keepouts {
         lassign $keepout kx0 ky0 kx1 ky1
-        if {$x + 30 > $kx0 && $x - 30 < $kx1 && $ky0 < $y1 && $y0 < $ky1} { return 0 }
+        if {$x + $w / 2 > $kx0 && $x - $w / 2 < $kx1 && $ky0 < $y1 && $y0 < $ky1} { return 0 }
     }
     return 1
 }
@@ -743,20 +776,20 @@ foreach net [lsort -unique [concat {*}[dict values $half_nets]]] {
     if {[llength $halves] < 2 && $edge eq ""} continue
     set ys {}
     foreach half $halves { lappend ys [track_y $half $net] }
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 30}]
-    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 30}]
+    set reach [expr {[net_width $net] > $track_width ? [net_width $net] / 2 + 100 : 30}]
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - $reach}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + $reach}]
     if {$edge eq "top"} { set y1 $cell_y1 }
     if {$edge eq "bottom"} { set y0 $cell_y0 }
     lappend column_nets [list $net $y0 $y1]
 }
 
-set power_x [dict create vss {60 -60} vdd {180 -180}]
 foreach item $column_nets {
     lassign $item net y0 y1
     if {[dict exists $power_x $net]} {
         foreach offset [dict get $power_x $net] {
             set x [expr {$offset > 0 ? $offset : $zone_right + $offset}]
-            lappend columns [list $net $x $y0 $y1]
+            lappend columns [list $net $x $y0 $y1 $power_width]
         }
     }
 }
@@ -773,13 +806,13 @@ foreach item $column_nets {
     for {set step 0} {$step < 4000} {incr step} {
         foreach sign {1 -1} {
             set x [expr {(($want + $sign * $step * $column_pitch / 2) / 20) * 20}]
-            if {$x < 300 || $x > $zone_right - 300} continue
-            if {[column_free $x $y0 $y1]} { set found $x; break }
+            if {$x < $power_margin || $x > $zone_right - $power_margin} continue
+            if {[column_free $x $y0 $y1 [net_width $net]]} { set found $x; break }
         }
         if {$found ne ""} break
     }
     if {$found eq ""} { error "no column left for $net" }
-    lappend columns [list $net $found $y0 $y1]
+    lappend columns [list $net $found $y0 $y1 [net_width $net]]
 }
 
 # Drawing
@@ -837,16 +870,19 @@ foreach row $rows {
 
 # Stubs and via2
 
+# On a wide track the stub runs across it and its via2 is a column of cuts.
 dict for {key stub_list} $stubs {
     set ty [track_y {*}$key]
+    set reach [expr {max(30, [net_width [lindex $key 1]] / 2)}]
+    set via_half [expr {max(20, [net_width [lindex $key 1]] / 2 - 50)}]
     foreach stub $stub_list {
         lassign $stub x hw y_from
         if {$y_from < $ty} {
-            rect metal2 [expr {$x - $hw}] $y_from [expr {$x + $hw}] [expr {$ty + 30}]
+            rect metal2 [expr {$x - $hw}] $y_from [expr {$x + $hw}] [expr {$ty + $reach}]
         } else {
-            rect metal2 [expr {$x - $hw}] [expr {$ty - 30}] [expr {$x + $hw}] $y_from
+            rect metal2 [expr {$x - $hw}] [expr {$ty - $reach}] [expr {$x + $hw}] $y_from
         }
-        via via2 $x $ty
+        rect via2 [expr {$x - 20}] [expr {$ty - $via_half}] [expr {$x + 20}] [expr {$ty + $via_half}]
     }
 }
 
@@ -860,9 +896,12 @@ dict for {half nets} $half_nets {
             foreach stub [dict get $stubs "$half $net"] { lappend xs [lindex $stub 0] }
         }
         foreach column $columns {
-            if {[lindex $column 0] eq $net} { lappend xs [lindex $column 1] }
+            lassign $column cnet cx - - cw
+            if {$cnet eq $net} { lappend xs [expr {$cx - $cw / 2 + 50}] [expr {$cx + $cw / 2 - 50}] }
         }
-        if {[dict exists $attachments "$half $net"]} { lappend xs {*}[dict get $attachments "$half $net"] }
+        if {[dict exists $attachments "$half $net"]} {
+            foreach x [dict get $attachments "$half $net"] { lappend xs [expr {$x - 100}] [expr {$x + 100}] }
+        }
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 50}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 50}]
         if {$x1 - $x0 < 200} { set x1 [expr {$x0 + 200}] }
@@ -870,22 +909,44 @@ dict for {half nets} $half_nets {
             set x0 [expr {max($x0, $cell_x0)}]
             set x1 [expr {min($x1, $cell_x1)}]
         }
-        rect metal3 $x0 [expr {$ty - $track_width / 2}] $x1 [expr {$ty + $track_width / 2}]
+        set w [net_width $net]
+        rect metal3 $x0 [expr {$ty - $w / 2}] $x1 [expr {$ty + $w / 2}]
     }
 }
 
 # Columns and via3
 
 foreach column $columns {
-    lassign $column net x y0 y1
-    rect metal4 [expr {$x - 30}] $y0 [expr {$x + 30}] $y1
+    lassign $column net x y0 y1 w
+    if {[dict exists $power_x $net]} {
+        # TopMetal1, with via3, via4 and TopVia1 stacked onto each track
+        rect metal6 [expr {$x - $w / 2}] $y0 [expr {$x + $w / 2}] $y1
+        foreach half [halves_of $net] {
+            # via3 and TopVia1 in the left half, via4 in the right half, on metal4 and
+            # metal5 pads as wide as the track
+            set ty [track_y $half $net]
+            set hy [expr {[net_width $net] / 2 - 50}]
+            set edge [expr {$w / 2 - 100}]
+            rect metal4 [expr {$x - $edge - 50}] [expr {$ty - $hy - 50}] [expr {$x + $edge + 50}] [expr {$ty + $hy + 50}]
+            rect metal5 [expr {$x - $edge - 50}] [expr {$ty - $hy - 50}] [expr {$x + $edge + 50}] [expr {$ty + $hy + 50}]
+            rect via3 [expr {$x - $edge}] [expr {$ty - $hy}] [expr {$x - 40}] [expr {$ty + $hy}]
+            rect via5 [expr {$x - $edge}] [expr {$ty - $hy}] [expr {$x - 40}] [expr {$ty + $hy}]
+            rect via4 [expr {$x + 40}] [expr {$ty - $hy}] [expr {$x + $edge}] [expr {$ty + $hy}]
+        }
+        continue
+    }
+    rect metal4 [expr {$x - $w / 2}] $y0 [expr {$x + $w / 2}] $y1
     foreach half [halves_of $net] {
-        via via3 $x [track_y $half $net]
+        set ty [track_y $half $net]
+        set hy [expr {max(20, [net_width $net] / 2 - 50)}]
+        set hx [expr {max(20, $w / 2 - 50)}]
+        rect via3 [expr {$x - $hx}] [expr {$ty - $hy}] [expr {$x + $hx}] [expr {$ty + $hy}]
     }
 }
 
 # MIM terminals: the bottom plate by a metal5 tab, the top plate by a TopMetal1 tab onto
-# a metal5 island, each to its lane, then metal4 to the track. via4 keeps 0.81 um from the
+# a metal5 island, each to its lane, then metal4 to the track. The lanes are 1.5 um wide:
+# a lane of 0.3 um put about 50 ohm between CD1 and vb1. via4 keeps 0.81 um from the
 # MIM and TopVia1 1.17 um from the MIM contact, hence the lane offsets.
 
 foreach side {left right} {
@@ -903,19 +964,21 @@ foreach side {left right} {
         lassign [dict get $info nets] top_net bottom_net
         lassign [dict get $info halves] top_half bottom_half
 
-        rect metal5 $edge [expr {$ty - 50}] [expr {$bottom_lane + $facing * 50}] [expr {$ty + 50}]
-        via via4 $bottom_lane $ty
+        rect metal5 $edge [expr {$ty - 150}] [expr {$bottom_lane + $facing * 150}] [expr {$ty + 150}]
+        via via4 $bottom_lane $ty 100
 
         rect metal6 [expr {$contact_edge - $facing * 400}] [expr {$ty - 164}] \
             [expr {$top_lane + $facing * 130}] [expr {$ty + 164}]
-        rect metal5 [expr {$top_lane - 90}] [expr {$ty - 90}] [expr {$top_lane + 90}] [expr {$ty + 90}]
+        rect metal5 [expr {$top_lane - 150}] [expr {$ty - 150}] [expr {$top_lane + 150}] [expr {$ty + 150}]
         via via5 $top_lane $ty 62
-        via via4 $top_lane $ty
+        via via4 $top_lane $ty 100
 
         foreach lane [list $bottom_lane $top_lane] net [list $bottom_net $top_net] half [list $bottom_half $top_half] {
             set lane_y [track_y $half $net]
-            rect metal4 [expr {$lane - 30}] [expr {min($ty, $lane_y) - 30}] [expr {$lane + 30}] [expr {max($ty, $lane_y) + 30}]
-            via via3 $lane $lane_y
+            set half_lane [expr {$lane_width / 2}]
+            rect metal4 [expr {$lane - $half_lane}] [expr {min($ty, $lane_y) - 150}] [expr {$lane + $half_lane}] [expr {max($ty, $lane_y) + 150}]
+            set hy [expr {max(20, [net_width $net] / 2 - 50)}]
+            rect via3 [expr {$lane - 100}] [expr {$lane_y - $hy}] [expr {$lane + 100}] [expr {$lane_y + $hy}]
         }
     }
 }
@@ -933,11 +996,12 @@ foreach net [dict get $pins right] {
 foreach side {top bottom} {
     foreach net [dict get $pins $side] {
         set column [lsearch -inline -index 0 $columns $net]
-        set x [lindex $column 1]
+        lassign $column - x - - w
+        set layer [expr {[dict exists $power_x $net] ? "metal6" : "metal4"}]
         if {$side eq "top"} {
-            port_label $net metal4 [expr {$x - 30}] [expr {$cell_y1 - 100}] [expr {$x + 30}] $cell_y1
+            port_label $net $layer [expr {$x - $w / 2}] [expr {$cell_y1 - 100}] [expr {$x + $w / 2}] $cell_y1
         } else {
-            port_label $net metal4 [expr {$x - 30}] $cell_y0 [expr {$x + 30}] [expr {$cell_y0 + 100}]
+            port_label $net $layer [expr {$x - $w / 2}] $cell_y0 [expr {$x + $w / 2}] [expr {$cell_y0 + 100}]
         }
     }
 }

@@ -8,6 +8,6 @@
 .subckt lna_top rfin out en iref vdd vss
 xcore rfin g1 vb1 x y pk out en iref vdd vss lna_core
 xinput rfin vss vb1 g1 lna_xfmr l=3n k=0.7 rdc=3.1 cw=12f
-xlc x y lna_coil l=2n rdc=1.2 cw=4f
-xld2 pk vdd lna_coil l=13n rdc=13.5 cw=23f
+xlc x y lna_coil l=3n rdc=1.8 cw=6f
+xld2 pk vdd lna_coil l=11n rdc=11.4 cw=20f
 .ends lna_top
