@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists venv layout benches design crossings test pytest signoff clean
+.PHONY: all netlists venv layout benches design wiring crossings test pytest signoff clean
 
 all: benches
 
@@ -69,6 +69,11 @@ design: netlists venv layout
 	done
 	@cat build/signoff/lna_design.sim.noise_shares/spec/noise_shares/tt/post.log
 	cp build/signoff/lna_design.sim.feedback/spec/feedback/tt/s11_feedback.png doc/
+
+# ac, noise and sparam at the three corners on the core extracted with its wire
+# resistance, outside CI (design/wiring.toml says why).
+wiring: netlists venv layout
+	signoff sim design/wiring.toml ac noise sparam -j 3 --samples 0 --out build/wiring | grep -e ' tt: ' -e ' ss_cold: ' -e ' ff_hot: '
 
 # The shortest benches at every crossing of the specification's ranges,
 # outside CI. doc/crossings.md is written here.

@@ -49,14 +49,40 @@ def run(corner):
     print(f"crossing {corner}: running", flush=True)
     done = subprocess.run(command(corner), cwd=ROOT, capture_output=True, text=True)
     BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / f"{corner}.log").write_text(done.stdout + done.stderr)
-
-    # signoff exits 1 when a row is missed, which is a result here
-    table = BUILD / corner / "spec" / "table.md"
-    if done.returncode not in (0, 1) or not table.exists():
-        raise SystemExit(f"signoff sim failed at {corner} (exit {done.returncode}), see {BUILD / corner}.log")
+    (BUILD / f"{corner}.log").write_text(done.stdout + done.stderr + f"exit {done.returncode}\n")
     print(f"crossing {corner}: done", flush=True)
-    return done.stdout, read_table(table), read_values(BUILD / corner / "spec" / "values.csv")
+    return collect(corner)
+
+
+def collect(corner):
+    """The results of one crossing from its folder in build/crossings."""
+    log = BUILD / f"{corner}.log"
+    table = BUILD / corner / "spec" / "table.md"
+    if not log.exists():
+        raise SystemExit(f"crossing {corner} has not been run: no {log}")
+    stdout = log.read_text()
+    # signoff exits 1 when a row is missed, which is a result here
+    match = re.search(r"(?m)^exit (\d+)$", stdout)
+    if not match or int(match[1]) not in (0, 1) or not table.exists():
+        raise SystemExit(f"signoff sim failed at {corner}, see {log}")
+    return stdout, read_table(table), read_values(BUILD / corner / "spec" / "values.csv")
+
+
+def netlist_words(corners):
+    """What the runs simulated, read from the cells file of each ac run."""
+    kinds = set()
+    for corner in corners:
+        cells = BUILD / corner / "spec" / "ac" / corner / "cells.spice"
+        if not cells.exists():
+            raise SystemExit(f"no {cells}")
+        kinds.add("extracted" if "lna_core, extracted by Magic" in cells.read_text() else "schematic")
+    if kinds == {"extracted"}:
+        return ("`lna_core` extracted from its layout by Magic, with capacitance only; the bench's enable "
+                "driver, the kit's sg13g2_buf_1, has no layout, which is why signoff's status words say "
+                "'on the schematic'")
+    if kinds == {"schematic"}:
+        return "the schematic netlists"
+    return "a mix of extracted and schematic netlists"
 
 
 def read_table(path):
@@ -118,8 +144,7 @@ def bench_message(stdout, bench, corner):
 
 
 def write(crossings, corners, rows, results, version, state):
-    netlists = sorted({value["netlist"] for _, _, values in results.values() for value in values.values()})
-    netlist = " and ".join(netlists) if netlists else "no"
+    netlist = netlist_words([crossing["name"] for crossing in crossings])
     names = [crossing["name"] for crossing in crossings]
     failures = []
 
@@ -134,7 +159,7 @@ def write(crossings, corners, rows, results, version, state):
         "count as closed. Each crossing ran the shortest benches once, with no mismatch samples.",
         "",
         f"Run: `{' '.join(command('CROSSING'))}` for each crossing, with {version}, on the project at "
-        f"{state}. Every figure is from the {netlist} netlists.",
+        f"{state}. Every figure is from {netlist}.",
         "",
         "| Crossing | Process | Supply (V) | Temperature (C) | Passives | Reference current (uA) |",
         "|---|---|---|---|---|---|",
@@ -197,9 +222,17 @@ def main():
     rows = [row for row in limits["spec"]
             if row["figure"].split(".")[0] in BENCHES and not row.get("stretch") and not row.get("samples")]
 
-    version, state = signoff_version(), design_state()
-    with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = list(pool.map(run, [crossing["name"] for crossing in crossings]))
+    names = [crossing["name"] for crossing in crossings]
+    if "--reuse" in sys.argv[1:]:
+        # rewrite the table from the runs already in build/crossings
+        version, state = (BUILD / "state.txt").read_text().strip().split("\n")
+        outcomes = [collect(name) for name in names]
+    else:
+        version, state = signoff_version(), design_state()
+        BUILD.mkdir(parents=True, exist_ok=True)
+        (BUILD / "state.txt").write_text(f"{version}\n{state}\n")
+        with ThreadPoolExecutor(WORKERS) as pool:
+            outcomes = list(pool.map(run, names))
     results = dict(zip((crossing["name"] for crossing in crossings), outcomes))
 
     failures = write(crossings, corners, rows, results, version, state)

@@ -237,9 +237,10 @@ hand calculation.
      - The gain at 6 GHz falls about 1 dB for each 10 fF on ``outd``, and the
        margin covered only about 23 fF of layout capacitance.
      - moderate
-     - The drawn ``outd`` carries 37 fF, 19 fF of it to ``y`` between the
-       strips of M2, and ``out`` 54 fF. Lc and LD2, which lie outside the
-       core, were set again on the extracted core.
+     - On the first drawing ``outd`` carried 37 fF, 19 fF of it to ``y``
+       between the strips of M2, and ``out`` 54 fF. Lc and LD2, which lie
+       outside the core, were set again on the extracted core, last for the
+       wide wiring of the present drawing (Lc 3 nH, LD2 11 nH).
      - ``ac`` bench on the extracted core
    * - 24
      - The PMOS source of the vb2 replica leg is out of saturation, so M1's

@@ -1,4 +1,4 @@
-"""The crossing runs must simulate the benches that sign-off runs."""
+"""The crossing and wiring runs must simulate the benches that sign-off runs."""
 
 import tomllib
 from pathlib import Path
@@ -29,3 +29,14 @@ def test_crossing_names_are_new():
     names = [corner["name"] for corner in load("design/crossings.toml")["corner"]]
     assert len(set(names)) == len(names)
     assert not limits & set(names)
+
+
+def test_wiring_runs_share_benches_cells_and_options_with_signoff():
+    signoff, wiring = load("signoff/lna.toml"), load("design/wiring.toml")
+    benches = {bench["name"]: bench for bench in signoff["bench"]}
+    for bench in wiring["bench"]:
+        assert bench == benches[bench["name"]]
+    assert wiring["include"] == signoff["include"]
+    assert wiring["spice"] == signoff["spice"]
+    assert [cell["schematic"] for cell in wiring["cell"]] == [cell["schematic"] for cell in signoff["cell"]]
+    assert [cell.get("parasitics") for cell in wiring["cell"]] == ["rc"]

@@ -7,90 +7,109 @@ The input is a cascode common-gate stage whose transconductance is raised past t
 ## Block diagram
 
 ```
- 50 ohm + 80 fF pad                         VDD
-        |                                    |
- rfin --+-- in -----------+------------+    LD2 5 nH
-        |    |            |            |     | pk
-   primary   M1 source    M3 source    |    RD2 200 ohm
-   4.5 nH    |            |            |     |
-             M1 -- x -- Lc 0.3 nH -- y -- M2 --+-- outd --+-- CC3 --> M3 gate (RB3 to vb3)
-   secondary |g1 (RG 27 ohm)      gate vb2                +-- CC4 --> M4 gate (RB4 to vb4)
-   vb1 ------+                                                       M4 source -- out -- 150 fF mixer
-                                                                     M5 sink (vbn)
+ 50 ohm + 80 fF pad                            VDD
+        |                                       |
+ rfin --+-- in -----------+------------+       LD2 11 nH
+        |    |            |            |        | pk
+   primary   M1 source    M3 source    |       RD2 180 ohm
+   3 nH      |            |            |        |
+             M1 -- x -- Lc 3 nH -- y -- M2 -----+-- outd --+-- CC3 --> M3 gate (RB3 to vb3), RD3 8 kohm with CD3
+   secondary |gate (RG 32 ohm to g1)   gate: RG2 82 ohm to vb2  +-- CC4 --> RG4 37 ohm --> M4 gate (RB4 to vb4)
+   k = 0.7   |                                                            M4 source -- out -- 150 fF mixer
+   vb1 ------+                                                            M5 sink (vbn)
  iref, en --> lna_bias: mirror, power-down switches, one-shot recharge --> vb1 vb2 vb3 vb4 vbn
 ```
 
 | Cell | Kind | Contents |
 |---|---|---|
-| `lna_cg` | xschem | M1 (five RF devices of 16 um / 0.13 um) and the gate damping resistor RG |
-| `lna_cascode` | xschem | cascode M2 (40 um) and load resistor RD2 |
-| `lna_feedback` | xschem | feedback device M3 (7.5 um / 0.2 um), RD3, CD3, CC3, RB3 |
-| `lna_follower` | xschem | follower M4, sink M5, CC4, RB4 |
+| `lna_cg` | xschem | M1 (five RF devices of 12 um / 0.13 um, four fingers each) and the gate damping resistor RG (32 ohm, rppd) |
+| `lna_cascode` | xschem | cascode M2 (42 um / 0.13 um, 16 fingers) with its gate resistor RG2 (82 ohm), and the load resistor RD2 (180 ohm) |
+| `lna_feedback` | xschem | feedback device M3 (3.2 um / 0.4 um, about 85 uA), RD3 (8 kohm), CD3, CC3 (0.15 pF), RB3 (32 kohm) |
+| `lna_follower` | xschem | follower M4 (60 um / 0.13 um, 24 fingers, 2.6 mA) with its gate resistor RG4 (37 ohm), sink M5 (30 um / 0.4 um), CC4, RB4 |
 | `lna_bias` | xschem | reference mirror, replica bias, power-down switches, one-shot and boosted recharge |
-| `lna_core` | SPICE | the five leaves and wire-load estimates (the cell that is drawn later) |
+| `lna_core` | SPICE and layout | the five leaves; drawn by `layout/lna_core.tcl` (265.1 x 472.0 um, `doc/layout.md`) |
 | `lna_coils` | SPICE | lumped coil and transformer models, Q of 10 at 5 GHz, stated DC resistance and winding capacitance |
 | `lna_top` | SPICE | `lna_core`, the transformer, Lc and LD2 |
 
 | Pin | Direction | Notes |
 |---|---|---|
 | `rfin` | input | 50 ohm source through an 80 fF pad, DC near 0 V |
-| `out` | output | drives the mixer (150 fF), DC near 0.3 V |
+| `out` | output | drives the mixer (150 fF), DC near 0.33 V |
 | `en` | input | 1.2 V CMOS, high enables, asynchronous |
 | `iref` | input | 50 uA sunk from a PMOS mirror output on vdd; the path opens in power-down |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
+![lna_core layout](doc/lna_core_layout.png)
+
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` (signoff 1.6c) on the schematic netlists of the leaf cells with the estimated wire loads of `lna_core`. No layout has been drawn yet, so every figure is schematic. The mismatch rows take 20 samples at tt. The IIP3 and wake rows come from `signoff sim signoff/lna.toml iip3` and `wake` at their corners with `--samples 0`, run after the two-tone test moved to three levels and the first wake segment to 120 ns.
+Three sets of figures, all on the same design (commit 4ef1fa8 for the circuit and the layout):
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+- **Extracted**: `signoff run -j 4 signoff/lna.toml` (signoff 1.6c). Every bench simulates `lna_core` as Magic extracts it from the GDS of `layout/lna_core.tcl`, finger by finger with its wiring capacitance, and the lumped coils outside it. signoff's status words read "on the schematic" because the bench's enable driver, the kit's standard cell sg13g2_buf_1, has no layout; the core itself is the extracted netlist. The mismatch rows take 20 samples at tt.
+- **Schematic**: `signoff sim signoff/lna.toml ac noise sparam step iip3 wake power pd --schematic -j 3`, the leaf netlists from xschem with no wiring. The kit's RF card lumps about 40 ohm of gate resistance into each multi-finger RF device there, which the extracted fingers do not have, so the schematic reads worse on noise.
+- **Extracted with wire resistance**: `make wiring` (`design/wiring.toml`, `parasitics = "rc"`), ac, noise and sparam only. These figures miss the gain and noise rows; see below.
+
+| Row | Limit | Extracted tt / ss_cold / ff_hot | Schematic tt / ss_cold / ff_hot | With wire resistance tt / ss_cold / ff_hot | Status (extracted) |
 |---|---|---|---|---|---|
-| Gain, least over 3.1 to 6 GHz (dB) | at least 12 at tt, 11 at every corner | 14.26 | 13.72 | 13.67 | met |
-| S11, greatest over the band (dB) | at most -7 | -7.60 | -7.04 | -8.22 | met |
-| NF, greatest over the band (dB) | at most 4.5 | 5.04 | 4.49 | 5.67 | missed, in `signoff/pending` |
-| Stability factor mu, least over 0.1 to 20 GHz | at least 1 | 1.494 | 1.478 | 1.496 | met |
-| IIP3, 5.15 and 5.25 GHz, from -45, -40 and -35 dBm (dBm) | at least -18 at tt | -14.36 | | | met |
-| Wake time (ns) | at most 60 | 21.6 | 30.6 | 16.6 | met |
-| Supply power, enabled (mW) | at most 7 at tt | 4.53 | | | met |
-| Power-down current (uA) | at most 2 at ff_hot | | | 0.452 | met |
-| Ringing above 1 GHz (dB) | at most -40 | -108.2 | -108.2 | -108.9 | met |
-| Gain under mismatch, least of 20 (dB) | at least 11 | 13.94 | | | met |
-| S11 under mismatch, greatest of 20 (dB) | at most -7 | -7.52 | | | met |
+| Gain, least over 3.1 to 6 GHz (dB) | at least 12 at tt, 11 at every corner | 12.97 / 12.17 / 13.06 | 17.57 / 17.26 / 17.34 | 10.00 / 8.75 / 10.24 | met |
+| S11, greatest over the band (dB) | at most -7 | -9.90 / -10.29 / -9.55 | -8.69 / -8.86 / -8.59 | -8.35 / -8.53 / -8.14 | met |
+| NF, greatest over the band (dB) | at most 4.5 | 3.96 / 3.52 / 4.33 | 4.31 / 3.82 / 4.72 | 6.15 / 5.83 / 6.55 | met |
+| Stability factor mu, least over 0.1 to 20 GHz | at least 1 | 1.488 / 1.468 / 1.487 | 1.528 / 1.537 / 1.530 | 1.607 / 1.598 / 1.608 | met |
+| IIP3, 5.15 and 5.25 GHz, from -45, -40 and -35 dBm (dBm) | at least -18 at tt | -7.74 | -14.08 | | met |
+| Wake time (ns) | at most 60 | 21.0 / 29.0 / 17.2 | 22.0 / 31.2 / 17.0 | | met |
+| Supply power, enabled (mW) | at most 7 at tt | 5.58 | 5.57 | | met |
+| Power-down current (uA) | at most 2 at ff_hot | 0.486 | 0.487 | | met |
+| Ringing above 1 GHz (dB) | at most -40 | -112.5 / -112.7 / -112.8 | -114.7 / -114.4 / -115.5 | | met |
+| Gain under mismatch, least of 20 (dB) | at least 11 | 12.58 | 17.08 | | met |
+| S11 under mismatch, greatest of 20 (dB) | at most -7 | -9.85 | -8.49 | | met |
 | Model against transistors, gain at 5 GHz (dB) | at most 1 | | | | not built, in `signoff/pending` |
-| NF at tt, stretch (dB) | at most 3.5 | 5.04 | | | missed |
-| S11 at tt, stretch (dB) | at most -10 | -7.60 | | | missed |
+| NF at tt, stretch (dB) | at most 3.5 | 3.96 | 4.31 | 6.15 | missed |
+| S11 at tt, stretch (dB) | at most -10 | -9.90 | -8.69 | -8.35 | missed |
 
-The verdict of that run is SIGNOFF OPEN: the lock passed, the planted fault `transformer_sense` failed `gain_typ` as it must, and the rows `nf` and `model_gain` are open. `make` prints the tt figures of every bench.
+The verdict of the extracted run is SIGNOFF OPEN: the lock passed, the planted faults `transformer_sense` (the secondary wound the other way), `iref_switch` (the IREF path switch stuck closed) and `oneshot_capacitor` (the one-shot's delay capacitor left open) failed `gain_typ`, `pd_current` and `wake` as they must, and the row `model_gain` is open. `signoff run signoff/lna_core.toml` gives SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, `gain_core` met at every corner (12.97 / 12.17 / 13.06 dB) and the layout fault `layout_mirror` caught by LVS.
+
+Two results are not signed off and are listed in `signoff/pending`:
+
+- **Wire resistance.** The sign-off extracts capacitance only, which is signoff's default. With the wire resistance extracted too, the gain and noise rows miss by a wide margin (third column). On this netlist the wake and two-tone transients each ran over 15 minutes, which the 30 minutes of CI cannot hold, so the sign-off stays on the capacitance-only netlist and the wiring is an open item. The first drawing, with all wiring 0.3 um wide, read 2.4 dB of gain at tt with wire resistance; the present one has wide supply, signal and gate-loop wiring and TopMetal1 supply columns. What is left lies mostly in M1's gate net, in `in`, `x` and `y`, and in vb1 and vb2 (`doc/failures.md`).
+- **Crossings.** `make crossings` ran the shortest benches at seven crossings of the specification's ranges on the extracted core (`doc/crossings.md`). Every row holds there except the gain (10.63 dB) and NF (4.94 dB) at ss, 85 C, 1.08 V with wcs passives, and NF at ff, 85 C, 1.08 V with bcs passives (4.52 dB).
+
+`make` prints the tt figures of every bench.
 
 ## Use
 
 ```
-make          # netlists, then every bench at tt with its figures
-make test     # netlists from source, pytest, then signoff run on each configuration in signoff/
-make design   # design runs at tt: feedback on and off, stability to 40 GHz, noise shares
+make            # netlists, then every bench at tt with its figures
+make layout     # the core's GDS from layout/lna_core.tcl, with Magic's DRC
+make test       # netlists and layout from source, pytest, then signoff run on each configuration in signoff/
+make design     # design runs at tt: feedback on and off, stability to 40 GHz, noise shares
+make wiring     # ac, noise and sparam at the corners on the core extracted with wire resistance
 make crossings  # ac, noise, sparam, wake, pd and power at the crossings, into doc/crossings.md
 ```
 
-The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows not yet met are listed with their reasons in `signoff/pending`, which `signoff run` prints. `.ci/run` installs the Python packages into `.venv` and calls `make test`.
+The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, xschem, Magic and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Open items are listed with their reasons in `signoff/pending`, which `signoff run` prints. `.ci/run` installs the Python packages into `.venv` and calls `make test`.
 
-The specification's limits are in `signoff/lna.limits.toml`, an equal copy of the locked file. Benches are plain ngspice decks in `benches/`, measurements are in `scripts/measure.py`, and the design review of the plan with the runs that cover each finding is in `doc/design_review.rst`.
+The specification's limits are in `signoff/lna.limits.toml` and `signoff/lna_core.limits.toml`, equal copies of the locked files. Benches are plain ngspice decks in `benches/`, measurements are in `scripts/measure.py`, the layout and its checks are described in `doc/layout.md`, design failures with their fixes are in `doc/failures.md`, and the design review of the plan with the runs that cover each finding is in `doc/design_review.rst`.
 
 ## Design notes
 
-The match comes from the feedback. With M3 taken out of the circuit (the `feedback` design run scales its multiplier to nothing and leaves every bias as it was), the mid-band input resistance falls from 45.6 ohm to 27.4 ohm, S11 at 3.1 GHz goes from -18.0 dB to -12.2 dB and the least gain in band from 14.3 dB to 12.3 dB (schematic, tt). Near 6 GHz both curves meet at about -7.5 dB, where the loop's phase lag has taken the feedback's benefit away. The plot is written by `design/feedback.py` in `make design`.
+All figures here are at tt. Each names its run and netlist.
+
+The match comes from the feedback together with the gate boost. With M3 taken out of the circuit (the `feedback` design run scales its multiplier to nothing and leaves every bias as it was, schematic), the input resistance at 3.1 GHz falls from 53.0 ohm to 32.2 ohm and the least gain in band from 17.57 dB to 16.57 dB, while S11 at 3.1 GHz moves from -8.69 dB to -9.50 dB, because with the feedback the input resistance there overshoots 50 ohm. The plot is written by `design/feedback.py` in `make design`.
 
 ![S11 with and without M3](doc/s11_feedback.png)
 
-The gain from `in` to `outd` lags more and more toward the top of the band, from the gate network of the transformer, the pole at `x` and the peaking of LD2. The current that M3 returns is then partly out of phase, so the feedback is strongest in the lower half of the band and the series gate resistor RG holds the upper half. `doc/failures.md` records how the first sizing ran into this.
+The trade that sets the sizes is the noise at 3.1 GHz against the match at 6 GHz. More gm in M1 lowers the noise, but raises the gate boost near 6 GHz, where the gain from `in` to `outd` also lags, so the current that M3 returns stops cancelling input conductance there. The design therefore has a small M1 (five devices of 12 um at 1.58 mA), a 3 nH transformer, a weak saturated M3 on a long gate, and a mostly inductive drain load. `doc/failures.md` records the six sizing attempts that led here.
 
-The kit's RF transistor card adds a gate resistance of about 40 ohm to each device regardless of its finger count (`noise_shares` design run on a single 80 um M1, schematic, tt), so M1 is five devices in parallel. The noise shares of each device at both band edges come from the `noise_shares` design run (`make design`). On the schematic at tt, F - 1 is 2.16 at 3.1 GHz and 2.19 at 6 GHz. The largest shares at 3.1 GHz are RD2 with its loop term (0.63), M1 (0.52), RG (0.28) and the follower M4 (0.26). At 6 GHz they are M1 (0.51), the cascode M2 (0.39), RD2 (0.33) and RG (0.31).
+The kit's RF card adds about 40 ohm of gate resistance to each device whatever its finger count, so on the schematic M1 is five devices in parallel. Extraction splits every device into single fingers, which removes most of that resistance and makes the extracted core quieter than the schematic: NF at tt is 3.96 dB extracted and 4.31 dB on the schematic (runs above). The same change made the cascode and the follower show negative input resistance near 12 GHz when they were first split finger by finger, which the gate resistors RG2 and RG4 cure; RG2 at 82 ohm and RG4 at 37 ohm, with Lc, also hold the fast corner at -40 C stable (mu 1.47 at that crossing).
 
-The `stability` design run takes mu up to 40 GHz, where its least value is 1.16, and the real part of the input impedance stays positive (4.5 ohm at 0.1 GHz, where the transformer shorts the input) (schematic, tt).
+On the extracted core, the `noise_shares` design run gives F - 1 of 1.49 at 3.1 GHz, of which M1 holds 0.50, RG 0.35 and RD2 0.30, and 1.29 at 6 GHz, of which M1 holds 0.36, RG 0.28, the follower M4 0.15, the cascode M2 0.13 and the sink M5 0.09. The `stability` design run on the extracted core takes mu to 40 GHz, where its least value is 1.146, and the real part of the input impedance stays positive (3.0 ohm at 0.1 GHz, where the transformer shorts the input).
 
-The bias cell mirrors the 50 uA on `iref` into one replica diode for each bias node, each with a noise filter and a MIM decoupling capacitor. The replica of M1 stands under a copy of the cascode, and its source carries a scaled copy of the primary's DC resistance, so M1 keeps its current and its drain headroom at ss_cold. When EN rises, an RC one-shot asserts BOOST. For its length a second mirror 31 times wider recharges every bias node, and transmission gates short the filter resistors. A low EN discharges the one-shot's delay node at once, so the second enable after a 10 ns gap boosts as well. In power-down the IREF path opens at its source, every mirror leg is stacked off and the bias nodes of the core are pulled to ground.
+The extracted core differs from the schematic by its wiring and its devices. The wiring capacitance lowers the gain at 6 GHz (about 1 dB for each 10 fF on `outd`, by the estimate of design review finding 23), which is why Lc and LD2, outside the core, were set on the extracted core: Lc at 3 nH and LD2 at 11 nH. S11 is better extracted (-9.90 dB) than on the schematic (-8.69 dB); on this drawing the cause was not run apart. NF gains through the gate resistance that the single fingers no longer carry.
 
-The two-tone test drives three copies of the amplifier at -45, -40 and -35 dBm per tone in one transient. Between neighbouring levels the fundamental grows 0.997 and 0.990 dB/dB and IM3 3.000 and 2.928 dB/dB (`iip3` bench, schematic, tt). `scripts/measure.py` gives no intercept when the fundamental strays from 1 dB/dB by more than 0.2 or IM3 from 3 dB/dB by more than 0.3, so the earlier levels of -35 and -25 dBm, with an IM3 slope of 2.41, would now fail. The deck runs at reltol=1e-5 and vntol=1e-8, where IM3 at -45 dBm stands 115 dB over the floor of the windowed spectrum. At the configuration's reltol=1e-4 it stood 96 dB over it with the same IM3 levels within 0.01 dB, so for now the tighter tolerance is margin rather than need. At reltol=1e-7 the transient fails at its first step.
+The bias cell mirrors the 50 uA on `iref` into one replica diode for each bias node, each with a noise filter and a MIM decoupling capacitor. The replica of M1 stands under a copy of the cascode, and its source carries a scaled copy of the primary's DC resistance, so M1 keeps its current and its drain headroom at ss_cold. vb2 is set close to the supply, so that M1 stays out of triode at ss_cold. When EN rises, an RC one-shot asserts BOOST. For its length a second mirror 31 times wider recharges every bias node, and transmission gates short the filter resistors. A low EN discharges the one-shot's delay node at once, so the second enable after a 10 ns gap boosts as well. In power-down the IREF path opens at its source, every mirror leg is stacked off and the bias nodes of the core are pulled to ground.
 
-A wake segment that ends unsettled gives its length as `t_ready_ns`, with a note that the figure is a lower bound. With the one-shot's delay capacitor taken out of a copy of the bias netlist, the `wake` bench at ss_cold reads 88.6 ns from the first segment, and the second segment ends unsettled after 64.85 ns (schematic).
+The two-tone test drives three copies of the amplifier at -45, -40 and -35 dBm per tone in one transient. Between neighbouring levels the fundamental grows 0.998 and 0.994 dB/dB and IM3 2.996 and 2.991 dB/dB (`iip3` bench, extracted). `scripts/measure.py` gives no intercept when the fundamental strays from 1 dB/dB by more than 0.2 or IM3 from 3 dB/dB by more than 0.3, or when IM3 stands less than 40 dB over the floor of the windowed spectrum.
 
-The crossings of the specification's ranges are run by `make crossings`, outside CI, and `doc/crossings.md` holds their table. On the first-cut schematic every row is met there except NF, which misses 4.5 dB at all six crossings, from 4.53 dB at ss with bcs passives to 6.44 dB at ss, 85 C and 1.08 V. S11 at ss with bcs passives is -7.02 dB, on its limit. A reference current of 45 or 55 uA moves the enabled supply current at tt from 3.77 mA to 3.47 and 4.06 mA (`power` bench).
+A wake segment that ends unsettled gives its length as `t_ready_ns`, with a note that the figure is a lower bound. The extracted core sleeps with nodes held only by leakage, so the wake and power-down decks set ngspice's abstol to 0.1 nA; the wake deck also loosens trtol and holds the step at 12 ps, which moved the wake time by at most 0.2 ns against smaller steps (`doc/failures.md`). With the one-shot's delay capacitor left open (the `oneshot_capacitor` fault of the extracted run), the wake time reads 69.2 ns at tt, 90.8 ns at ss_cold and 51.8 ns at ff_hot; with the IREF switch stuck closed, the power-down current reads 50.2 uA; with the secondary wound the other way, the gain at tt reads 5.17 dB and S11 -4.05 dB.
+
+The crossings of the specification's ranges are run by `make crossings`, outside CI, and `doc/crossings.md` holds their table. A reference current of 45 or 55 uA moves the enabled supply power at tt from 5.58 mW to 5.13 and 5.99 mW (`power` bench).

@@ -6,7 +6,7 @@ Short notes on what went wrong while the amplifier was designed, why, and what w
 
 The first sizing used a wide M1 (about 160 um) and let the feedback carry most of the match. The gain from `in` to `outd` lagged by 90 to 125 degrees at 5 to 6 GHz (the gate network of the transformer, the pole at `x` and the LD2 peaking each added to it), so the current that M3 returned was no longer in phase and added input conductance instead of removing it. S11 was -6 dB at 6 GHz and NF near 7 dB (`ac` and `noise` benches on that sizing).
 
-Fix: M1 came down to 80 um, Lc to 0.3 nH and LD2 to 5 nH so that the lag stays small in the lower half of the band, and M3 drives the extender RD3 with CD3 across it. The feedback now takes the mid-band input resistance from 27.4 ohm to 45.6 ohm (the `feedback` design run).
+Fix: M1 came down to 80 um, Lc to 0.3 nH and LD2 to 5 nH so that the lag stays small in the lower half of the band, and M3 drives the extender RD3 with CD3 across it. The feedback then took the mid-band input resistance from 27.4 ohm to 45.6 ohm (the `feedback` design run on that sizing; the present figures are in the README).
 
 ## Gate resistance of the kit's RF transistor
 
@@ -24,7 +24,7 @@ Fix: every bias node that reaches a gate directly carries an RC filter and decou
 
 An RC snubber from `g1` to `vb1` damped the gate resonance well but cost 0.47 of F - 1 at 6 GHz, more than the series resistor (`noise_shares` design run).
 
-Fix: the snubber was removed. The series gate resistor RG (27 ohm) and the device's own gate resistance keep mu above 1.1 to 40 GHz (1.16 in the `stability` design run).
+Fix: the snubber was removed. The series gate resistor RG (27 ohm at the time, 32 ohm now) and the device's own gate resistance kept mu above 1.1 to 40 GHz (1.16 in the `stability` design run then, 1.146 on the present extracted core).
 
 ## Transformer windings read Q of 7.4
 
@@ -85,3 +85,17 @@ On the extracted core the `wake` transient stopped at its first step at every co
 ## Slow transients on the extracted core
 
 The first drawing had 1084 MOS fingers against 96 devices in the schematic, because every finger of the boost mirror (2 um fingers, up to 168 of them a device) is a device of its own in the extracted netlist. One wake transient took 37 minutes at tt. Fix: the boost PMOS devices and the switches have fingers of about 8 um, which leaves 532 fingers and about 3 s of CPU for each ns of the wake transient.
+
+## Wire resistance of the first drawing
+
+signoff extracts the core with capacitance only unless a cell asks for `parasitics = "rc"`. With the wire resistance extracted as well, the first drawing, where every track, column and MIM lane was 0.3 um wide and vdd and vss climbed the 415 um of the rows in one 0.3 um metal4 column each, gave a gain of 2.41 dB and NF of 10.64 dB at tt, against 12.62 dB and 3.80 dB with capacitance only (`signoff sim` of `ac` and `noise` at tt and ff_hot on a copy of the configuration with `parasitics = "rc"`). Setting the resistors of chosen nets to 1 mohm in that netlist and rerunning `ac` at tt split the loss: the supply nets 3.3 dB, the signal nets 7.6 dB, and the bias nodes, of which vb1 and vb2 close the gate loops of M1 and M2 through their decoupling MIMs, about 1.2 dB more.
+
+Fix, in part: vdd and vss rise in TopMetal1 columns 4 um wide at both ends of the rows, with stacked vias onto each of their tracks; vss, vdd, `in`, `x`, `y`, `outd`, `pk`, `out`, M1's gate, `g1`, vb1 and vb2 have 1.5 um tracks and columns, with via2 and via3 as columns of cuts; every MIM lane is 1.5 um. With wire resistance, the gain at tt rose from 2.41 dB to 8.71 dB before Lc and LD2 were set again. The wider wiring added capacitance, which took the capacitance-only gain at tt from 12.62 dB to 11.30 dB and at ss_cold to 10.55 dB, with S11 improved to -10.57 dB. Lc at 3 nH and LD2 at 11 nH (with their DC resistance and winding capacitance scaled) brought it back (figures in the README). The same shorting runs on the wide wiring still gave 0.75 dB to M1's gate net and `g1`, 0.66 dB to `in`, 0.33 dB to `x` and `y`, 0.32 dB to vb2 with M2's gate, 0.26 dB to vb1, 0.22 dB to the supplies and 0.2 dB to `out`. Much of what is left lies inside the devices as drawn: the metal1 gate bar of each device with a single via1 on its tab, and the metal2 strips of the fingers. That part is not mended; the item is listed in `signoff/pending`.
+
+## Power-down transient that did not finish
+
+At the crossing tt with IREF at 55 uA, the `pd` transient on the extracted core ran past the 30 minutes that signoff allows, after its operating point had been found (`make crossings`). The sleeping core has nodes held only by leakage, as in the wake deck. Fix: the `pd` deck sets `abstol=1e-10`, 5000 times finer than the 0.5 uA it measures; the crossing then ran in under 30 s, and the figure at ff_hot stayed 0.4855 uA.
+
+## Slow wake transient at a 4 ps step
+
+With `abstol=1e-10` the wake transient on the extracted core took 11.5 minutes at tt and 14.6 minutes at ss_cold with the one-shot fault planted, which left the whole sign-off run over 25 minutes. The step was already held by its limit, and the error control still cut it. Fix: `trtol=30` and a 12 ps step limit (about 17 points a period of the 5 GHz tone). The wake time read 21 ns at tt at 4, 8, 12 and 16 ps, and 29.2, 29.0 and 28.8 ns at ss_cold at 8, 12 and 16 ps, while the final envelope read 0.65 dB lower at 12 ps than at 8 ps and 1.5 dB lower at 16 ps, through gear's damping (`signoff sim signoff/lna.toml wake` at tt and ss_cold on copies of the deck). The run at tt took 4.5 minutes.

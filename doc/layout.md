@@ -15,13 +15,16 @@ The MIMs stand in two columns beside the rows. The left one holds CC3, CC4, CD3 
 | left | `in`, `g1`, `vb1` | metal3 |
 | top | `x`, `y`, `pk` | metal4 |
 | right | `out` | metal3 |
-| bottom | `en`, `iref`, `vdd`, `vss` | metal4 |
+| bottom | `en`, `iref` | metal4 |
+| bottom | `vdd`, `vss` | TopMetal1 |
 
 ## Wiring
 
-Between two rows lies a channel of horizontal metal3 tracks, one for each net. Its lower half takes the source and drain strips and the top resistor terminals of the row below, which rise in metal2, and its upper half takes the gates and bottom terminals of the row above, which drop in metal2. A stub therefore never crosses another one. Where a net has tracks in more than one half channel, a metal4 column joins them at a free place near the middle of its terminals. vss and vdd have a column at each end of the row zone and reach the bottom edge. RF nets get the tracks next to their rows, which keeps their strips short.
+Between two rows lies a channel of horizontal metal3 tracks, one for each net. Its lower half takes the source and drain strips and the top resistor terminals of the row below, which rise in metal2, and its upper half takes the gates and bottom terminals of the row above, which drop in metal2. A stub therefore never crosses another one. Where a net has tracks in more than one half channel, a metal4 column joins them at a free place near the middle of its terminals. RF nets get the tracks next to their rows, which keeps their strips short.
 
-Each MIM has its own pair of metal4 lanes between its column and the rows. The bottom plate reaches its lane with a metal5 tab, the top plate with a TopMetal1 tab onto a metal5 island, and each lane runs to the nearest track of its net.
+Tracks and columns are 0.3 um wide, except for the nets that carry the signal, M1's current or the supply, and the two bias nodes whose decoupling closes a gate loop: vss, vdd, `in`, `x`, `y`, `outd`, `pk`, `out`, M1's gate, `g1`, vb1 and vb2 have 1.5 um, and their via2 and via3 are columns of cuts across the track. vss and vdd rise in TopMetal1 columns 4 um wide at each end of the rows, with via3, via4 and TopVia1 onto each of their tracks, and reach the bottom edge there. The reason is the wire resistance: `doc/failures.md` gives the figures of the first drawing, whose wiring was all 0.3 um.
+
+Each MIM has its own pair of metal4 lanes, 1.5 um wide, between its column and the rows. The bottom plate reaches its lane with a metal5 tab, the top plate with a TopMetal1 tab onto a metal5 island, and each lane runs to the nearest track of its net.
 
 The gates of a cell are joined by a metal1 bar under the fingers, with the via to metal2 on a tab below it. The generator's own gate via comes closer than 0.21 um to the drain and source metal2 of fingers under 1 um, so it is turned off.
 
@@ -48,7 +51,7 @@ The generator names its cells by a hash of the parameter values, and that hash c
 
 ## Build and checks
 
-`make layout` runs the script in `build/layout` (about 6 s, Magic's DRC included) and then `layout/extblock.py`, which covers the SalBlock and the body pSD of each rppd with EXTBlock (111/0), as the kit's own rppd cell does. That GDS is what `signoff/lna_core.toml` judges, and `signoff/lna.toml` simulates the netlist extracted from it. `make doc/lna_core_layout.png` redraws the picture above.
+`make layout` runs the script in `build/layout` (about 5 s, Magic's DRC included) and then `layout/extblock.py`, which covers the SalBlock and the body pSD of each rppd with EXTBlock (111/0), as the kit's own rppd cell does. That GDS is what `signoff/lna_core.toml` judges, and `signoff/lna.toml` simulates the netlist extracted from it. `make doc/lna_core_layout.png` redraws the picture above.
 
 Magic's default DRC style reads zero inside the script, and the kit's KLayout deck reads zero in `signoff run signoff/lna_core.toml`. Magic's full style adds two findings that the deck does not make:
 
@@ -59,38 +62,18 @@ The planted fault `tests/faults/layout_mirror.patch` wires one finger of MP1 to 
 
 ## Results
 
-Extracted from the GDS of this script and simulated with the lumped coils (`signoff run signoff/lna_core.toml`, ac bench):
+`signoff run -j 1 signoff/lna_core.toml` on this drawing (commit 4ef1fa8) gives SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match, and `gain_core` met at every corner with the core extracted (capacitance only) and the lumped coils outside it:
 
-| Corner | Gain, least in band (dB) | S11, greatest in band (dB) |
-|---|---|---|
-| tt | 14.11 | -7.61 |
-| ss_cold | 13.09 | -7.22 |
-| ff_hot | 13.51 | -8.06 |
+| Corner | Gain, least in band (dB) |
+|---|---|
+| tt | 12.97 |
+| ss_cold | 12.17 |
+| ff_hot | 13.06 |
 
-At tt, from `signoff sim signoff/lna.toml ac` and `noise` with `--corner tt --samples 0`:
+The cell is 265.1 x 472.0 um (125130 um2 by signoff's figure). The whole amplifier's figures on this drawing, on the schematic and with wire resistance are in the README's results table.
 
-| Netlist | Gain (dB) | S11 (dB) | NF (dB) |
-|---|---|---|---|
-| schematic with the former wire-load estimates (`signoff run signoff/lna.toml`, in the README) | 14.26 | -7.60 | 5.04 |
-| schematic without wire loads (`--schematic`) | 14.22 | -8.85 | 5.00 |
-| extracted | 14.11 | -7.61 | 4.65 |
+The extracted core is quieter than the schematic (NF at tt 3.96 dB against 4.31 dB) because extraction writes M1 finger by finger, without the RF card's lumped gate resistance of about 40 ohm a device (finding 17 of the design review). The gain is lower (12.97 dB against 17.57 dB): extraction adds the wiring capacitance, largest on `outd` and `out`, and the junctions of the drawn fingers; the share of each was not run apart on this drawing. On the first drawing, leaving the wiring capacitance of the RF nets out of the extracted netlist gave back most of the S11 that it had lost against the schematic, and the capacitance of `outd` alone about 0.4 dB of it; those runs were not repeated on this drawing. Lc and LD2, which lie outside the core, were set again on the extracted core (Lc 3 nH, LD2 11 nH).
 
-The extracted M1 is simulated finger by finger, with much less gate resistance than the RF card gives five whole devices (finding 17 of the design review), which is the likely reason why the noise figure falls. This was not run apart. S11 loses 1.2 dB against the schematic without wire loads. The following runs were made on the extracted netlist of the layout before its columns were kept clear of the resistor bodies, whose ac figures differ from the present ones by under 0.01 dB. With every wiring capacitance of the RF nets left out of the extracted netlist, S11 is -8.50 dB, so the devices as drawn cost about 0.35 dB and the wiring about 0.9 dB. Most of the wiring's share is on `outd` (33 fF in all, 18.5 fF of it to `y` between the strips of M2): without the capacitances of `outd`, S11 is -8.06 dB. The 36 fF between `in` and `x` (the interleaved strips of M1 and their tracks) helps the match (-6.89 dB without it), and so do the capacitances of `g3` and `d3` (-7.36 dB without them).
+With its wire resistance extracted as well (`make wiring`), the core misses the gain and noise rows (gain 10.00 dB and NF 6.15 dB at tt). signoff judges the capacitance-only netlist, its default; the reasons and the open item are in `signoff/pending` and `doc/failures.md`.
 
-The whole amplifier configuration on the extracted core (`signoff run -j 2 signoff/lna.toml`, same layout revision as above, 23 minutes) met every row but three. The noise figure misses 4.5 dB at ff_hot, the model row has no bench yet, and the wake bench gave no value at any corner:
-
-| Row | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| gain (dB) | 14.10 | 13.08 | 13.50 |
-| S11 (dB) | -7.61 | -7.22 | -8.07 |
-| NF (dB) | 4.65 | 3.98 | 5.29 |
-| mu, least | 1.399 | 1.390 | 1.399 |
-| ringing (dB) | -108.0 | -108.1 | -108.4 |
-| IIP3 (dBm) | -12.8 | | |
-| power (mW) | 4.53 | | |
-| power-down current (uA) | | | 0.450 |
-| wake | no value | no value | no value |
-
-Under mismatch (20 samples at tt) the least gain was 13.73 dB and the greatest S11 -7.39 dB.
-
-The wake transient stops at its first step on the extracted core ("Timestep too small" at 20 fs, node `vddref#branch`), while the schematic gives 21.8 ns at tt (`signoff sim signoff/lna.toml wake --corner tt --samples 0 --schematic`). Its operating point in power-down needs gmin stepping on this netlist, and the first step then fails or passes on small changes. On copies of the decks run by hand, it went through with the nodes that extraction gives the resistor bodies left out, and with ngspice's abstol at 1e-11 in place of 1e-12 at tt and ff_hot, but at ss_cold only with 1e-10. It still stopped with those nodes tied to vss, with every capacitance under 0.02 fF left out, with the dummies left out, with rshunt and with a 1 ps step limit. The tt deck with abstol at 1e-11 ran its full 200 ns and gave 20.6 ns (`scripts/measure.py wake`), but took 37 minutes on one thread, because this netlist has 1084 MOS fingers in place of 96 devices.
+The wake transient on the extracted core needs `abstol=1e-10`: at the default, ngspice stopped at its first step ("Timestep too small" at 20 fs, node `vddref#branch`), because the sleeping core has nodes held only by leakage. With that, `trtol=30` and a 12 ps step limit, the wake bench gives 21.0 / 29.0 / 17.2 ns at tt / ss_cold / ff_hot in the extracted run.
