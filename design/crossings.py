@@ -144,8 +144,8 @@ def bench_message(stdout, bench, corner):
 
 
 def write(crossings, corners, rows, results, version, state):
-    netlist = netlist_words([crossing["name"] for crossing in crossings])
     names = [crossing["name"] for crossing in crossings]
+    netlist = netlist_words(names)
     failures = []
 
     lines = [
@@ -233,7 +233,7 @@ def main():
         (BUILD / "state.txt").write_text(f"{version}\n{state}\n")
         with ThreadPoolExecutor(WORKERS) as pool:
             outcomes = list(pool.map(run, names))
-    results = dict(zip((crossing["name"] for crossing in crossings), outcomes))
+    results = dict(zip(names, outcomes))
 
     failures = write(crossings, corners, rows, results, version, state)
     print(f"wrote {OUTPUT.relative_to(ROOT)}: {len(failures)} failing rows at the crossings")

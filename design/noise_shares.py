@@ -72,10 +72,11 @@ def schematic_names():
 
 def extracted_names(folder):
     cells = Path(folder) / "cells.spice"
-    if not cells.exists() or "lna_core" not in subcircuits(cells.read_text()):
+    extracted = subcircuits(cells.read_text()) if cells.exists() else {}
+    if "lna_core" not in extracted:
         return {}
     known = schematic_names()
-    _, devices = subcircuits(cells.read_text())["lna_core"]
+    _, devices = extracted["lna_core"]
     names = {}
     for device in devices:
         try:

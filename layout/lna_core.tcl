@@ -193,6 +193,11 @@ proc net_width {net} {
     return [expr {$net in $::wide_nets ? $::wide_width : $::track_width}]
 }
 
+# Half height of a via onto a track of the net: a column of cuts across a wide track
+proc via_half_y {net} {
+    return [expr {max(20, [net_width $net] / 2 - 50)}]
+}
+
 # Helpers
 
 proc um {grid} { return [format %.3fum [expr {$grid / double($::G)}]] }
@@ -204,8 +209,10 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc via {layer x y {half 20}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+# A via box centred on x y, half wide and half_y (default: half) high
+proc via {layer x y {half 20} {half_y ""}} {
+    if {$half_y eq ""} { set half_y $half }
+    rect $layer [expr {$x - $half}] [expr {$y - $half_y}] [expr {$x + $half}] [expr {$y + $half_y}]
 }
 
 proc port_label {name layer x0 y0 x1 y1} {
@@ -563,12 +570,8 @@ for {set c 0} {$c <= $row_count} {incr c} {
             set previous $w
         }
     }
-    if {$last_edge eq ""} {
-        set top 0
-    } else {
-        set top [expr {$last_edge - $track_width / 2 + $channel_margin}]
-    }
-    if {$top < $y + 2 * $channel_margin} { set top [expr {$y + 2 * $channel_margin}] }
+    set top [expr {$y + 2 * $channel_margin}]
+    if {$last_edge ne ""} { set top [expr {max($top, $last_edge - $track_width / 2 + $channel_margin)}] }
     dict set channel_span $c [list $y $top]
     if {$c < $row_count} {
         set row [lindex $rows $c]
@@ -874,7 +877,7 @@ foreach row $rows {
 dict for {key stub_list} $stubs {
     set ty [track_y {*}$key]
     set reach [expr {max(30, [net_width [lindex $key 1]] / 2)}]
-    set via_half [expr {max(20, [net_width [lindex $key 1]] / 2 - 50)}]
+    set via_half [via_half_y [lindex $key 1]]
     foreach stub $stub_list {
         lassign $stub x hw y_from
         if {$y_from < $ty} {
@@ -882,7 +885,7 @@ dict for {key stub_list} $stubs {
         } else {
             rect metal2 [expr {$x - $hw}] [expr {$ty - $reach}] [expr {$x + $hw}] $y_from
         }
-        rect via2 [expr {$x - 20}] [expr {$ty - $via_half}] [expr {$x + 20}] [expr {$ty + $via_half}]
+        via via2 $x $ty 20 $via_half
     }
 }
 
@@ -937,10 +940,7 @@ foreach column $columns {
     }
     rect metal4 [expr {$x - $w / 2}] $y0 [expr {$x + $w / 2}] $y1
     foreach half [halves_of $net] {
-        set ty [track_y $half $net]
-        set hy [expr {max(20, [net_width $net] / 2 - 50)}]
-        set hx [expr {max(20, $w / 2 - 50)}]
-        rect via3 [expr {$x - $hx}] [expr {$ty - $hy}] [expr {$x + $hx}] [expr {$ty + $hy}]
+        via via3 $x [track_y $half $net] [expr {max(20, $w / 2 - 50)}] [via_half_y $net]
     }
 }
 
@@ -977,8 +977,7 @@ foreach side {left right} {
             set lane_y [track_y $half $net]
             set half_lane [expr {$lane_width / 2}]
             rect metal4 [expr {$lane - $half_lane}] [expr {min($ty, $lane_y) - 150}] [expr {$lane + $half_lane}] [expr {max($ty, $lane_y) + 150}]
-            set hy [expr {max(20, [net_width $net] / 2 - 50)}]
-            rect via3 [expr {$lane - 100}] [expr {$lane_y - $hy}] [expr {$lane + 100}] [expr {$lane_y + $hy}]
+            via via3 $lane $lane_y 100 [via_half_y $net]
         }
     }
 }
