@@ -13,12 +13,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/lna_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MODEL := build/model/lna_model.osdi
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists venv layout benches design wiring crossings test pytest signoff clean
+.PHONY: all netlists venv layout model benches design wiring crossings frame frame-fault datasheet \
+  records-linearity records-wideband test pytest signoff clean
 
-all: benches
+all: model benches
 
 netlists: $(NETLISTS)
 
@@ -48,6 +50,13 @@ $(LAYOUT): layout/lna_core.tcl layout/extblock.py $(PYTHON)
 	  < /dev/null > magic.log 2>&1 || { grep -v '^ ' magic.log | tail -20; exit 1; }
 	@grep '^lna_core:' $(@D)/magic.log
 	$(PYTHON) layout/extblock.py $@ $@
+
+# The behavioural model, compiled from source
+model: $(MODEL)
+
+$(MODEL): model/lna_model.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
 
 doc/lna_core_layout.png: $(LAYOUT) doc/lna_core_layout.py
 	klayout -zz -r doc/lna_core_layout.py -rd gds=$(LAYOUT) -rd png=$@
@@ -80,10 +89,27 @@ wiring: netlists venv layout
 crossings: netlists venv
 	$(PYTHON) design/crossings.py
 
+# Radar frames on the model fitted at tt, outside CI. frame-fault runs the
+# same on a copy of the tree with the IREF-switch fault patched in.
+frame: netlists venv layout model
+	signoff sim design/frame.toml frame --corner tt --samples 0 --out build/frame/run | grep ' tt: '
+	@grep '^note' build/frame/run/spec/frame/tt/command.log
+
+frame-fault: frame
+	model/frame_fault.sh tests/faults/iref_switch.patch build/frame_fault
+
+# The datasheet from the sign-off run of signoff/lna.toml and the frame run,
+# each made here when it is missing. The generator refuses a run whose inputs
+# differ from the tree.
+datasheet: netlists venv layout model
+	@test -f build/signoff/lna/report.json || signoff run signoff/lna.toml
+	@test -f build/frame/frame.json || $(MAKE) frame
+	$(PYTHON) scripts/datasheet.py --run build/signoff/lna --frame build/frame/frame.json --out doc/datasheet.md --png doc/datasheet
+
 pytest: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv layout
+signoff: netlists venv layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@grep -v -e '^#' -e '^$$' signoff/pending

@@ -149,6 +149,48 @@ corner work, by reading and hand calculation.
        with a note that it is a lower bound. The first segment is 120 ns.
      - ``wake`` bench, ``oneshot_capacitor`` fault,
        ``tests/test_measure.py`` (an envelope that never settles)
+   * - 15
+     - The wake energy was missing from the model. During BOOST the supply
+       draws a few mA over its enabled current for about 14 ns, so a model
+       that only switches between the enabled and power-down currents reads
+       the frame power low, and at 1 % of a 1 us frame the listening window
+       (10 ns) is shorter than the wake time.
+     - serious
+     - The model's supply current carries a rectangular pulse from two ddt
+       states of ``en``, with its charge and length fitted to the charge
+       that the transistors draw past the gain fraction during the wake.
+       The frame raises EN one wake time before each listening window and
+       counts that time.
+     - ``model`` bench (fitted charge printed as a note),
+       ``tests/test_model_fit.py`` (a known pulse), ``make frame``
+   * - 16
+     - With white input noise alone the two band edges give one equation,
+       and an exact solve can need a negative density.
+     - serious
+     - Non-negative least squares over the whole band, with white,
+       f-squared and low-pass shaped sources at the input (the shaped ones
+       through noiseless ddt branches). The worst NF error is printed as
+       ``nf_error_db`` beside the gain error.
+     - ``model`` bench, ``tests/test_model_fit.py`` (known densities
+       recovered, a factor under 1 refused)
+   * - 19
+     - A comparison on a shared source would hide an input error of the
+       model.
+     - moderate
+     - The comparison deck gives the model and the transistors each its
+       own 50 ohm source resistor and 80 fF pad, so each gain includes its
+       own match, and the gain target of the fit is taken from the source
+       through the model's own input.
+     - ``model`` bench (``compare`` deck)
+   * - 
+     - ngspice has no periodic noise analysis, and its devices are silent in
+       transient, so the noise of the duty-cycled amplifier over a frame
+       can't be simulated.
+     - moderate
+     - The frame noise is an estimate from the model's ``.noise`` (worst
+       over the band), with the excess over 1 scaled by the gain fraction
+       in the listening window, and says so.
+     - ``make frame``
    * - 17
      - Extraction removes most of the RF card's gate resistance, which is
        lumped at about 40 ohm into each multi-finger device, and adds gate

@@ -1,0 +1,31 @@
+* model fit: transistors, power-down currents late in a long transient
+.include header.spice
+.include cells.spice
+.include lna_top.spice
+.include fixture.spice
+.include sg13g2_stdcell.spice
+
+vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
+vddref vddref 0 {vdd}
+xref irefsrc vddcore vddref 0 bench_reference
+vmeter irefsrc iref 0
+ven en_drive 0 0
+xenbuf en en_drive vdd 0 sg13g2_buf_1
+
+vs src 0 dc 0
+rs src rfin 50
+cpad rfin 0 80f
+xdut rfin out en iref vddcore 0 lna_top
+cmix out 0 150f
+
+.options abstol=1e-10
+
+.control
+save i(vddcore) i(vmeter) v(iref)
+tran 1n 2u
+meas tran idd avg i(vddcore) from=1.5u to=2u
+meas tran iref_pin avg i(vmeter) from=1.5u to=2u
+meas tran vref_pin avg v(iref) from=1.5u to=2u
+.endc
+.end

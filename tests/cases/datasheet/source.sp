@@ -1,0 +1,2 @@
+* Test case deck read by the datasheet case run
+.end

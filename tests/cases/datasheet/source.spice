@@ -1,0 +1,2 @@
+* Test case netlist read by the datasheet case run
+.end

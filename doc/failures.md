@@ -99,3 +99,11 @@ At the crossing tt with IREF at 55 uA, the `pd` transient on the extracted core 
 ## Slow wake transient at a 4 ps step
 
 With `abstol=1e-10` the wake transient on the extracted core took 11.5 minutes at tt and 14.6 minutes at ss_cold with the one-shot fault planted, which left the whole sign-off run over 25 minutes. The step was already held by its limit, and the error control still cut it. Fix: `trtol=30` and a 12 ps step limit (about 17 points a period of the 5 GHz tone). The wake time read 21 ns at tt at 4, 8, 12 and 16 ps, and 29.2, 29.0 and 28.8 ns at ss_cold at 8, 12 and 16 ps, while the final envelope read 0.65 dB lower at 12 ps than at 8 ps and 1.5 dB lower at 16 ps, through gear's damping (`signoff sim signoff/lna.toml wake` at tt and ss_cold on copies of the deck). The run at tt took 4.5 minutes.
+
+## Model noise that ignored its own shaping
+
+The first cut of `lna_model` read an NF of 15.6 dB, flat over the band, where the fit asked for 3.3 to 4.0 dB. Runs of single sources showed that every noise source on an internal node of the module reached the output as if it sat on another node, and that a source shaped by a `ddt` on its own node came out white. Small modules compiled by OpenVAF and run in ngspice 45 `.noise` narrowed it down: a noise current on an internal node written with one node, `I(n) <+ white_noise(...)`, lands on the wrong node, while the same source written against an explicit ground terminal, `I(n, vss)`, rolls off as its RC says. Fix: every internal node of the model is written against `vss`; the model's NF then matches the transistors' within 0.001 dB over the band at tt (model bench).
+
+## Model transient that stopped on its enable state
+
+The first enable state set its lag as a time constant that switched with the direction of the edge and multiplied `ddt`, and the model's transient stopped with "Timestep too small" near the end of the boost pulse. Fix: each lag is a fixed unit capacitance with a conductance that switches smoothly with the direction, and the threshold of the gain fraction is a smooth function in place of `max`.
