@@ -106,6 +106,14 @@ datasheet: netlists venv layout model
 	@test -f build/frame/frame.json || $(MAKE) frame
 	$(PYTHON) scripts/datasheet.py --run build/signoff/lna --frame build/frame/frame.json --out doc/datasheet.md --png doc/datasheet
 
+# Linearity sweeps and the wideband response on the extracted core, outside
+# CI. Each writes its own section of doc/records.md.
+records-linearity: netlists venv layout
+	$(PYTHON) design/records.py linearity
+
+records-wideband: netlists venv layout
+	$(PYTHON) design/records.py wideband
+
 pytest: netlists venv
 	$(PYTHON) -m pytest -q tests
 

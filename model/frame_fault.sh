@@ -7,7 +7,7 @@ here=$PWD
 
 rm -rf "$folder"
 mkdir -p "$folder/tree"
-git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$folder/tree"
+git ls-files -z --cached --others --exclude-standard | xargs -0 cp -p --parents -t "$folder/tree"
 ln -s "$here/.venv" "$folder/tree/.venv"
 patch -d "$folder/tree" -p1 --quiet < "$fault"
 
