@@ -127,6 +127,11 @@ def wake_trace(path):
     return ends - edge, envelope / final, time[after] - edge, supply - reference
 
 
+def wake_charge(time, current, enabled):
+    """Charge drawn from the edge to the end of the run, less the enabled current over that time."""
+    return float(np.trapezoid(current - enabled, time))
+
+
 def tone_gain_db(time, values, start, stop):
     """2 |V(5 GHz)| / source amplitude over whole cycles of the window."""
     period = 1 / F_TONE
@@ -175,8 +180,8 @@ def fit_model(folder):
     params.update(boost)
 
     figures = {"input_error": input_error, "gain_fit_error_db": gain_error, "delay_ps": shape["delay"] * 1e12,
-               "noise_fit_error": noise_error, "wake_ns": ready * 1e9, "model_wake_ns": model_ready * 1e9,
-               "wake_charge_pc": charge * 1e12}
+               "noise_fit_error": noise_error, "wake_ns": ready * 1e9, "fit_wake_ns": model_ready * 1e9,
+               "boost_charge_pc": charge * 1e12}
     write_card(folder / "lna_model.card", params)
     return params, figures
 
@@ -190,7 +195,7 @@ def write_card(path, params):
 
 def check(folder):
     params, figures = fit_model(folder)
-    run_all(folder, ["compare", "model_ac", "model_noise"])
+    run_all(folder, ["compare", "model_ac", "model_noise", "model_wake"])
 
     trace = measure.read_wrdata(folder / "compare.dat")
     core = tone_gain_db(trace.scale, trace.real("v(out_core)"), *COMPARE_WINDOW)
@@ -216,6 +221,12 @@ def check(folder):
             "s11_transistor_db": float(s11_db(zin[at], freq[at])),
             "nf_model_db": float(nf_model[near]), "nf_transistor_db": float(nf[near])})
 
+    ends, envelope, time, current = wake_trace(folder / "wake.dat")
+    model_ends, model_envelope, model_time, model_current = wake_trace(folder / "model_wake.dat")
+    figures["model_wake_ns"] = fit.ready_time(model_ends, model_envelope) * 1e9
+    figures["wake_charge_pc"] = wake_charge(time, current, params["idd_on"]) * 1e12
+    figures["model_wake_charge_pc"] = wake_charge(model_time, model_current, params["idd_on"]) * 1e12
+
     corner = os.environ.get("SIGNOFF_CORNER", "")
     summary = {"corner": corner, "netlist": netlist_kind(folder), "gain_error_db": error, "nf_error_db": nf_error,
                "gain_model_db": model, "gain_transistor_db": core, "points": points, "fit": figures,
@@ -227,9 +238,10 @@ def check(folder):
         print(f"note: {point['freq_ghz']:g} GHz: S11 {point['s11_model_db']:.2f} / {point['s11_transistor_db']:.2f} dB, "
               f"NF {point['nf_model_db']:.2f} / {point['nf_transistor_db']:.2f} dB, "
               f"gain {point['gain_model_db']:.2f} / {point['gain_transistor_db']:.2f} dB (model / transistors, .ac and .noise)")
-    print(f"note: the model leads the transistors by about {figures['delay_ps']:.0f} ps, a delay that it leaves out; "
-          f"wake {figures['model_wake_ns']:.1f} ns (model envelope) against {figures['wake_ns']:.1f} ns, "
-          f"boost charge {figures['wake_charge_pc']:.1f} pC")
+    print(f"note: the model leads the transistors by about {figures['delay_ps']:.0f} ps, a delay that it leaves out")
+    print(f"note: wake from a long sleep {figures['model_wake_ns']:.1f} / {figures['wake_ns']:.1f} ns, charge drawn past "
+          f"the enabled current {figures['model_wake_charge_pc']:.1f} / {figures['wake_charge_pc']:.1f} pC "
+          f"(model / transistors, transients)")
     print(f"gain_error_db = {error:.4f}")
     print(f"nf_error_db = {nf_error:.4f}")
 

@@ -1,0 +1,78 @@
+# Behavioural model
+
+`model/lna_model.va` is a Verilog-A model of `lna_top` for system simulation of the receive chain. It has the pins of `lna_top` (`rfin out en iref vdd vss`), compiles with OpenVAF (`make model` writes `build/model/lna_model.osdi`), and runs in ngspice in place of the transistors at a few hundred times their speed. Its parameters are fitted to the extracted transistors at one corner by `model/bench.py`, which the `model` bench of the sign-off runs at tt, ss_cold and ff_hot.
+
+## Using it
+
+Load the compiled model and give it a fitted parameter card. The `model` bench writes the card of each corner into its run folder as `lna_model.card` (for example `build/signoff/lna/spec/model/tt/lna_model.card`), and `model/decks/model_ac.sp` shows a complete testbench.
+
+```spice
+.include lna_model.card
+nmodel rfin out en iref vdd 0 lna_fitted
+.control
+pre_osdi lna_model.osdi
+.endc
+```
+
+The `iref` pin wants the chip's 50 uA reference from a PMOS mirror on vdd, as in `benches/fixture.spice`, and `en` a CMOS level. The supply current of the model flows from `vdd` to `vss`, and the reference current into `iref`, so the power of the IP is counted as in the `power` bench.
+
+## What it models
+
+| Part | Equations | Fitted from |
+|---|---|---|
+| Input | a series lead (`rs_in`, `ls_in`), then the primary (`l_in` with `rl_in`), the input capacitance (`c_in` with `rc_in`) and a conductance `g_in` in parallel | Zin of the transistors' `.ac` run, 3.1 to 6 GHz, pad taken off |
+| Gain | a transconductance `gm` through two poles (`fp`, `q`) and a zero (`fz`) into `rout`, scaled by the gain fraction | the gain from the available source voltage to `out` over the model's own input divider, with the 150 fF load taken off through `rout` |
+| Output | `rout` and the DC level `vout_dc` | output impedance from a probe current at `out`, DC level from an enabled transient |
+| Noise | white, f-squared and low-pass noise voltages in series with the sensed input, and the same three currents into `rfin` | F from the transistors' `.noise` at 290 K, by non-negative least squares over the band |
+| Enable | `en` through a smooth threshold, two lags (`tau_wake`, `tau_settle`) and a smooth threshold on the result, which scales the gain and the supply current; `tau_sleep` going down | the 5 GHz envelope of the transistors' wake from a long sleep, fitted on its shape and on the time to come within 1 dB |
+| Supply | `idd_pd` asleep, `idd_on` awake, and a rectangular boost pulse (`iboost` for `t_boost`) after each rising edge | transients of the transistors enabled (80 to 100 ns) and asleep (1.5 to 2 us), and the charge drawn during the wake beyond the gain fraction |
+| Reference | a conductance at `iref`, `gref_on` awake and `gref_pd` asleep | the same transients |
+
+Each lag is a unit capacitance with a conductance that switches smoothly with the direction of the edge. The model uses `ddt` and plain expressions only, because OpenVAF compiles `cross`, `timer`, `transition` and `absdelay` into code that is wrong.
+
+We write every internal node against `vss`. ngspice 45 places an OSDI noise source on an internal node written with one node (`I(n) <+ white_noise(...)`) on the wrong node in `.noise`, which first gave the model a flat NF of 15.6 dB (`doc/failures.md`).
+
+## Accuracy
+
+The `model` bench runs the model and the extracted transistors in one transient (`model/decks/compare.sp`), each from its own 50 ohm source resistor and 80 fF pad with a -40 dBm tone at 5 GHz, and prints the difference of the two gains as `gain_error_db`. It also prints the worst difference of NF over the band as `nf_error_db`, and S11, NF and gain at 3.1, 5 and 6 GHz from the model's own `.ac` and `.noise` runs as notes.
+
+Figures of the `model` bench in `signoff run -j 6 signoff/lna.toml` on the sources of commit 3a67bdc, extracted core:
+
+| Corner | Gain error at 5 GHz (dB) | Worst NF error (dB) | Worst gain error of the fit in band (dB) | Worst Zin error of the fit | Delay left out (ps) |
+|---|---|---|---|---|---|
+| tt | 0.18 | 0.0001 | 0.33 | 3.0 % | 35 |
+| ss_cold | 0.15 | 0.0000 | 0.26 | 2.5 % | 37 |
+| ff_hot | 0.20 | 0.0003 | 0.38 | 3.5 % | 34 |
+
+S11, NF and gain at 3.1, 5 and 6 GHz of both are tabled in `doc/datasheet.md`. The worst S11 of the model in band is 0.4 to 0.5 dB above the transistors' (at 3.1 GHz), and its least gain 0.3 to 0.4 dB under theirs (at 6 GHz). The bench also runs the model's own wake from a long sleep. At tt it came within 1 dB of its final gain after 20.4 ns, against 21.2 ns for the transistors (`model/bench.py check` at tt on the extracted core, run by hand on the sources of commit 3a67bdc with that wake check added).
+
+The fitted two-pole response follows the transistors' gain within about 0.4 dB over the band, and their phase within 2 degrees at tt once a pure delay of about 35 ps is taken out. The model leaves that delay out (continuous-time Verilog-A has no delay line that OpenVAF compiles correctly), so its output leads the transistors' by about 35 ps in band. The input network follows Zin within about 3.5 %.
+
+The model is linear and valid from 3.1 to 6 GHz only. For compression (input P1dB near -17.6 dBm at tt), intermodulation and the response out of band, use the transistors (`doc/records.md`).
+
+## Radar frames
+
+`make frame` fits the model at tt to the extracted transistors and runs it over two frames of 1 us (`model/decks/frame.sp`), at duty cycles of 1, 10 and 50 %. A frame of 1 us is a pulse repetition of 1 MHz, which gives an IR-UWB radar 150 m of unambiguous range. EN rises one wake time before each listening window and falls at its end, so at 1 % the amplifier is enabled for 31 ns for a 10 ns window. The average power is taken over the second frame, with the reference current included. The wake energy is the energy drawn in the wake time above the sleep floor.
+
+Figures of `make frame` on the sources of commit 3a67bdc, model fitted at tt on the extracted core (wake time 21.2 ns, enabled 5.58 mW, asleep 10 nW, settled NF 3.96 dB):
+
+| Duty cycle | Window (ns) | EN high (ns) | Average power (uW) | Wake energy (pJ) | NF over the window (dB, estimate) |
+|---|---|---|---|---|---|
+| 1 % | 10 | 31.2 | 166.6 | 101.8 | 4.08 |
+| 10 % | 100 | 121.2 | 668.4 | 101.2 | 3.98 |
+| 50 % | 500 | 521.2 | 2898.8 | 101.2 | 3.97 |
+
+Devices are silent in transient, so the frame noise is an estimate: the model's worst NF over the band from `.noise`, with its excess over 1 divided by the gain fraction of the enable state and averaged over the listening window.
+
+## IREF fault
+
+`make frame-fault` copies the tree, applies `tests/faults/iref_switch.patch` (the IREF path switch stuck closed, in the schematic and the layout), builds it, and runs the frame there. The stuck switch keeps the reference current flowing in power-down, which the fit takes into `gref_pd`, so the frame power rises.
+
+Figures of `make frame` and `make frame-fault` on the sources of commit 3a67bdc, model fitted at tt on the extracted core:
+
+| | Asleep (uW) | 1 % (uW) | 10 % (uW) | 50 % (uW) |
+|---|---|---|---|---|
+| As drawn | 0.010 | 166.6 | 668.4 | 2898.8 |
+| IREF switch stuck closed | 58.650 | 221.7 | 718.2 | 2925.1 |
+
+The stuck switch raises the frame power at 1 % by 55.1 uW, about a third, and the sleep floor from 10 nW to 58.7 uW.
