@@ -8,13 +8,12 @@ vddref vddref 0 {vdd}
 xref iref vdd vddref 0 bench_reference
 
 * The operating point is found with EN low, which stands for a long sleep.
-* EN rises at 5 ns, falls at 125 ns and rises again at 135 ns. The first
-* segment is long enough for vb2 to charge without the boost (about 42 ns at
-* ss_cold), so a dead one-shot reads as a slow wake. The second segment
-* lasts 65 ns, past the 60 ns limit and the 5 ns final window, so any wake
-* that meets the row is measured in it, and one that ends unsettled reads
-* over 60 ns.
-ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 125n {vdd} 125.1n 0 135n 0 135.1n {vdd})
+* EN rises at 5 ns, falls at 75 ns and rises again at 85 ns. Each segment
+* lasts at least 65 ns, past the 60 ns limit and the 5 ns final window, so any
+* wake that meets the row is measured in it, and one that ends unsettled
+* reads over 60 ns. With a dead one-shot, vb2 charges without the boost and
+* the first segment reads about 65 ns at tt and ends unsettled at ss_cold.
+ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 75n {vdd} 75.1n 0 85n 0 85.1n {vdd})
 xenbuf en en_drive vdd 0 sg13g2_buf_1
 
 * -40 dBm tone from the 50 ohm source
@@ -37,7 +36,7 @@ cmix out 0 150f
 set wr_singlescale
 set wr_vecnames
 save v(out) v(en)
-tran 2p 200n 0 12p
+tran 2p 150n 0 12p
 wrdata wake.dat v(out) v(en)
 .endc
 .end

@@ -146,7 +146,8 @@ corner work, by reading and hand calculation.
        the measurement raised an error instead of giving a figure.
      - serious
      - A segment that ends unsettled gives its length as ``t_ready_ns``
-       with a note that it is a lower bound. The first segment is 120 ns.
+       with a note that it is a lower bound. The first segment lasts
+       70 ns, and the deck 150 ns, to hold CI within its 30 minutes.
      - ``wake`` bench, ``oneshot_capacitor`` fault,
        ``tests/test_measure.py`` (an envelope that never settles)
    * - 15

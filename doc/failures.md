@@ -107,3 +107,7 @@ The first cut of `lna_model` read an NF of 15.6 dB, flat over the band, where th
 ## Model transient that stopped on its enable state
 
 The first enable state set its lag as a time constant that switched with the direction of the edge and multiplied `ddt`, and the model's transient stopped with "Timestep too small" near the end of the boost pulse. Fix: each lag is a fixed unit capacitance with a conductance that switches smoothly with the direction, and the threshold of the gain fraction is a smooth function in place of `max`.
+
+## CI at the edge of its 30 minutes
+
+With the model bench added, `.ci/run` on a fresh clone took 29 min 50 s. The sign-off's faults stage waited on the one-shot fault's wake transient at ss_cold (14.3 minutes, 70 000 time points against 17 000 without the fault, most of them late in the 200 ns run). Fix: the wake deck's first segment lasts 70 ns instead of 120 ns and the deck 150 ns. Each segment still lasts 65 ns or more, past the 60 ns limit and the final window. The wake times read 21.0 / 28.8 / 17.2 ns at tt / ss_cold / ff_hot (29.0 ns at ss_cold before, through the earlier final window), and with the one-shot fault planted 64.9 ns at tt and 69.5 ns at ss_cold, a lower bound, in 4.2 minutes (`signoff sim signoff/lna.toml wake` on the tree and on a patched copy).
