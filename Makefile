@@ -24,10 +24,14 @@ all: model benches
 
 netlists: $(NETLISTS)
 
-# The benches' post steps and the tests run in this venv.
-venv: $(PYTHON)
+# The benches' post steps and the tests run in this venv. The stamp stands
+# for it, because touching .venv/bin/python would touch the interpreter that
+# it links to and make every later target look stale.
+VENV := .venv/requirements.stamp
 
-$(PYTHON): requirements.txt
+venv: $(VENV)
+
+$(VENV): requirements.txt
 	python3 -m venv .venv
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
@@ -44,7 +48,7 @@ build/xschem/%.spice: xschem/%.sch
 # Stale .mag files in the folder would be read back in place of the new cells.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/lna_core.tcl layout/extblock.py $(PYTHON)
+$(LAYOUT): layout/lna_core.tcl layout/extblock.py $(VENV)
 	@rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl \
 	  < /dev/null > magic.log 2>&1 || { grep -v '^ ' magic.log | tail -20; exit 1; }

@@ -103,7 +103,7 @@ plan, and figures of the fixes name their run.
    * - 11
      - Run in series, the benches take 25 to 30 minutes.
      - moderate
-     - signoff runs benches side by side. The wake transient is 200 ns and
+     - signoff runs benches side by side. The wake transient is 150 ns and
        saves only ``out`` and ``en``; the three IIP3 levels share one run.
      - CI duration
    * - 12

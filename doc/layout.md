@@ -76,4 +76,4 @@ The extracted core is quieter than the schematic (NF at tt 3.96 dB against 4.31 
 
 With its wire resistance extracted as well (`make wiring`), the core misses the gain and noise rows (gain 10.00 dB and NF 6.15 dB at tt). signoff judges the capacitance-only netlist, its default; the reasons and the open item are in `signoff/pending` and `doc/failures.md`.
 
-The wake transient on the extracted core needs `abstol=1e-10`: at the default, ngspice stopped at its first step ("Timestep too small" at 20 fs, node `vddref#branch`), because the sleeping core has nodes held only by leakage. With that, `trtol=30` and a 12 ps step limit, the wake bench gives 21.0 / 29.0 / 17.2 ns at tt / ss_cold / ff_hot in the extracted run.
+The wake transient on the extracted core needs `abstol=1e-10`: at the default, ngspice stopped at its first step ("Timestep too small" at 20 fs, node `vddref#branch`), because the sleeping core has nodes held only by leakage. With that, `trtol=30` and a 12 ps step limit, the wake bench gives 21.0 / 28.8 / 17.2 ns at tt / ss_cold / ff_hot in the extracted run (`signoff run signoff/lna.toml` on the sources of commit 8707440, whose deck lasts 150 ns).
