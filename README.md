@@ -45,9 +45,9 @@ The input is a cascode common-gate stage whose transconductance is raised past t
 
 Four sets of figures, all on the same design (the circuit and the layout of commit 4ef1fa8):
 
-- **Extracted**: `signoff run -j 6 signoff/lna.toml` (signoff 1.6c) on the sources of commit 3a67bdc, the run that `doc/datasheet.md` is generated from. Every bench simulates `lna_core` as Magic extracts it from the GDS of `layout/lna_core.tcl`, finger by finger with its wiring capacitance, and the lumped coils outside it. signoff's status words read "on the schematic" because the bench's enable driver, the kit's standard cell sg13g2_buf_1, has no layout; the core itself is the extracted netlist. The mismatch rows take 20 samples at tt.
-- **Schematic**: `signoff sim signoff/lna.toml ac noise sparam step iip3 wake power pd --schematic -j 3`, the leaf netlists from xschem with no wiring. The kit's RF card lumps about 40 ohm of gate resistance into each multi-finger RF device there, which the extracted fingers do not have, so the schematic reads worse on noise.
-- **Model**: the `model` bench of the extracted run fits `lna_model` to the extracted transistors at each corner and compares the two at 5 GHz (`doc/model.md`). Its gain, S11 and NF in the table come from the model's own `.ac` and `.noise` runs in that bench, measured by `scripts/measure.py ac` and `noise` on `model_gain.dat` and `model_noise.dat` in the bench's run folders.
+- **Extracted**: `signoff run signoff/lna.toml` (signoff 1.6c) on the sources of commit 8991c98, the run that `doc/datasheet.md` is generated from. Every bench simulates `lna_core` as Magic extracts it from the GDS of `layout/lna_core.tcl`, finger by finger with its wiring capacitance, and the lumped coils outside it. signoff's status words read "on the schematic" because the bench's enable driver, the kit's standard cell sg13g2_buf_1, has no layout; the core itself is the extracted netlist. The mismatch rows take 20 samples at tt.
+- **Schematic**: `signoff sim signoff/lna.toml ac noise sparam step iip3 wake power pd --schematic -j 3`, the leaf netlists from xschem with no wiring; the wake figures come from `signoff sim signoff/lna.toml wake --schematic -j 3` on the 150 ns deck of commit 8707440. The kit's RF card lumps about 40 ohm of gate resistance into each multi-finger RF device there, which the extracted fingers do not have, so the schematic reads worse on noise.
+- **Model**: the `model` bench of the extracted run fits `lna_model` to the extracted transistors at each corner and compares the two at 5 GHz (`doc/model.md`). Its gain, S11 and NF in the table come from the model's own `.ac` and `.noise` runs in that bench, and its wake time from the model's own wake transient there, measured by `scripts/measure.py ac` and `noise` on `model_gain.dat` and `model_noise.dat` in the bench's run folders.
 - **Extracted with wire resistance**: `make wiring` (`design/wiring.toml`, `parasitics = "rc"`), ac, noise and sparam only. These figures miss the gain and noise rows; see below.
 
 | Row | Limit | Extracted tt / ss_cold / ff_hot | Schematic tt / ss_cold / ff_hot | With wire resistance tt / ss_cold / ff_hot | Model tt / ss_cold / ff_hot | Status (extracted) |
@@ -57,7 +57,7 @@ Four sets of figures, all on the same design (the circuit and the layout of comm
 | NF, greatest over the band (dB) | at most 4.5 | 3.96 / 3.52 / 4.33 | 4.31 / 3.82 / 4.72 | 6.15 / 5.83 / 6.55 | 3.96 / 3.52 / 4.33 | met |
 | Stability factor mu, least over 0.1 to 20 GHz | at least 1 | 1.488 / 1.468 / 1.487 | 1.528 / 1.537 / 1.530 | 1.607 / 1.598 / 1.608 | | met |
 | IIP3, 5.15 and 5.25 GHz, from -45, -40 and -35 dBm (dBm) | at least -18 at tt | -7.74 | -14.08 | | | met |
-| Wake time (ns) | at most 60 | 21.0 / 29.0 / 17.2 | 22.0 / 31.2 / 17.0 | | | met |
+| Wake time (ns) | at most 60 | 21.0 / 28.8 / 17.2 | 22.0 / 31.0 / 17.0 | | 20.4 / 27.6 / 17.2 | met |
 | Supply power, enabled (mW) | at most 7 at tt | 5.58 | 5.57 | | | met |
 | Power-down current (uA) | at most 2 at ff_hot | 0.486 | 0.487 | | | met |
 | Ringing above 1 GHz (dB) | at most -40 | -112.5 / -112.7 / -112.8 | -114.7 / -114.4 / -115.5 | | | met |
@@ -121,6 +121,6 @@ The bias cell mirrors the 50 uA on `iref` into one replica diode for each bias n
 
 The two-tone test drives three copies of the amplifier at -45, -40 and -35 dBm per tone in one transient. Between neighbouring levels the fundamental grows 0.998 and 0.994 dB/dB and IM3 2.996 and 2.991 dB/dB (`iip3` bench, extracted). `scripts/measure.py` gives no intercept when the fundamental strays from 1 dB/dB by more than 0.2 or IM3 from 3 dB/dB by more than 0.3, or when IM3 stands less than 40 dB over the floor of the windowed spectrum.
 
-A wake segment that ends unsettled gives its length as `t_ready_ns`, with a note that the figure is a lower bound. The extracted core sleeps with nodes held only by leakage, so the wake and power-down decks set ngspice's abstol to 0.1 nA; the wake deck also loosens trtol and holds the step at 12 ps, which moved the wake time by at most 0.2 ns against smaller steps (`doc/failures.md`). With the one-shot's delay capacitor left open (the `oneshot_capacitor` fault of the extracted run), the wake time reads 69.2 ns at tt, 90.8 ns at ss_cold and 51.8 ns at ff_hot; with the IREF switch stuck closed, the power-down current reads 50.2 uA; with the secondary wound the other way, the gain at tt reads 5.17 dB and S11 -4.05 dB.
+A wake segment that ends unsettled gives its length as `t_ready_ns`, with a note that the figure is a lower bound. The extracted core sleeps with nodes held only by leakage, so the wake and power-down decks set ngspice's abstol to 0.1 nA; the wake deck also loosens trtol and holds the step at 12 ps, which moved the wake time by at most 0.2 ns against smaller steps (`doc/failures.md`). With the one-shot's delay capacitor left open (the `oneshot_capacitor` fault of the extracted run), the wake time reads 64.9 ns at tt, 69.5 ns at ss_cold (a lower bound, the first segment ends unsettled) and 49.6 ns at ff_hot; with the IREF switch stuck closed, the power-down current reads 50.2 uA; with the secondary wound the other way, the gain at tt reads 5.17 dB and S11 -4.05 dB.
 
 The crossings of the specification's ranges are run by `make crossings`, outside CI, and `doc/crossings.md` holds their table. A reference current of 45 or 55 uA moves the enabled supply power at tt from 5.58 mW to 5.13 and 5.99 mW (`power` bench).

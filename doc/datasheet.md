@@ -35,7 +35,7 @@ The figures below are simulated at these corners:
 
 ## Performance
 
-Every row of the specification is listed below with its value from `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 3a67bdc. The margin is the distance to the limit, positive when the row is met. A mismatch row gives the worst of its samples, and a stretch row gates nothing.
+Every row of the specification is listed below with its value from `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98. The margin is the distance to the limit, positive when the row is met. A mismatch row gives the worst of its samples, and a stretch row gates nothing.
 
 signoff writes schematic in its own netlist column for every row, because the benches' enable driver (the kit's standard cell sg13g2_buf_1) has no layout. Here a row is marked extracted when its bench simulated `lna_core` as Magic extracted it from the layout, with capacitance only.
 
@@ -74,7 +74,7 @@ signoff writes schematic in its own netlist column for every row, because the be
 | `mu` | ff_hot | at least 1 | 1.487 | +0.487 | extracted | met |
 | `iip3` | tt | at least -18 dBm | -7.745 | +10.3 | extracted | met |
 | `wake` | tt | at most 60 ns | 21 | +39 | extracted | met |
-| `wake` | ss_cold | at most 60 ns | 29 | +31 | extracted | met |
+| `wake` | ss_cold | at most 60 ns | 28.8 | +31.2 | extracted | met |
 | `wake` | ff_hot | at most 60 ns | 17.2 | +42.8 | extracted | met |
 | `power` | tt | at most 7 mW | 5.576 | +1.42 | extracted | met |
 | `pd_current` | ff_hot | at most 2 uA | 0.4855 | +1.51 | extracted | met |
@@ -93,19 +93,19 @@ signoff writes schematic in its own netlist column for every row, because the be
 
 ![Gain, S11 and NF](datasheet/small_signal.png)
 
-Gain from the available source voltage to `out` (20 log10 of twice v(out) over v(src)), S11 and NF at tt, ss_cold and ff_hot, from the ac and noise benches of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 3a67bdc, on the extracted core. Dashed lines are the limits of every corner.
+Gain from the available source voltage to `out` (20 log10 of twice v(out) over v(src)), S11 and NF at tt, ss_cold and ff_hot, from the ac and noise benches of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98, on the extracted core. Dashed lines are the limits of every corner.
 
 ![Stability factor mu](datasheet/mu.png)
 
-Edwards-Sinsky stability factor mu from 0.1 to 20 GHz, from the sparam bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 3a67bdc, on the extracted core.
+Edwards-Sinsky stability factor mu from 0.1 to 20 GHz, from the sparam bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98, on the extracted core.
 
 ![Wake envelope](datasheet/wake.png)
 
-Output amplitude at 5 GHz over each cycle after the first rising edge of `en`, from the wake bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 3a67bdc, on the extracted core. Dotted lines mark the wake time of each corner, after which the gain stays within 1 dB of its final value.
+Output amplitude at 5 GHz over each cycle after the first rising edge of `en`, from the wake bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98, on the extracted core. Dotted lines mark the wake time of each corner, after which the gain stays within 1 dB of its final value.
 
 ## Model against the extracted transistors
 
-The Verilog-A model is compared at each corner with the transistors it was fitted to. The figures come from the model bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 3a67bdc. The gain error at 5 GHz is the row `model_gain`.
+The Verilog-A model is compared at each corner with the transistors it was fitted to. The figures come from the model bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98. The gain error at 5 GHz is the row `model_gain`.
 
 | Corner | Transistors | Gain error at 5 GHz (dB) | NF error (dB) |
 |---|---|---|---|

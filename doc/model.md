@@ -36,7 +36,7 @@ We write every internal node against `vss`. ngspice 45 places an OSDI noise sour
 
 The `model` bench runs the model and the extracted transistors in one transient (`model/decks/compare.sp`), each from its own 50 ohm source resistor and 80 fF pad with a -40 dBm tone at 5 GHz, and prints the difference of the two gains as `gain_error_db`. It also prints the worst difference of NF over the band as `nf_error_db`, and S11, NF and gain at 3.1, 5 and 6 GHz from the model's own `.ac` and `.noise` runs as notes.
 
-Figures of the `model` bench in `signoff run -j 6 signoff/lna.toml` on the sources of commit 3a67bdc, extracted core:
+Figures of the `model` bench in `signoff run signoff/lna.toml` on the sources of commit 8991c98, extracted core:
 
 | Corner | Gain error at 5 GHz (dB) | Worst NF error (dB) | Worst gain error of the fit in band (dB) | Worst Zin error of the fit | Delay left out (ps) |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Figures of the `model` bench in `signoff run -j 6 signoff/lna.toml` on the sourc
 | ss_cold | 0.15 | 0.0000 | 0.26 | 2.5 % | 37 |
 | ff_hot | 0.20 | 0.0003 | 0.38 | 3.5 % | 34 |
 
-S11, NF and gain at 3.1, 5 and 6 GHz of both are tabled in `doc/datasheet.md`. The worst S11 of the model in band is 0.4 to 0.5 dB above the transistors' (at 3.1 GHz), and its least gain 0.3 to 0.4 dB under theirs (at 6 GHz). The bench also runs the model's own wake from a long sleep. At tt it came within 1 dB of its final gain after 20.4 ns, against 21.2 ns for the transistors (`model/bench.py check` at tt on the extracted core, run by hand on the sources of commit 3a67bdc with that wake check added).
+S11, NF and gain at 3.1, 5 and 6 GHz of both are tabled in `doc/datasheet.md`. The worst S11 of the model in band is 0.4 to 0.5 dB above the transistors' (at 3.1 GHz), and its least gain 0.3 to 0.4 dB under theirs (at 6 GHz). The bench also runs the model's own wake from a long sleep. It comes within 1 dB of its final gain after 20.4 / 27.6 / 17.2 ns at tt / ss_cold / ff_hot, against 21.2 / 28.8 / 17.4 ns for the transistors in the same bench, which starts them from the operating point with EN low and has one edge.
 
 The fitted two-pole response follows the transistors' gain within about 0.4 dB over the band, and their phase within 2 degrees at tt once a pure delay of about 35 ps is taken out. The model leaves that delay out (continuous-time Verilog-A has no delay line that OpenVAF compiles correctly), so its output leads the transistors' by about 35 ps in band. The input network follows Zin within about 3.5 %.
 
