@@ -32,7 +32,6 @@ NOTE_FREQUENCIES = (3.1e9, 5e9, 6e9)
 COMPARE_WINDOW = (6e-9, 12e-9)
 FRAME_PERIOD = 1e-6
 FRAME_DUTIES = (0.01, 0.10, 0.50)
-ENABLE_EDGE = 2.1e-9
 
 
 class BenchError(Exception):
@@ -94,7 +93,7 @@ def ac_response(path):
     source, pin, out = (trace.complex(name) for name in ("v(src)", "v(rfin)", "v(out)"))
     s = 2j * np.pi * freq
     zin = 1 / ((source - pin) / RS / pin - s * CPAD)
-    return freq, zin, out / source, pin
+    return freq, zin, out / source
 
 
 def noise_factor(path):
@@ -133,21 +132,20 @@ def wake_charge(time, current, enabled):
 
 
 def tone_gain_db(time, values, start, stop):
-    """2 |V(5 GHz)| / source amplitude over whole cycles of the window."""
-    period = 1 / F_TONE
-    cycles = int((stop - start) / period + 1e-6)
-    grid = start + np.arange(cycles * 64) * (period / 64)
-    sampled = np.interp(grid, time, values)
-    phasor = np.exp(-2j * np.pi * np.arange(len(grid)) / 64)
-    return float(20 * np.log10(2 * np.abs(sampled @ phasor) * 2 / len(grid) / TONE))
+    """2 |V(5 GHz)| / source amplitude, averaged over the whole cycles of the window."""
+    _, amplitude = measure.cycle_envelope(lambda at: np.interp(at, time, values), start, stop, F_TONE)
+    return float(20 * np.log10(2 * np.mean(amplitude) / TONE))
 
 
 # fit
 
 def fit_model(folder):
-    """Transistor runs, then every parameter of lna_model. Returns the parameters and the fit's figures."""
+    """Transistor runs, then every parameter of lna_model.
+
+    Returns the parameters, the fit's figures and the transistors' readings.
+    """
     logs = run_all(folder, ["transistor_wake", "transistor_ac", "transistor_noise", "transistor_awake", "transistor_sleep"])
-    freq, zin, gain, _ = ac_response(folder / "gain.dat")
+    freq, zin, gain = ac_response(folder / "gain.dat")
     params, input_error = fit.fit_input(freq, zin)
 
     zout = measure.read_wrdata(folder / "zout.dat")
@@ -172,7 +170,8 @@ def fit_model(folder):
         vout_dc=measured(awake, "vout", "transistor_awake"),
         ven_th=float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2)
 
-    ends, envelope, time, current = wake_trace(folder / "wake.dat")
+    wake = wake_trace(folder / "wake.dat")
+    ends, envelope, time, current = wake
     enable, ready, model_ready = fit.fit_wake(ends, envelope)
     params.update(enable)
     fraction = fit.awake_fraction(time, enable["tau_wake"], enable["tau_settle"], enable["threshold"])
@@ -183,7 +182,8 @@ def fit_model(folder):
                "noise_fit_error": noise_error, "wake_ns": ready * 1e9, "fit_wake_ns": model_ready * 1e9,
                "boost_charge_pc": charge * 1e12}
     write_card(folder / "lna_model.card", params)
-    return params, figures
+    readings = {"ac": (freq, zin, gain), "noise": (noise_freq, factor), "wake": wake}
+    return params, figures, readings
 
 
 def write_card(path, params):
@@ -194,7 +194,7 @@ def write_card(path, params):
 # comparison with the transistors
 
 def check(folder):
-    params, figures = fit_model(folder)
+    params, figures, readings = fit_model(folder)
     run_all(folder, ["compare", "model_ac", "model_noise", "model_wake"])
 
     trace = measure.read_wrdata(folder / "compare.dat")
@@ -202,9 +202,9 @@ def check(folder):
     model = tone_gain_db(trace.scale, trace.real("v(out_model)"), *COMPARE_WINDOW)
     error = fit.gain_error_db(model, core)
 
-    freq, zin, gain, _ = ac_response(folder / "gain.dat")
-    _, zin_model, gain_model, _ = ac_response(folder / "model_gain.dat")
-    noise_freq, factor = noise_factor(folder / "noise.dat")
+    freq, zin, gain = readings["ac"]
+    _, zin_model, gain_model = ac_response(folder / "model_gain.dat")
+    noise_freq, factor = readings["noise"]
     _, factor_model = noise_factor(folder / "model_noise.dat")
     nf, nf_model = fit.noise_figure(factor), fit.noise_figure(factor_model)
     nf_error = float(np.max(np.abs(nf_model - nf)))
@@ -221,7 +221,7 @@ def check(folder):
             "s11_transistor_db": float(s11_db(zin[at], freq[at])),
             "nf_model_db": float(nf_model[near]), "nf_transistor_db": float(nf[near])})
 
-    ends, envelope, time, current = wake_trace(folder / "wake.dat")
+    _, _, time, current = readings["wake"]
     model_ends, model_envelope, model_time, model_current = wake_trace(folder / "model_wake.dat")
     figures["model_wake_ns"] = fit.ready_time(model_ends, model_envelope) * 1e9
     figures["wake_charge_pc"] = wake_charge(time, current, params["idd_on"]) * 1e12
@@ -268,7 +268,7 @@ def frame_power(path, vdd, period, enabled, wake):
 
 
 def frame(folder, output):
-    params, figures = fit_model(folder)
+    params, figures, _ = fit_model(folder)
     simulate(folder, "model_noise")
     noise_freq, factor = noise_factor(folder / "model_noise.dat")
     worst = float(np.max(factor))
@@ -333,7 +333,7 @@ def main(argv=None):
         elif args.action == "frame":
             frame(args.folder, args.output)
         else:
-            params, figures = fit_model(args.folder)
+            params, figures, _ = fit_model(args.folder)
             print(json.dumps({"parameters": params, "fit": figures}, indent=1))
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
