@@ -108,6 +108,14 @@ The first cut of `lna_model` read an NF of 15.6 dB, flat over the band, where th
 
 The first enable state set its lag as a time constant that switched with the direction of the edge and multiplied `ddt`, and the model's transient stopped with "Timestep too small" near the end of the boost pulse. Fix: each lag is a fixed unit capacitance with a conductance that switches smoothly with the direction, and the threshold of the gain fraction is a smooth function in place of `max`.
 
+## Model that drew current asleep
+
+The first smooth threshold of the model's gain fraction, a softplus with a width of 1e-4, left a fraction of about 1.2e-4 when asleep. Times the enabled current, that read 0.68 uW of sleep power in the first frame run, against 10 nW of the transistors. Fix: the threshold subtracts its own value at zero, so the fraction is exactly 0 asleep and 1 awake, and the fit's Python copy of it (`fit.smooth_threshold`) does the same; the frame run then read 10 nW asleep (`make frame`).
+
+## Layout rebuilt after every new venv
+
+`make` rebuilt the GDS, and with it Magic's timestamp, after any clone had made its venv, because the venv rule touched `.venv/bin/python`, a link whose target is the interpreter that every venv on the machine links to. The datasheet then refused the sign-off run, whose recorded GDS hash no longer matched. Fix: a stamp file in `.venv` stands for the venv.
+
 ## CI at the edge of its 30 minutes
 
 With the model bench added, `.ci/run` on a fresh clone took 29 min 50 s. The sign-off's faults stage waited on the one-shot fault's wake transient at ss_cold (14.3 minutes, 70 000 time points against 17 000 without the fault, most of them late in the 200 ns run). Fix: the wake deck's first segment lasts 70 ns instead of 120 ns and the deck 150 ns. Each segment still lasts 65 ns or more, past the 60 ns limit and the final window. The wake times read 21.0 / 28.8 / 17.2 ns at tt / ss_cold / ff_hot (29.0 ns at ss_cold before, through the earlier final window), and with the one-shot fault planted 64.9 ns at tt and 69.5 ns at ss_cold, a lower bound, in 4.2 minutes (`signoff sim signoff/lna.toml wake` on the tree and on a patched copy).
