@@ -355,6 +355,7 @@ set generators {nmos sg13_lv_nmos pmos sg13_lv_pmos nmos_iso sg13_lv_nmos pmos_i
 
 set scratch_x 0
 set def_owner [dict create]
+set device_list [open devices.tsv w]
 foreach entry $devices {
     lassign $entry name kind w l nf row slot gate strips
     set strips [subst -nobackslashes -novariables $strips]
@@ -384,6 +385,7 @@ foreach entry $devices {
     # (w 3 nf 1 and w 4 nf 5 gave one name, and the second device was drawn into the
     # first cell). The device name as an extra value keeps the hashes apart.
     magic::gencell $generator $name {*}$params tag $name
+    puts $device_list [join [list $name $kind $generator $params $gate $strips] \t]
     set def [instance list celldef $name]
     if {[dict exists $def_owner $def]} { error "$name: cell $def already holds [dict get $def_owner $def]" }
     dict set def_owner $def $name
@@ -404,6 +406,8 @@ foreach entry $devices {
     }
     dict set geometry $name $info
 }
+
+close $device_list
 
 # Row placement, each row from its slots
 
