@@ -12,7 +12,7 @@
 # bottom-plate}, the row is a MIM column and the slot its place in it.
 
 set rows {n_logic p_logic p_mirror p_boost1 p_boost2 p_boost3 p_boost4 n_mirror n_replica
-    r_long r_short r_rf rf_a rf_b r_top}
+    r_long r_short}
 
 set devices {
     {MEN1N  nmos  0.5    0.13 1   n_logic  0   en      {vss en_b}}
@@ -125,28 +125,34 @@ set devices {
     {RS3    rppd  4      1.74704 - r_short 3 -       {s3 vss}}
     {RS3B   rppd  28     1.74704 - r_short 4 -       {sb3 vss}}
 
-    {RG     rppd  10.31  1       - r_rf   0  -       {gate g1}}
-    {RB3    rppd  0.5    62      - r_rf   1  -       {g3 vb3}}
-    {RB4    rppd  0.5    20.64   - r_rf   2  -       {g4 vb4}}
-    {RG2    rppd  4      1       - r_rf   3  -       {g2 vb2}}
-    {RG4    rppd  9      1       - r_rf   4  -       {g4r g4}}
-    {M3     nmos  3.2    0.4  1   rf_a    0  g3      {d3 in}}
-    {M1     nmos  60     0.13 20  rf_a    1  gate    {in x}}
-    {M5     nmos  30     0.4  12  rf_a    2  vbn     {vss out}}
-    {M4     nmos  60     0.13 24  rf_a    3  g4r     {out vdd}}
-    {M2     nmos  42     0.13 16  rf_b    0  g2      {y outd}}
-    {RD2    rppd  3      1.811   - r_top  0  -       {pk outd}}
-    {RD3    rppd  1      30.68   - r_top  1  -       {vdd d3}}
 
-    {CC3    cmim  10     10      - mim_left  0 -     {outd g3}}
-    {CC4    cmim  17.6   17.6    - mim_left  1 -     {outd g4}}
-    {CD3    cmim  2.8    2.8     - mim_left  2 -     {d3 vss}}
-    {CD1    cmim  64.3   64.3    - mim_left  3 -     {vb1 vss}}
     {CDLY   cmim  25.8   25.8    - mim_right 0 -     {dly vss}}
     {CDn    cmim  36.5   36.5    - mim_right 1 -     {vbn vss}}
-    {CD4B   cmim  25.8   25.8    - mim_right 2 -     {vb4 vss}}
-    {CD3B   cmim  25.8   25.8    - mim_right 3 -     {vb3 vss}}
-    {CD2    cmim  31.6   31.6    - mim_right 4 -     {vb2 vss}}
+}
+
+# RF region: devices placed one by one in the floorplan further down. Columns as above,
+# with the row and slot unused. MOS gates are contacted at both ends of the fingers.
+
+set rf_devices {
+    {M1     nmos  60     0.13 20  rf - gate    {in x}}
+    {M2     nmos  42     0.13 16  rf - g2      {y outd}}
+    {M3     nmos  3.2    0.4  1   rf - g3      {in d3}}
+    {M4     nmos  60     0.13 24  rf - g4r     {vdd out}}
+    {M5     nmos  30     0.4  12  rf - vbn     {vss out}}
+    {RG     rppd  10.31  1    -   rf - -       {gate g1}}
+    {RG2    rppd  4      1    -   rf - -       {g2 vb2}}
+    {RG4    rppd  9      1    -   rf - -       {g4r g4}}
+    {RB3    rppd  0.5    62   -   rf - -       {g3 vb3}}
+    {RB4    rppd  0.5    20.64 -  rf - -       {g4 vb4}}
+    {RD2    rppd  3      1.811 -  rf - -       {pk outd}}
+    {RD3    rppd  1      30.68 -  rf - -       {vdd d3}}
+    {CC3    cmim  10     10   -   rf - -       {outd g3}}
+    {CC4    cmim  17.6   17.6 -   rf - -       {outd g4}}
+    {CD3    cmim  2.8    2.8  -   rf - -       {d3 vss}}
+    {CD1    cmim  64.3   64.3 -   rf - -       {vb1 vss}}
+    {CD2    cmim  31.6   31.6 -   rf - -       {vb2 vss}}
+    {CD3B   cmim  25.8   25.8 -   rf - -       {vb3 vss}}
+    {CD4B   cmim  25.8   25.8 -   rf - -       {vb4 vss}}
 }
 
 # Pins by edge
@@ -156,6 +162,10 @@ set pins {
     right  {out}
     bottom {en iref vdd vss}
 }
+set bias_pins {en iref}
+
+# Bias lines that leave the bias region at its top edge for the RF region
+set bias_exits {vb1 vb2 vb3 vb4 vbn}
 
 # RF nets, in the order in which they get the tracks nearest to their rows
 set rf_nets {in x gate g1 y outd out g2 g3 g4 g4r d3 pk}
@@ -328,7 +338,15 @@ proc mos_geometry {layers} {
     foreach r [layer_rects $layers {metal1 polycont via1}] {
         if {[lindex $r 3] <= $gy0} { lappend gate_m1 $r }
     }
-    return [dict create strips $strips gate_m1 [bbox_of $gate_m1]]
+    lassign [bbox_of [layer_rects $layers {ndiff pdiff}]] dx0 dy0 dx1 dy1
+    set top {}
+    set bottom {}
+    foreach r [layer_rects $layers polycont] {
+        if {[lindex $r 1] >= $dy1} { lappend top $r } elseif {[lindex $r 3] <= $dy0} { lappend bottom $r }
+    }
+    lassign [bbox_of [layer_rects $layers via1]] - vy0 - vy1
+    return [dict create strips $strips gate_m1 [bbox_of $gate_m1] diff [list $dx0 $dy0 $dx1 $dy1] \
+        strip_y [list $vy0 $vy1] gate_top [bbox_of $top] gate_bottom [bbox_of $bottom]]
 }
 
 proc res_geometry {layers} {
@@ -356,7 +374,7 @@ set generators {nmos sg13_lv_nmos pmos sg13_lv_pmos nmos_iso sg13_lv_nmos pmos_i
 set scratch_x 0
 set def_owner [dict create]
 set device_list [open devices.tsv w]
-foreach entry $devices {
+foreach entry [concat $devices $rf_devices] {
     lassign $entry name kind w l nf row slot gate strips
     set strips [subst -nobackslashes -novariables $strips]
     set generator sg13g2::[dict get $generators $kind]
@@ -367,7 +385,7 @@ foreach entry $devices {
             # A finger of odd 5 nm steps lands off grid at both edges and grows by 5 nm,
             # which is over 1 % at 0.66 um, so fingers are rounded to 10 nm.
             set finger [expr {round(100.0 * $w / $nf) / 100.0}]
-            set params [list w $finger l $l nf $nf m 1 guard 0 topc 0 botc 1 viagate 0]
+            set params [list w $finger l $l nf $nf m 1 guard 0 topc [expr {$row eq "rf"}] botc 1 viagate 0]
             set strips [lrange [lrepeat [expr {$nf + 1}] {*}$strips] 0 $nf]
         }
         nmos_iso - pmos_iso {
@@ -404,7 +422,7 @@ foreach entry $devices {
         rppd - rsil { set info [dict merge $info [res_geometry $layers]] }
         cmim { set info [dict merge $info [cap_geometry $layers]] }
     }
-    dict set geometry $name $info
+    if {$row eq "rf"} { dict set rf_geometry $name $info } else { dict set geometry $name $info }
 }
 
 close $device_list
@@ -731,17 +749,6 @@ foreach side {left right} {
     }
 }
 
-set edge_halves [dict create]
-foreach side {left right} {
-    foreach net [dict get $pins $side] {
-        set half ""
-        foreach candidate [halves_of $net] {
-            if {$half eq "" || [track_y $candidate $net] > [track_y $half $net]} { set half $candidate }
-        }
-        dict set edge_halves $net $half
-        dict lappend attachments "$half $net" [expr {$side eq "left" ? $cell_x0 : $cell_x1}]
-    }
-}
 
 # Columns: metal4 joins the tracks of a net in different half channels and carries the
 # top and bottom pins to the edge. vss and vdd get a column at each end of the row zone.
@@ -777,9 +784,8 @@ set column_nets {}
 foreach net [lsort -unique [concat {*}[dict values $half_nets]]] {
     set halves [halves_of $net]
     set edge ""
-    foreach side {top bottom} {
-        if {$net in [dict get $pins $side]} { set edge $side }
-    }
+    if {$net in $bias_pins || [dict exists $power_x $net]} { set edge bottom }
+    if {$net in $bias_exits} { set edge top }
     if {[llength $halves] < 2 && $edge eq ""} continue
     set ys {}
     foreach half $halves { lappend ys [track_y $half $net] }
@@ -912,10 +918,6 @@ dict for {half nets} $half_nets {
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 50}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 50}]
         if {$x1 - $x0 < 200} { set x1 [expr {$x0 + 200}] }
-        if {[dict exists $edge_halves $net] && [dict get $edge_halves $net] eq $half} {
-            set x0 [expr {max($x0, $cell_x0)}]
-            set x1 [expr {min($x1, $cell_x1)}]
-        }
         set w [net_width $net]
         rect metal3 $x0 [expr {$ty - $w / 2}] $x1 [expr {$ty + $w / 2}]
     }
@@ -986,27 +988,421 @@ foreach side {left right} {
     }
 }
 
-# Pins
+# RF region helpers. A device block is drawn in the frame of its generated cell and
+# placed with an orientation; xf maps a box of that frame into the top cell.
 
-foreach net [dict get $pins left] {
-    set ty [track_y [dict get $edge_halves $net] $net]
-    port_label $net metal3 $cell_x0 [expr {$ty - 30}] [expr {$cell_x0 + 100}] [expr {$ty + 30}]
+proc g {value} { return [expr {round($value * $::G)}] }
+
+proc placement {orient x y} {
+    lassign [dict get {0 {1 0 0 1} 90 {0 1 -1 0} 180 {-1 0 0 -1} 270 {0 -1 1 0}} $orient] a b d e
+    return [list $a $b $x $d $e $y]
 }
-foreach net [dict get $pins right] {
-    set ty [track_y [dict get $edge_halves $net] $net]
-    port_label $net metal3 [expr {$cell_x1 - 100}] [expr {$ty - 30}] $cell_x1 [expr {$ty + 30}]
+
+proc xf {T box} {
+    lassign $T a b c d e f
+    lassign $box x0 y0 x1 y1
+    set ax [expr {$a * $x0 + $b * $y0 + $c}]
+    set ay [expr {$d * $x0 + $e * $y0 + $f}]
+    set bx [expr {$a * $x1 + $b * $y1 + $c}]
+    set by [expr {$d * $x1 + $e * $y1 + $f}]
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
 }
-foreach side {top bottom} {
-    foreach net [dict get $pins $side] {
-        set column [lsearch -inline -index 0 $columns $net]
-        lassign $column - x - - w
-        set layer [expr {[dict exists $power_x $net] ? "metal6" : "metal4"}]
-        if {$side eq "top"} {
-            port_label $net $layer [expr {$x - $w / 2}] [expr {$cell_y1 - 100}] [expr {$x + $w / 2}] $cell_y1
+
+proc grow {box d} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 - $d}] [expr {$y0 - $d}] [expr {$x1 + $d}] [expr {$y1 + $d}]]
+}
+
+proc xrect {T layer box} { rect $layer {*}[xf $T $box] }
+
+# Boxes in um, from the placed blocks' anchors
+proc at {name} { return [dict get $::anchors $name] }
+proc ry {value} { return [expr {$::rf_y0 + [g $value]}] }
+proc box_um {x0 y0 x1 y1} {
+    return [list [g $x0] [expr {$::rf_y0 + [g $y0]}] [g $x1] [expr {$::rf_y0 + [g $y1]}]]
+}
+
+# Metal from layer `from` to layer `to` over a box, with a via area between each pair.
+# via1 to via4 keep 0.25 um of metal along the box and at least 0.1 um across it, TopVia1
+# 0.35 um of TopMetal1 all round. Any box of another net that reaches metal5 cuts a hole
+# in the vss plane.
+proc stack {box from to {net ""}} {
+    lassign $box x0 y0 x1 y1
+    if {$from <= 5 && $to >= 5 && $net ne "vss"} { lappend ::plane_holes [grow $box 120] }
+    for {set m $from} {$m <= $to} {incr m} { rect metal$m $x0 $y0 $x1 $y1 }
+    for {set m $from} {$m < $to} {incr m} {
+        if {$m <= 4} {
+            set ix [expr {min(50, ($x1 - $x0 - 40) / 2)}]
+            set iy [expr {min(50, ($y1 - $y0 - 40) / 2)}]
+            if {min($ix, $iy) < 10} { error "stack: box $box too narrow for via$m" }
         } else {
-            port_label $net $layer [expr {$x - $w / 2}] $cell_y0 [expr {$x + $w / 2}] [expr {$cell_y0 + 100}]
+            set ix [dict get {5 70 6 20} $m]
+            set iy $ix
+        }
+        rect via$m [expr {$x0 + $ix}] [expr {$y0 + $iy}] [expr {$x1 - $ix}] [expr {$y1 - $iy}]
+    }
+}
+
+# A metal5 tab from a MIM's bottom plate that is not on vss, with its hole in the plane
+proc plate_tab {box} {
+    rect metal5 {*}$box
+    lappend ::plane_holes [grow $box 120]
+}
+
+proc place_cell {name orient x y} {
+    set info [dict get $::rf_geometry $name]
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell [dict get $info def] $orient child 0 0
+    identify $name
+    dict set ::rf_geometry $name T [placement $orient $x $y]
+    return [placement $orient $x $y]
+}
+
+# RF MOS block. The gate pads at both ends of the fingers are joined by metal1 bars with a
+# metal2 strap on each, and metal2-metal3 links at the sides close them into a ring. Every
+# strip carries a metal3 finger to a bus above the device (net up) or below it (the other
+# net). Each bus is stacked to metal5 or TopMetal1, and a tap ring on vss goes round the
+# whole. Anchors: NAME.up, NAME.down (buses), NAME.left, NAME.right (links), NAME.ring.
+proc rf_mos {name orient x y up {up_top 6} {down_top 6}} {
+    set T [place_cell $name $orient $x $y]
+    set info [dict get $::rf_geometry $name]
+    lassign [dict get $info strip_y] sy0 sy1
+    lassign [dict get $info gate_top] - ty0 - ty1
+    lassign [dict get $info gate_bottom] - by0 - by1
+    set strips [dict get $info strips]
+    set first [lindex $strips 0 0]
+    set last [lindex $strips end 1]
+    set lx0 [expr {$first - 130}]
+    set lx1 [expr {$first - 50}]
+    set rx0 [expr {$last + 50}]
+    set rx1 [expr {$last + 130}]
+    set bus 400
+
+    # gate bars, straps and side links
+    xrect $T metal1 [list $lx0 $ty0 $rx1 [expr {$ty1 + 70}]]
+    xrect $T via1 [list [expr {$lx0 + 10}] [expr {$ty1 + 20}] [expr {$rx1 - 10}] [expr {$ty1 + 60}]]
+    xrect $T metal2 [list $lx0 [expr {$ty1 + 10}] $rx1 [expr {$ty1 + 80}]]
+    xrect $T metal1 [list $lx0 [expr {$by0 - 70}] $rx1 $by1]
+    xrect $T via1 [list [expr {$lx0 + 10}] [expr {$by0 - 60}] [expr {$rx1 - 10}] [expr {$by0 - 20}]]
+    xrect $T metal2 [list $lx0 [expr {$by0 - 80}] $rx1 [expr {$by0 - 10}]]
+    set gate_top [expr {$ty1 + 80}]
+    set gate_bottom [expr {$by0 - 80}]
+    foreach {x0 x1 side} [list $lx0 $lx1 left $rx0 $rx1 right] {
+        set link [list $x0 $gate_bottom $x1 $gate_top]
+        foreach layer {metal2 metal3} { xrect $T $layer $link }
+        xrect $T via2 [list [expr {$x0 + 20}] [expr {$gate_bottom + 50}] [expr {$x1 - 20}] [expr {$gate_top - 50}]]
+        dict set ::anchors $name.$side [xf $T $link]
+    }
+
+    # fingers and buses
+    set up_bus [list $lx0 [expr {$gate_top + 50}] $rx1 [expr {$gate_top + 50 + $bus}]]
+    set down_bus [list $lx0 [expr {$gate_bottom - 50 - $bus}] $rx1 [expr {$gate_bottom - 50}]]
+    foreach strip $strips net [dict get $info nets] {
+        lassign $strip x0 x1
+        xrect $T via2 [list $x0 [expr {$sy0 + 50}] $x1 [expr {$sy1 - 50}]]
+        if {$net eq $up} {
+            xrect $T metal3 [list $x0 $sy0 $x1 [expr {[lindex $up_bus 1] + 10}]]
+        } else {
+            xrect $T metal3 [list $x0 [expr {[lindex $down_bus 3] - 10}] $x1 $sy1]
+            set down $net
         }
     }
+    stack [xf $T $up_bus] 3 $up_top $up
+    stack [xf $T $down_bus] 3 $down_top $down
+    dict set ::anchors $name.up [xf $T $up_bus]
+    dict set ::anchors $name.down [xf $T $down_bus]
+
+    # tap ring with a stack to the vss plane at each corner
+    set inner [grow [list $lx0 [lindex $down_bus 1] $rx1 [lindex $up_bus 3]] 100]
+    set outer [grow $inner 60]
+    lassign $inner ix0 iy0 ix1 iy1
+    lassign $outer ox0 oy0 ox1 oy1
+    foreach side [list [list $ox0 $oy0 $ix0 $oy1] [list $ix1 $oy0 $ox1 $oy1] \
+            [list $ox0 $oy0 $ox1 $iy0] [list $ox0 $iy1 $ox1 $oy1]] {
+        xrect $T psubdiff $side
+        xrect $T psubdiffcont [grow $side -14]
+        xrect $T metal1 $side
+    }
+    foreach corner [list [list $ox0 $oy0] [list $ox1 $oy0] [list $ox0 $oy1] [list $ox1 $oy1]] {
+        lassign $corner cx cy
+        stack [xf $T [list [expr {$cx - 60}] [expr {$cy - 60}] [expr {$cx + 60}] [expr {$cy + 60}]]] 1 5 vss
+    }
+    dict set ::anchors $name.ring [xf $T $outer]
+    return $T
+}
+
+# Resistor: anchors NAME.a (the first net's terminal, on top of the generated cell) and NAME.b
+proc rf_res {name orient x y} {
+    set T [place_cell $name $orient $x $y]
+    set info [dict get $::rf_geometry $name]
+    dict set ::anchors $name.a [xf $T [dict get $info top]]
+    dict set ::anchors $name.b [xf $T [dict get $info bottom]]
+    dict set ::anchors $name.body [xf $T [dict get $info body]]
+    return $T
+}
+
+# MIM: TopMetal1 over the whole contact as the top plate. A bottom plate that is not vss
+# cuts its hole in the plane. Anchors NAME.top (TopMetal1) and NAME.plate (metal5).
+proc rf_cap {name x y} {
+    set T [place_cell $name 0 $x $y]
+    set info [dict get $::rf_geometry $name]
+    set top [xf $T [grow [dict get $info contact] 40]]
+    rect metal6 {*}$top
+    set plate [xf $T [dict get $info plate]]
+    if {[lindex [dict get $info nets] 1] ne "vss"} { lappend ::plane_holes [grow $plate 120] }
+    dict set ::anchors $name.top $top
+    dict set ::anchors $name.plate $plate
+    return $T
+}
+
+# RF region
+
+set rf_y0 [expr {$cell_y1 + 600}]
+set rf_x0_um [expr {$cell_x0 / 200.0}]
+set rf_x1_um [expr {$cell_x1 / 200.0}]
+set anchors [dict create]
+set plane_holes {}
+
+proc x0 {box} { return [lindex $box 0] }
+proc y0 {box} { return [lindex $box 1] }
+proc x1 {box} { return [lindex $box 2] }
+proc y1 {box} { return [lindex $box 3] }
+proc U {ux0 uy0 ux1 uy1} { return [list [g $ux0] [ry $uy0] [g $ux1] [ry $uy1]] }
+
+# Floorplan, in um from the left edge and from the bottom of the RF region. The top band
+# holds the devices in signal order along the top edge, on the centre line `row`. CD1 fills
+# the lower left, next to the vb1 pin, and the bias decoupling of vb3 and vb4 sits at the
+# far ends of RB3 and RB4.
+
+set row 101
+set top_edge [expr {$row + 10}]
+
+rf_mos  M1  0   [g 8.3]   [ry $row] x
+rf_res  RG  90  [g -0.3]  [ry [expr {$row + 2.95}]]
+rf_mos  M3  0   [g -1.3]  [ry [expr {$row - 8.2}]] in 6 6
+rf_cap  CD3     [g -1.5]  [ry [expr {$row - 17}]]
+rf_cap  CC3     [g 7.8]   [ry [expr {$row - 20}]]
+rf_mos  M2  0   [g 22]    [ry $row] y
+rf_res  RG2 270 [g 29.3]  [ry $row]
+rf_res  RD2 0   [g 31]    [ry [expr {$row + 6.9}]]
+rf_cap  CC4     [g 23.5]  [ry [expr {$row - 16.3}]]
+rf_cap  CD2     [g 50]    [ry [expr {$row - 6.9}]]
+rf_res  RG4 90  [g 68.2]  [ry $row]
+rf_mos  M4  0   [g 78]    [ry $row] vdd
+rf_mos  M5  0   [g 93.1]  [ry $row] vss 5
+rf_res  RB4 270 [g 79.2]  [ry [expr {$row - 7.5}]]
+rf_cap  CD4B    [g 104.5] [ry 77]
+rf_res  RB3 270 [g 32.2]  [ry 73.5]
+rf_res  RD3 90  [g 14]    [ry 71.3]
+rf_cap  CD3B    [g 77]    [ry 57.5]
+rf_cap  CD1     [g 30]    [ry 36.5]
+
+# M1: gate loop from the g1 pin through RG to the left link of the gate ring, source on
+# the in strap with M3, drain up to the x pin
+set link [at M1.left]
+stack [list [x0 [at RG.a]] [y0 $link] [x1 [at RG.a]] [y1 $link]] 2 3
+rect metal3 [x0 [at RG.a]] [y0 $link] [x1 $link] [y1 $link]
+set g1_strap [list [g $rf_x0_um] [ry [expr {$row + 1}]] [x1 [at RG.b]] [ry [expr {$row + 7}]]]
+stack $g1_strap 2 6 g1
+set in_strap [list [g $rf_x0_um] [y0 [at M3.up]] [x1 [at M1.down]] [y1 [at M1.down]]]
+rect metal6 {*}$in_strap
+set x_strap [list [x0 [at M1.up]] [y0 [at M1.up]] [x1 [at M1.up]] [ry $top_edge]]
+rect metal6 {*}$x_strap
+
+# M3: gate from CC3's bottom plate, drain on CD3 and RD3
+set link [at M3.right]
+rect metal3 [x0 $link] [ry [expr {$row - 9.2}]] [g 2.3] [ry [expr {$row - 7.2}]]
+stack [U 1.3 [expr {$row - 9.2}] 2.3 [expr {$row - 7.2}]] 3 4
+rect metal4 {*}[U 1.3 [expr {$row - 13.6}] 2.3 [expr {$row - 7.2}]]
+stack [U 1.3 [expr {$row - 13.6}] 2.3 [expr {$row - 12.6}]] 4 5 g3
+plate_tab [U 1.3 [expr {$row - 14.6}] 2.3 [expr {$row - 12.6}]]
+set d3_strap [list [x0 [at M3.down]] [y0 [at CD3.top]] [x1 [at M3.down]] [y1 [at M3.down]]]
+rect metal6 {*}$d3_strap
+set rd3_box [list [g -3.6] [y0 [at RD3.b]] [x1 [at RD3.b]] [ry 73.1]]
+stack $rd3_box 2 6 d3
+rect metal6 [g -3.6] [y0 [at RD3.b]] [x1 [at CD3.top]] [y1 [at CD3.top]]
+
+# RB3 from M3's gate, by a tab on CC3's bottom plate, to CD3B
+stack [list [expr {[x0 [at RB3.a]] - 40}] [expr {[y0 [at RB3.a]] - 20}] [x1 [at RB3.a]] [expr {[y1 [at RB3.a]] + 20}]] 2 3
+rect metal3 [x0 [at RB3.a]] [y0 [at RB3.a]] [g 2.3] [ry 74.9]
+stack [U 1.3 73.9 2.3 74.9] 3 5 g3
+plate_tab [list [g 1.3] [ry 73.9] [g 2.3] [expr {[y0 [at CC3.plate]] + 40}]]
+set vb3_box [list [x0 [at RB3.b]] [ry 71.9] [expr {[x0 [at RB3.b]] + 400}] [ry 73.9]]
+stack $vb3_box 2 6 vb3
+rect metal6 [x0 $vb3_box] [expr {[y1 [at CD3B.top]] - 100}] [expr {max([x1 $vb3_box], [x0 [at CD3B.top]] + 340)}] [y0 $vb3_box]
+
+# M2: gate through RG2 to vb2 and CD2, source up to the y pin, drain down onto CC4, CC3
+# and RD2
+set link [at M2.right]
+stack [list [x0 [at RG2.a]] [y0 $link] [x1 [at RG2.a]] [y1 $link]] 2 3
+rect metal3 [x0 $link] [y0 $link] [x1 [at RG2.a]] [y1 $link]
+set vb2_box [list [x0 [at RG2.b]] [ry [expr {$row - 1.8}]] [g 31.6] [ry [expr {$row + 1.8}]]]
+stack $vb2_box 2 6 vb2
+rect metal6 [x1 $vb2_box] [y0 $vb2_box] [x0 [at CD2.top]] [y1 $vb2_box]
+set y_strap [list [x0 [at M2.up]] [y0 [at M2.up]] [x1 [at M2.up]] [ry $top_edge]]
+rect metal6 {*}$y_strap
+set outd_strap [list [x0 [at M2.down]] [expr {[y1 [at CC4.top]] - 100}] [g 28] [y1 [at M2.down]]]
+rect metal6 {*}$outd_strap
+rect metal6 [x1 [at CC3.top]] [ry [expr {$row - 25}]] [x0 [at CC4.top]] [ry [expr {$row - 20}]]
+set rd2_low [list [g 29.5] [ry [expr {$row + 3.6}]] [g 32.5] [y1 [at RD2.b]]]
+stack $rd2_low 2 7 outd
+set rd2_landing [list [g 28] [expr {[y1 [at CC4.top]] - 100}] [g 32.5] [ry [expr {$row - 4}]]]
+stack $rd2_landing 6 7 outd
+rect metal7 [g 29.5] [y0 $rd2_landing] [g 32.5] [y1 $rd2_low]
+set pk_strap [list [g 29.5] [y0 [at RD2.a]] [g 32.5] [ry $top_edge]]
+stack $pk_strap 2 6 pk
+
+# Follower: g4 from CC4's top corner under CD2 to RG4 and RB4, M4 drain on vdd, the
+# sources of M4 and M5 on the out strap to the right edge
+plate_tab [list [g 31] [expr {[y1 [at CC4.plate]] - 40}] [g 32.5] [ry [expr {$row - 5.9}]]]
+stack [U 31 [expr {$row - 6.9}] 32.5 [expr {$row - 5.9}]] 3 5 g4
+rect metal3 {*}[U 31 [expr {$row - 6.9}] [expr {[x1 [at RG4.b]] / 200.0}] [expr {$row - 5.9}]]
+stack [list [x0 [at RG4.b]] [ry [expr {$row - 6.9}]] [x1 [at RG4.b]] [y1 [at RG4.b]]] 2 3
+set link [at M4.left]
+stack [list [x0 [at RG4.a]] [y0 $link] [x1 [at RG4.a]] [y1 $link]] 2 3
+rect metal3 [x0 [at RG4.a]] [y0 $link] [x1 $link] [y1 $link]
+stack [list [x0 [at RB4.a]] [expr {[y0 [at RB4.a]] - 20}] [expr {[x1 [at RB4.a]] + 40}] [expr {[y1 [at RB4.a]] + 20}]] 2 3
+rect metal3 [x1 [at RG4.b]] [y0 [at RB4.a]] [x1 [at RB4.a]] [y1 [at RB4.a]]
+rect metal3 [x0 [at RG4.b]] [y0 [at RB4.a]] [x1 [at RG4.b]] [ry [expr {$row - 5.9}]]
+set vb4_box [list [x0 [at RB4.b]] [expr {[y1 [at RB4.b]] - 400}] [expr {[x0 [at RB4.b]] + 400}] [y1 [at RB4.b]]]
+stack $vb4_box 2 6 vb4
+rect metal6 [x0 $vb4_box] [expr {[y1 [at CD4B.top]] - 100}] [expr {max([x1 $vb4_box], [x0 [at CD4B.top]] + 340)}] [y0 $vb4_box]
+set out_strap [list [x0 [at M4.down]] [ry [expr {$row - 5.2}]] [g $rf_x1_um] [y1 [at M4.down]]]
+rect metal6 {*}$out_strap
+set vdd_top [list [x0 [at M4.up]] [y0 [at M4.up]] [g 112] [ry [expr {$row + 5.5}]]]
+rect metal6 [x0 [at M4.up]] [y0 [at M4.up]] [x1 [at M4.up]] [y1 $vdd_top]
+stack [list [x0 [at M4.up]] [y0 [at M4.up]] [x1 [at M4.up]] [y1 $vdd_top]] 6 7
+rect metal7 {*}$vdd_top
+
+# Bias lines from the top of the bias region: metal4 up, metal3 across, each onto the top
+# plate of its decoupling MIM, and vbn onto M5's gate
+
+proc exit_x {net} { return [lindex [lsearch -inline -index 0 $::columns $net] 1] }
+proc riser {net y_top} {
+    lassign [lsearch -inline -index 0 $::columns $net] - x - - width
+    rect metal4 [expr {$x - $width / 2}] $::cell_y1 [expr {$x + $width / 2}] $y_top
+}
+
+riser vb3 [ry 43.4]
+set box [list [expr {[exit_x vb3] - 300}] [ry 41.4] [expr {[exit_x vb3] + 100}] [ry 43.4]]
+stack $box 4 6 vb3
+rect metal6 [x0 $box] [y0 $box] [x1 $box] [expr {[y0 [at CD3B.top]] + 100}]
+
+riser vb4 [ry 62.9]
+set box [list [expr {[exit_x vb4] - 50}] [ry 60.9] [expr {[exit_x vb4] + 350}] [ry 62.9]]
+stack $box 4 6 vb4
+rect metal6 [x0 $box] [y0 $box] [expr {max([x1 $box], [x0 [at CD4B.top]] + 340)}] [expr {[y0 [at CD4B.top]] + 100}]
+
+riser vb2 [ry 78]
+rect metal4 [g 67] [ry 76.5] [expr {[exit_x vb2] + 150}] [ry 78]
+set box [U 66.9 76.5 68.9 78.5]
+stack $box 4 6 vb2
+rect metal6 [g 64] [ry 76.5] [x1 $box] [y1 $box]
+rect metal6 [g 64] [ry 76.5] [g 66] [expr {[y0 [at CD2.top]] + 100}]
+
+riser vb1 [ry 1.9]
+stack [list [expr {[exit_x vb1] - 150}] [ry 0.4] [expr {[exit_x vb1] + 150}] [ry 1.9]] 3 4
+rect metal3 {*}[U 63.4 0.4 [expr {[exit_x vb1] / 200.0 + 0.75}] 1.9]
+stack [U 63.4 0.4 64.4 1.9] 3 4
+rect metal4 {*}[U 63.4 0.4 64.4 6.5]
+set box [U 63.4 4.5 65.4 6.5]
+stack $box 4 6 vb1
+rect metal6 [expr {[x1 [at CD1.top]] - 200}] [y0 $box] [x1 $box] [y1 $box]
+
+riser vbn [ry 3.3]
+stack [list [expr {[exit_x vbn] - 30}] [ry 2.3] [expr {[exit_x vbn] + 70}] [ry 3.3]] 3 4
+rect metal3 [expr {[exit_x vbn] - 30}] [ry 2.3] [g 100.9] [ry 3.3]
+stack [U 100.1 2.3 100.9 3.3] 3 4
+rect metal4 {*}[U 100.1 2.3 100.9 [expr {$row + 1}]]
+stack [U 100.1 [expr {$row - 1}] 100.9 [expr {$row + 1}]] 3 4
+rect metal3 [x0 [at M5.right]] [ry [expr {$row - 1}]] [g 100.9] [ry [expr {$row + 1}]]
+
+# vdd: RD3 by a metal3 rail under the MIMs, M4 by a TopMetal2 strap, both onto the
+# TopMetal2 spine that runs down to the vdd pin over the bias region's vdd column
+set vdd_spine [list [g 104] 0 [g 112] [ry [expr {$row + 5.5}]]]
+rect metal7 {*}$vdd_spine
+set column [lsearch -inline -index 0 [lsort -index 1 -integer -decreasing [lsearch -all -inline -index 0 $columns vdd]] vdd]
+lassign $column - cx cy0 cy1 cw
+rect via6 [expr {$cx - $cw / 2 + 40}] [expr {$cy0 + 40}] [expr {$cx + $cw / 2 - 40}] [expr {$cy1 - 40}]
+stack [list [x0 [at RD3.a]] [ry 70.2] [x1 [at RD3.a]] [y1 [at RD3.a]]] 2 3
+rect metal3 [x0 [at RD3.a]] [ry 70.2] [g 121.4] [ry 71.0]
+stack [U 119.2 69.5 121.4 71.7] 3 7 vdd
+rect metal7 [g 111] [ry 69.5] [g 121.4] [ry 71.7]
+
+# vss: a metal5 plane under the RF region, with holes round every other net that reaches
+# metal5 and under the signal straps, fed from a TopMetal2 spine at the left edge and the
+# right vss column of the bias region
+set vss_spine [list [g -3.5] 0 [g 6] [ry 2.4]]
+rect metal7 {*}$vss_spine
+set columns_vss [lsort -index 1 -integer [lsearch -all -inline -index 0 $columns vss]]
+lassign [lindex $columns_vss 0] - cx cy0 cy1 cw
+rect via6 [expr {$cx - $cw / 2 + 40}] [expr {$cy0 + 40}] [expr {$cx + $cw / 2 - 40}] [expr {$cy1 - 40}]
+stack [U -3.5 0.1 6 2.4] 5 7 vss
+lassign [lindex $columns_vss end] - cx cy0 cy1 cw
+rect metal6 [expr {$cx - $cw / 2}] $cy1 [expr {$cx + $cw / 2}] [ry 1.9]
+stack [list [expr {$cx - $cw / 2}] [ry 0.1] [expr {$cx + $cw / 2}] [ry 1.9]] 5 6 vss
+
+foreach strap [list $in_strap $x_strap $y_strap $outd_strap $out_strap $g1_strap $pk_strap $d3_strap] {
+    lappend plane_holes [grow $strap 120]
+}
+set rf_box [list $cell_x0 $rf_y0 $cell_x1 [ry $top_edge]]
+load rf_plane
+box [um [x0 $rf_box]] [um [y0 $rf_box]] [um [x1 $rf_box]] [um [y1 $rf_box]]
+paint metal5
+foreach hole $plane_holes {
+    box [um [x0 $hole]] [um [y0 $hole]] [um [x1 $hole]] [um [y1 $hole]]
+    erase metal5
+}
+
+# Slots every 16 um keep the plane under the 30 um that the kit allows without slits
+for {set sx [expr {[x0 $rf_box] + [g 8]}]} {$sx < [x1 $rf_box]} {incr sx [g 16]} {
+    for {set sy [expr {[y0 $rf_box] + [g 8]}]} {$sy < [y1 $rf_box]} {incr sy [g 16]} {
+        box [um [expr {$sx - 120}]] [um [expr {$sy - 120}]] [um [expr {$sx + 120}]] [um [expr {$sy + 120}]]
+        erase metal5
+    }
+}
+
+# Slivers left between neighbouring holes break the width rule, so they are erased
+drc on
+for {set pass 0} {$pass < 4} {incr pass} {
+    select top cell
+    drc check
+    drc catchup
+    set slivers {}
+    foreach {why boxes} [drc listall why] {
+        if {[string match "*(M5.a)*" $why]} { lappend slivers {*}$boxes }
+    }
+    if {$slivers eq ""} break
+    foreach sliver $slivers {
+        lassign $sliver sx0 sy0 sx1 sy1
+        box [expr {$sx0 - 0.1}]um [expr {$sy0 - 0.1}]um [expr {$sx1 + 0.1}]um [expr {$sy1 + 0.1}]um
+        erase metal5
+    }
+}
+drc off
+load lna_core
+box 0um 0um 0um 0um
+getcell rf_plane child 0 0
+
+# Pins of the RF region
+proc pin_box {net layer box} { port_label $net $layer {*}$box }
+pin_box in metal6 [list [x0 $in_strap] [y0 $in_strap] [expr {[x0 $in_strap] + 100}] [y1 $in_strap]]
+pin_box g1 metal6 [list [x0 $g1_strap] [y0 $g1_strap] [expr {[x0 $g1_strap] + 100}] [y1 $g1_strap]]
+set vb1_tab [list [g $rf_x0_um] [ry 30] [expr {[x0 [at CD1.top]] + 200}] [ry 40]]
+rect metal6 {*}$vb1_tab
+pin_box vb1 metal6 [list [x0 $vb1_tab] [y0 $vb1_tab] [expr {[x0 $vb1_tab] + 100}] [y1 $vb1_tab]]
+foreach net {x y pk} strap [list $x_strap $y_strap $pk_strap] {
+    pin_box $net metal6 [list [x0 $strap] [expr {[y1 $strap] - 100}] [x1 $strap] [y1 $strap]]
+}
+pin_box out metal6 [list [expr {[x1 $out_strap] - 100}] [y0 $out_strap] [x1 $out_strap] [y1 $out_strap]]
+pin_box vdd metal7 [list [x0 $vdd_spine] 0 [x1 $vdd_spine] 100]
+pin_box vss metal7 [list [x0 $vss_spine] 0 [x1 $vss_spine] 100]
+
+# Pins
+
+foreach net $bias_pins {
+    lassign [lsearch -inline -index 0 $columns $net] - x - - w
+    port_label $net metal4 [expr {$x - $w / 2}] $cell_y0 [expr {$x + $w / 2}] [expr {$cell_y0 + 100}]
 }
 
 # Checks and output
