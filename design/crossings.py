@@ -10,6 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+
 CONFIG = "design/crossings.toml"
 BENCHES = ("ac", "noise", "sparam", "wake", "pd", "power")
 BUILD = ROOT / "build" / "crossings"
@@ -72,10 +75,10 @@ def netlist_words(corners):
     """What the runs simulated, read from the cells file of each ac run."""
     kinds = set()
     for corner in corners:
-        cells = BUILD / corner / "spec" / "ac" / corner / "cells.spice"
-        if not cells.exists():
-            raise SystemExit(f"no {cells}")
-        kinds.add("extracted" if "lna_core, extracted by Magic" in cells.read_text() else "schematic")
+        try:
+            kinds.add(measure.netlist_kind(BUILD / corner / "spec" / "ac" / corner / "cells.spice"))
+        except measure.MeasureError as exc:
+            raise SystemExit(str(exc)) from None
     if kinds == {"extracted"}:
         return ("`lna_core` extracted from its layout by Magic, with capacitance only; the bench's enable "
                 "driver, the kit's sg13g2_buf_1, has no layout, which is why signoff's status words say "

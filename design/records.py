@@ -210,8 +210,8 @@ def wideband(ac_trace, noise_trace, rs=measure.Z0):
     source = ac_trace.complex("v(src)")[keep]
     if np.any(source == 0):
         raise MeasureError(f"{ac_trace.path}: v(src) is zero")
-    gain = measure._db20(2 * ac_trace.complex("v(out)")[keep] / source)
-    s11 = measure._db20(2 * ac_trace.complex("v(rfin)")[keep] / source - 1)
+    gain = measure.gain_db(ac_trace.complex("v(out)")[keep], source)
+    s11 = measure.s11_db(ac_trace.complex("v(rfin)")[keep], source)
     nf = 10 * np.log10(measure.noise_factor(noise_trace.real("inoise_spectrum"), rs))
     nf = np.interp(np.log(freq), np.log(noise_freq), nf)
     return Wideband(freq, gain, s11, nf)
@@ -354,9 +354,7 @@ def run_folders(folder, corner, levels):
 
 def check_extracted(folder):
     cells = folder / "cells.spice"
-    if not cells.exists():
-        raise MeasureError(f"{cells}: no such file")
-    if "lna_core, extracted by Magic" not in cells.read_text():
+    if measure.netlist_kind(cells) != "extracted":
         raise MeasureError(f"{cells}: lna_core is not the extracted netlist")
 
 

@@ -102,9 +102,10 @@ def noise_factor(path):
 
 
 def s11_db(zin, freq):
+    """S11 at rfin, where the pad capacitance stands in parallel with zin."""
     s = 2j * np.pi * freq
     pad = 1 / (1 / zin + s * CPAD)
-    return 20 * np.log10(np.abs((pad - RS) / (pad + RS)))
+    return measure.impedance_s11_db(pad, RS)
 
 
 def wake_trace(path):
@@ -134,7 +135,7 @@ def wake_charge(time, current, enabled):
 def tone_gain_db(time, values, start, stop):
     """2 |V(5 GHz)| / source amplitude, averaged over the whole cycles of the window."""
     _, amplitude = measure.cycle_envelope(lambda at: np.interp(at, time, values), start, stop, F_TONE)
-    return float(20 * np.log10(2 * np.mean(amplitude) / TONE))
+    return float(measure.gain_db(np.mean(amplitude), TONE))
 
 
 # fit
@@ -215,8 +216,8 @@ def check(folder):
         near = int(np.argmin(np.abs(noise_freq - frequency)))
         points.append({
             "freq_ghz": frequency / 1e9,
-            "gain_model_db": float(20 * np.log10(2 * abs(gain_model[at]))),
-            "gain_transistor_db": float(20 * np.log10(2 * abs(gain[at]))),
+            "gain_model_db": float(measure.gain_db(gain_model[at], 1)),
+            "gain_transistor_db": float(measure.gain_db(gain[at], 1)),
             "s11_model_db": float(s11_db(zin_model[at], freq[at])),
             "s11_transistor_db": float(s11_db(zin[at], freq[at])),
             "nf_model_db": float(nf_model[near]), "nf_transistor_db": float(nf[near])})
@@ -314,8 +315,7 @@ def frame(folder, output):
 
 
 def netlist_kind(folder):
-    lines = (folder / "cells.spice").read_text().splitlines()[:3]
-    return "extracted" if any("extracted" in line for line in lines) else "schematic"
+    return measure.netlist_kind(folder / "cells.spice")
 
 
 def main(argv=None):

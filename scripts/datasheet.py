@@ -24,8 +24,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-EXTRACTED_MARK = "* lna_core, extracted by Magic"
-SCHEMATIC_MARK = "* lna_core"
 WAKE_TONE = 5e9
 DPI = 100
 PNG_LIMIT = 150_000
@@ -186,19 +184,6 @@ def source_state(paths):
     return f"commit {head}" + (" plus uncommitted changes" if changed else "")
 
 
-def cells_netlist(path):
-    """extracted or schematic, from the cell list that signoff wrote for one bench and corner."""
-    try:
-        lines = [line.strip() for line in Path(path).read_text().splitlines()]
-    except FileNotFoundError:
-        raise DatasheetError(f"{shown(path)}: no such file") from None
-    if EXTRACTED_MARK in lines:
-        return "extracted"
-    if SCHEMATIC_MARK in lines:
-        return "schematic"
-    raise DatasheetError(f"{shown(path)}: no lna_core among the cells")
-
-
 def run_folder(run, bench, where):
     return run / "spec" / bench / where.replace(" ", "_")
 
@@ -267,7 +252,7 @@ def spec_lines(specs, corners, values, pending, run, values_path):
             raise DatasheetError(f"{shown(values_path)}: row {name} lacks {missing} or has unexpected {extra}")
 
         for label, wheres in groups:
-            kinds = sorted({cells_netlist(run_folder(run, bench, where) / "cells.spice") for where in wheres})
+            kinds = sorted({measure.netlist_kind(run_folder(run, bench, where) / "cells.spice") for where in wheres})
             netlist = " and ".join(kinds)
             if bench == "model":
                 netlist = f"model against {netlist}"
@@ -351,8 +336,8 @@ def ac_curves(trace):
     source = trace.complex("v(src)")
     if np.any(source == 0):
         raise DatasheetError(f"{trace.path}: v(src) is zero")
-    gain = measure._db20(2 * trace.complex("v(out)") / source)
-    s11 = measure._db20(2 * trace.complex("v(rfin)") / source - 1)
+    gain = measure.gain_db(trace.complex("v(out)"), source)
+    s11 = measure.s11_db(trace.complex("v(rfin)"), source)
     return trace.scale, gain, s11
 
 
@@ -389,7 +374,7 @@ def read_curves(run, corners):
                              ("wake", "time")):
             folder = run_folder(run, bench, name)
             traces[bench] = measure.read_wrdata(folder / f"{bench}.dat", scale)
-            kinds.setdefault(bench, {})[name] = cells_netlist(folder / "cells.spice")
+            kinds.setdefault(bench, {})[name] = measure.netlist_kind(folder / "cells.spice")
         curves[name] = {
             "ac": ac_curves(traces["ac"]),
             "noise": nf_curve(traces["noise"]),

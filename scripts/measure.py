@@ -26,6 +26,10 @@ MIN_BAND_POINTS = 5
 # -300 dB instead of -inf.
 MAGNITUDE_FLOOR = 1e-15
 
+# header lines of the cells.spice that signoff writes into each run folder
+EXTRACTED_MARK = "* lna_core, extracted by Magic"
+SCHEMATIC_MARK = "* lna_core"
+
 IIP3_WINDOW = 20e-9
 IIP3_SAMPLE_RATE = 200e9
 IIP3_FLOOR_BAND = 20e9
@@ -263,6 +267,65 @@ def _edges(time, values, threshold):
     return rising, falling
 
 
+# gain and match
+
+def _phasors(name, values, source_name, source):
+    values, source = np.asarray(values), np.asarray(source)
+    if values.size == 0 or source.size == 0:
+        raise MeasureError(f"{name} or {source_name} holds no points")
+    try:
+        values, source = np.broadcast_arrays(values, source)
+    except ValueError:
+        raise MeasureError(
+            f"{name} has shape {values.shape} and {source_name} {source.shape}, which do not match") from None
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(source))):
+        raise MeasureError(f"{name} or {source_name} is not finite")
+    if np.any(source == 0):
+        raise MeasureError(f"{source_name} is zero at {np.count_nonzero(source == 0)} points")
+    return values, source
+
+
+def gain_db(out, source):
+    """Gain from the available voltage of a matched source to out, 20 log10 |2 out / source|.
+
+    source is the open-circuit voltage behind the source resistance.
+    """
+    out, source = _phasors("out", out, "source", source)
+    return _db20(2 * out / source)
+
+
+def s11_db(rfin, source):
+    """Input reflection from the voltage at rfin behind a Z0 source, 20 log10 |2 rfin / source - 1|."""
+    rfin, source = _phasors("rfin", rfin, "source", source)
+    return _db20(2 * rfin / source - 1)
+
+
+def impedance_s11_db(impedance, z0=Z0):
+    """Reflection of an impedance against z0, in dB."""
+    if not z0 > 0:
+        raise MeasureError(f"reference impedance must be positive, got {z0}")
+    impedance, reference = _phasors("the impedance", impedance, "the reference", z0)
+    total = impedance + reference
+    if np.any(total == 0):
+        raise MeasureError(f"the impedance is -{z0:g} ohm, which reflects without bound")
+    return _db20((impedance - reference) / total)
+
+
+def netlist_kind(path):
+    """extracted or schematic, from the cells.spice that signoff writes for one bench run."""
+    try:
+        lines = [line.strip() for line in Path(path).read_text().splitlines()]
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot read ({exc})") from None
+    if EXTRACTED_MARK in lines:
+        return "extracted"
+    if SCHEMATIC_MARK in lines:
+        return "schematic"
+    raise MeasureError(f"{path}: no lna_core among the cells")
+
+
 # small-signal figures
 
 def measure_ac(trace, band=LNA_BAND):
@@ -274,13 +337,17 @@ def measure_ac(trace, band=LNA_BAND):
     if np.any(source == 0):
         raise MeasureError(f"{trace.path}: v(src) is zero in band")
 
-    gain = _db20(2 * out / source)
-    s11 = _db20(2 * rfin / source - 1)
-    worst_gain = np.argmin(gain)
+    gain = gain_db(out, source)
+    s11 = s11_db(rfin, source)
+    least_gain = np.argmin(gain)
+    most_gain = np.argmax(gain)
     worst_s11 = np.argmax(s11)
     return Result(
-        {"gain_db": float(gain[worst_gain]), "s11_db": float(s11[worst_s11])},
-        [f"gain_db is least at {freq[worst_gain] / 1e9:.4g} GHz",
+        {"gain_db": float(gain[least_gain]),
+         "gain_ripple_db": float(gain[most_gain] - gain[least_gain]),
+         "s11_db": float(s11[worst_s11])},
+        [f"gain_db is least at {freq[least_gain] / 1e9:.4g} GHz",
+         f"gain is greatest at {freq[most_gain] / 1e9:.4g} GHz ({gain[most_gain]:.4g} dB)",
          f"s11_db is greatest at {freq[worst_s11] / 1e9:.4g} GHz"])
 
 
@@ -595,7 +662,7 @@ def _build_parser():
     parser = _Parser(prog="measure.py", description="Figures of merit from ngspice wrdata files.")
     kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
 
-    ac = kinds.add_parser("ac", help="gain_db and s11_db from .ac v(src) v(rfin) v(out)")
+    ac = kinds.add_parser("ac", help="gain_db, gain_ripple_db and s11_db from .ac v(src) v(rfin) v(out)")
     ac.add_argument("file")
     ac.set_defaults(run=lambda args: measure_ac(read_wrdata(args.file, "frequency")))
 

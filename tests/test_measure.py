@@ -111,6 +111,74 @@ def test_reader_checks_the_scale(tmp_path):
         measure.read_wrdata(path, "frequency")
 
 
+# gain and match
+
+def test_gain_of_known_dividers():
+    source = 2.0 * np.exp(0.3j)
+    # a matched through gives half the open-circuit voltage, which is 0 dB
+    assert measure.gain_db(source / 2, source) == pytest.approx(0.0, abs=1e-9)
+    assert measure.gain_db(source * np.exp(-2j), source) == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert measure.gain_db(source / 20, source) == pytest.approx(-20.0, abs=1e-9)
+    gains = measure.gain_db(np.array([1.0, 5.0]), np.array([2.0, 1.0]))
+    assert gains == pytest.approx([0.0, 20.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("load, expected", [
+    (200.0, 20 * math.log10(0.6)),
+    (50.0 / 3, 20 * math.log10(0.5)),
+    (50j, 0.0),
+])
+def test_s11_of_known_loads(load, expected):
+    source = 2.0 * np.exp(-0.7j)
+    rfin = source * load / (load + 50)
+    assert measure.s11_db(rfin, source) == pytest.approx(expected, abs=1e-9)
+    assert measure.impedance_s11_db(load) == pytest.approx(expected, abs=1e-9)
+
+
+def test_s11_of_a_match_is_floored():
+    assert measure.s11_db(1.0, 2.0) == pytest.approx(-300.0)
+    assert measure.impedance_s11_db(75.0, 75.0) == pytest.approx(-300.0)
+    assert measure.impedance_s11_db(150.0, 75.0) == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
+
+
+@pytest.mark.parametrize("function, args, reason", [
+    (measure.gain_db, (1.0, 0.0), "source is zero"),
+    (measure.gain_db, ([1.0, 2.0], [1.0, 0.0]), "source is zero at 1 points"),
+    (measure.gain_db, ([1.0, np.nan], 1.0), "not finite"),
+    (measure.gain_db, ([1.0, 2.0], [1.0, 2.0, 3.0]), "do not match"),
+    (measure.gain_db, ([], 1.0), "no points"),
+    (measure.s11_db, (0.5, 0.0), "source is zero"),
+    (measure.s11_db, (np.inf, 1.0), "not finite"),
+    (measure.impedance_s11_db, (-50.0,), "without bound"),
+    (measure.impedance_s11_db, (50.0, 0.0), "must be positive"),
+    (measure.impedance_s11_db, (complex(np.nan, 1),), "not finite"),
+])
+def test_gain_and_match_refuse_bad_input(function, args, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        function(*args)
+
+
+# run folders
+
+@pytest.mark.parametrize("name, kind", [
+    ("cells_extracted.spice", "extracted"),
+    ("cells_schematic.spice", "schematic"),
+])
+def test_netlist_kind_of_signoff_cell_lists(name, kind):
+    assert measure.netlist_kind(CASES / name) == kind
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("missing.spice", "no such file"),
+    ("cells_truncated.spice", "no lna_core among the cells"),
+    ("cells_binary.spice", "cannot read"),
+    ("attenuator.cir", "no lna_core among the cells"),
+])
+def test_netlist_kind_refuses(name, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.netlist_kind(CASES / name)
+
+
 # ac
 
 def ac_file(path, freq, gain_db, gamma):
@@ -155,6 +223,31 @@ def test_ac_picks_the_worst_point_in_band(tmp_path, worst_at_low_edge):
     assert result.figures["s11_db"] == pytest.approx(-8.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("shape, ripple", [
+    ("flat", 0.0),
+    ("rising", 3.0),
+    ("falling", 3.0),
+    ("peaked", 2.5),
+])
+def test_ac_gain_ripple(tmp_path, shape, ripple):
+    freq, position = band_sweep(True)
+    in_band = (position >= 0) & (position <= 1)
+    in_band_gain = {
+        "flat": np.full_like(position, 12.0),
+        "rising": 10 + 3 * position,
+        "falling": 13 - 3 * position,
+        "peaked": 13.5 - 2.5 * np.abs(freq - 5e9) / (5e9 - BAND_LOW),
+    }[shape]
+
+    # out of band the gain lies both above and below every in-band value
+    gain_db = np.where(in_band, in_band_gain, np.where(freq < BAND_LOW, 20.0, 0.0))
+    gamma = np.full(freq.shape, 0.1 + 0j)
+
+    result = measure.measure_ac(measure.read_wrdata(ac_file(tmp_path / "ac.txt", freq, gain_db, gamma)))
+    assert result.figures["gain_ripple_db"] == pytest.approx(ripple, abs=1e-6)
+    assert result.figures["gain_db"] == pytest.approx(in_band_gain[in_band].min(), abs=1e-6)
+
+
 def test_ac_of_ngspice_attenuator_with_pad():
     trace = measure.read_wrdata(CASES / "attenuator_ac.txt")
     freq = trace.scale[(trace.scale >= BAND_LOW) & (trace.scale <= BAND_HIGH)]
@@ -165,6 +258,7 @@ def test_ac_of_ngspice_attenuator_with_pad():
 
     result = measure.measure_ac(trace)
     assert result.figures["gain_db"] == pytest.approx(gain_db.min(), abs=1e-5)
+    assert result.figures["gain_ripple_db"] == pytest.approx(gain_db.max() - gain_db.min(), abs=1e-5)
     assert result.figures["s11_db"] == pytest.approx(s11_db.max(), abs=1e-4)
 
 
@@ -608,7 +702,7 @@ def test_step_needs_5ns_after_the_step(tmp_path):
 def test_cli_prints_only_figures():
     done = run_cli("ac", CASES / "attenuator_ac.txt")
     assert done.returncode == 0, done.stderr
-    assert list(figures(done.stdout)) == ["gain_db", "s11_db"]
+    assert list(figures(done.stdout)) == ["gain_db", "gain_ripple_db", "s11_db"]
 
 
 def test_cli_iip3_reports_slopes_on_stderr(tmp_path, capsys):

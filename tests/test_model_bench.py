@@ -42,6 +42,29 @@ def test_s11_of_known_loads():
     assert bench.s11_db(open_like, freq)[0] == pytest.approx(expected[0], abs=1e-6)
 
 
+def test_s11_of_a_known_resistor_behind_the_pad():
+    freq = np.array([5e9])
+    # zin cancels the pad, so rfin sees 200 ohm
+    zin = 1 / (1 / 200.0 - 2j * np.pi * freq * bench.CPAD)
+    assert bench.s11_db(zin, freq)[0] == pytest.approx(20 * np.log10(0.6), abs=1e-9)
+
+
+# run folder
+
+@pytest.mark.parametrize("name, kind", [("cells_extracted.spice", "extracted"), ("cells_schematic.spice", "schematic")])
+def test_netlist_kind_of_a_run_folder(tmp_path, name, kind):
+    (tmp_path / "cells.spice").write_bytes((ROOT / "tests" / "cases" / "measure" / name).read_bytes())
+    assert bench.netlist_kind(tmp_path) == kind
+
+
+def test_netlist_kind_refuses_a_cell_list_without_the_core(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        bench.netlist_kind(tmp_path)
+    (tmp_path / "cells.spice").write_bytes((ROOT / "tests" / "cases" / "measure" / "cells_truncated.spice").read_bytes())
+    with pytest.raises(measure.MeasureError, match="no lna_core"):
+        bench.netlist_kind(tmp_path)
+
+
 # frame power
 
 def frame_trace(path, floor=10e-6, enabled=4e-3, boost=3e-3, boost_length=14e-9, wake=20e-9, on=30e-9, vdd=1.2):

@@ -224,6 +224,22 @@ def test_garbled_file_fails():
         measure.read_wrdata(CASES / "garbled.dat", "frequency")
 
 
+@pytest.mark.parametrize("name, reason", [
+    ("cells_extracted.spice", None),
+    ("cells_schematic.spice", "not the extracted netlist"),
+    ("cells_truncated.spice", "no lna_core among the cells"),
+    (None, "no such file"),
+])
+def test_records_take_only_extracted_runs(tmp_path, name, reason):
+    if name:
+        (tmp_path / "cells.spice").write_bytes((ROOT / "tests" / "cases" / "measure" / name).read_bytes())
+    if reason is None:
+        records.check_extracted(tmp_path)
+    else:
+        with pytest.raises(MeasureError, match=reason):
+            records.check_extracted(tmp_path)
+
+
 # command line
 
 def test_missing_runs_write_a_failed_section(tmp_path):

@@ -1,0 +1,2 @@
+* The cells of bench ac
+* lna_coreÿþ, extracted

@@ -1,0 +1,8 @@
+* The cells of bench ac
+* lna_core, extracted by Magic
+.subckt lna_core in g1 vb1 x y pk out en iref vdd vss
+X0 out vb4 vss vss sg13_lv_nmos w=2.5u l=0.13u
+.ends
+* sg13g2_buf_1
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
