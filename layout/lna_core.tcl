@@ -1063,7 +1063,7 @@ proc place_cell {name orient x y} {
 # strip carries a metal3 finger to a bus above the device (net up) or below it (the other
 # net). Each bus is stacked to metal5 or TopMetal1, and a tap ring on vss goes round the
 # whole. Anchors: NAME.up, NAME.down (buses), NAME.left, NAME.right (links), NAME.ring.
-proc rf_mos {name orient x y up {up_top 6} {down_top 6}} {
+proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70}} {
     set T [place_cell $name $orient $x $y]
     set info [dict get $::rf_geometry $name]
     lassign [dict get $info strip_y] sy0 sy1
@@ -1079,14 +1079,14 @@ proc rf_mos {name orient x y up {up_top 6} {down_top 6}} {
     set bus 400
 
     # gate bars, straps and side links
-    xrect $T metal1 [list $lx0 $ty0 $rx1 [expr {$ty1 + 70}]]
-    xrect $T via1 [list [expr {$lx0 + 10}] [expr {$ty1 + 20}] [expr {$rx1 - 10}] [expr {$ty1 + 60}]]
-    xrect $T metal2 [list $lx0 [expr {$ty1 + 10}] $rx1 [expr {$ty1 + 80}]]
-    xrect $T metal1 [list $lx0 [expr {$by0 - 70}] $rx1 $by1]
-    xrect $T via1 [list [expr {$lx0 + 10}] [expr {$by0 - 60}] [expr {$rx1 - 10}] [expr {$by0 - 20}]]
-    xrect $T metal2 [list $lx0 [expr {$by0 - 80}] $rx1 [expr {$by0 - 10}]]
-    set gate_top [expr {$ty1 + 80}]
-    set gate_bottom [expr {$by0 - 80}]
+    xrect $T metal1 [list $lx0 $ty0 $rx1 [expr {$ty1 + $strap}]]
+    xrect $T via1 [list [expr {$lx0 + 10}] [expr {$ty1 + 20}] [expr {$rx1 - 10}] [expr {$ty1 + $strap - 10}]]
+    xrect $T metal2 [list $lx0 [expr {$ty1 + 10}] $rx1 [expr {$ty1 + $strap}]]
+    xrect $T metal1 [list $lx0 [expr {$by0 - $strap}] $rx1 $by1]
+    xrect $T via1 [list [expr {$lx0 + 10}] [expr {$by0 - $strap + 10}] [expr {$rx1 - 10}] [expr {$by0 - 20}]]
+    xrect $T metal2 [list $lx0 [expr {$by0 - $strap}] $rx1 [expr {$by0 - 10}]]
+    set gate_top [expr {$ty1 + $strap}]
+    set gate_bottom [expr {$by0 - $strap}]
     foreach {x0 x1 side} [list $lx0 $lx1 left $rx0 $rx1 right] {
         set link [list $x0 $gate_bottom $x1 $gate_top]
         foreach layer {metal2 metal3} { xrect $T $layer $link }
@@ -1177,15 +1177,15 @@ proc U {ux0 uy0 ux1 uy1} { return [list [g $ux0] [ry $uy0] [g $ux1] [ry $uy1]] }
 set row 101
 set top_edge [expr {$row + 10}]
 
-rf_mos  M1  0   [g 8.3]   [ry $row] x
-rf_res  RG  90  [g -0.3]  [ry [expr {$row + 2.95}]]
-rf_mos  M3  0   [g -1.3]  [ry [expr {$row - 8.2}]] in 6 6
+rf_mos  M1  0   [g 8.3]   [ry $row] x 6 6 170
+rf_res  RG  90  [g -0.3]  [ry [expr {$row + 2.5}]]
+rf_mos  M3  0   [g -1.3]  [ry [expr {$row - 8.7}]] in 6 6
 rf_cap  CD3     [g -1.5]  [ry [expr {$row - 17}]]
 rf_cap  CC3     [g 7.8]   [ry [expr {$row - 20}]]
 rf_mos  M2  0   [g 22]    [ry $row] y
 rf_res  RG2 270 [g 29.3]  [ry $row]
 rf_res  RD2 0   [g 31]    [ry [expr {$row + 6.9}]]
-rf_cap  CC4     [g 23.5]  [ry [expr {$row - 16.3}]]
+rf_cap  CC4     [g 23.5]  [ry [expr {$row - 16.8}]]
 rf_cap  CD2     [g 50]    [ry [expr {$row - 6.9}]]
 rf_res  RG4 90  [g 68.2]  [ry $row]
 rf_mos  M4  0   [g 78]    [ry $row] vdd
@@ -1201,7 +1201,9 @@ rf_cap  CD1     [g 30]    [ry 36.5]
 # the in strap with M3, drain up to the x pin
 set link [at M1.left]
 stack [list [x0 [at RG.a]] [y0 $link] [x1 [at RG.a]] [y1 $link]] 2 3
+rect metal2 [x0 [at RG.a]] [y0 $link] [x1 $link] [y1 $link]
 rect metal3 [x0 [at RG.a]] [y0 $link] [x1 $link] [y1 $link]
+stack [list [x0 [at RG.a]] [y0 [at RG.a]] [expr {[x1 [at RG.a]] + 80}] [y1 [at RG.a]]] 2 3
 set g1_strap [list [g $rf_x0_um] [ry [expr {$row + 1}]] [x1 [at RG.b]] [ry [expr {$row + 7}]]]
 stack $g1_strap 2 6 g1
 set in_strap [list [g $rf_x0_um] [y0 [at M3.up]] [x1 [at M1.down]] [y1 [at M1.down]]]
@@ -1235,6 +1237,7 @@ rect metal6 [x0 $vb3_box] [expr {[y1 [at CD3B.top]] - 100}] [expr {max([x1 $vb3_
 # and RD2
 set link [at M2.right]
 stack [list [x0 [at RG2.a]] [y0 $link] [x1 [at RG2.a]] [y1 $link]] 2 3
+rect metal2 [x0 $link] [y0 $link] [x1 [at RG2.a]] [y1 $link]
 rect metal3 [x0 $link] [y0 $link] [x1 [at RG2.a]] [y1 $link]
 set vb2_box [list [x0 [at RG2.b]] [ry [expr {$row - 1.8}]] [g 31.6] [ry [expr {$row + 1.8}]]]
 stack $vb2_box 2 6 vb2
@@ -1260,6 +1263,7 @@ rect metal3 {*}[U 31 [expr {$row - 6.9}] [expr {[x1 [at RG4.b]] / 200.0}] [expr 
 stack [list [x0 [at RG4.b]] [ry [expr {$row - 6.9}]] [x1 [at RG4.b]] [y1 [at RG4.b]]] 2 3
 set link [at M4.left]
 stack [list [x0 [at RG4.a]] [y0 $link] [x1 [at RG4.a]] [y1 $link]] 2 3
+rect metal2 [x0 [at RG4.a]] [y0 $link] [x1 $link] [y1 $link]
 rect metal3 [x0 [at RG4.a]] [y0 $link] [x1 $link] [y1 $link]
 stack [list [x0 [at RB4.a]] [expr {[y0 [at RB4.a]] - 20}] [expr {[x1 [at RB4.a]] + 40}] [expr {[y1 [at RB4.a]] + 20}]] 2 3
 rect metal3 [x1 [at RG4.b]] [y0 [at RB4.a]] [x1 [at RB4.a]] [y1 [at RB4.a]]
