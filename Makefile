@@ -14,10 +14,11 @@ LAYOUT := build/layout/lna_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MODEL := build/model/lna_model.osdi
+WIRING_CONFIG := design/wiring.toml
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists venv layout model benches design wiring crossings frame frame-fault datasheet \
+.PHONY: all netlists venv layout model benches design wiring wiring-table wiring-hr crossings frame frame-fault datasheet \
   records-linearity records-wideband test pytest signoff clean
 
 all: model benches
@@ -86,7 +87,22 @@ design: netlists venv layout
 # ac, noise and sparam at the three corners on the core extracted with its wire
 # resistance, outside CI (design/wiring.toml says why).
 wiring: netlists venv layout
-	signoff sim design/wiring.toml ac noise sparam -j 3 --samples 0 --out build/wiring | grep -e ' tt: ' -e ' ss_cold: ' -e ' ff_hot: '
+	signoff sim $(WIRING_CONFIG) ac noise sparam -j 3 --samples 0 --out build/wiring | grep -e ' tt: ' -e ' ss_cold: ' -e ' ff_hot: '
+
+# The wiring table of the layout notes, on the run of make wiring (made again
+# when the GDS is newer): wire resistance by a DC solve, wiring capacitance
+# against each device extracted alone, and ac and noise at tt and ff_hot with
+# each net's wires shorted. About 10 minutes.
+wiring-table: netlists venv layout
+	@test build/wiring/netlists/lna_core.spice -nt $(LAYOUT) || $(MAKE) wiring
+	$(PYTHON) design/wiring_table.py --run build/wiring --config $(WIRING_CONFIG)
+
+# ac and noise at ff_hot on the core extracted with Magic's high-resistance,
+# high-capacitance style, beside the same flow at the typical style and the
+# run of make wiring. Once, outside CI.
+wiring-hr: netlists venv layout
+	@test build/wiring/netlists/lna_core.spice -nt $(LAYOUT) || $(MAKE) wiring
+	$(PYTHON) design/wiring_hr.py --run build/wiring
 
 # The shortest benches at every crossing of the specification's ranges,
 # outside CI. doc/crossings.md is written here.

@@ -84,6 +84,8 @@ make layout     # the core's GDS from layout/lna_core.tcl, with Magic's DRC
 make test       # netlists and layout from source, pytest, then signoff run on each configuration in signoff/
 make design     # design runs at tt: feedback on and off, stability to 40 GHz, noise shares
 make wiring     # ac, noise and sparam at the corners on the core extracted with wire resistance
+make wiring-table  # the wiring table of doc/layout.md, with shorting runs, on the run of make wiring
+make wiring-hr  # ac and noise at ff_hot on the core extracted in Magic's high-resistance style
 make crossings  # ac, noise, sparam, wake, pd and power at the crossings, into doc/crossings.md
 make model      # the Verilog-A model, compiled by OpenVAF into build/model/lna_model.osdi
 make frame      # the model fitted at tt, over radar frames at 1, 10 and 50 % duty
