@@ -14,7 +14,7 @@ LAYOUT := build/layout/lna_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MODEL := build/model/lna_model.osdi
-WIRING_CONFIG := design/wiring.toml
+WIRING_CONFIG := signoff/lna_core.toml
 
 .DELETE_ON_ERROR:
 

@@ -125,7 +125,6 @@ set devices {
     {RS3    rppd  4      1.74704 - r_short 3 -       {s3 vss}}
     {RS3B   rppd  28     1.74704 - r_short 4 -       {sb3 vss}}
 
-
     {CDLY   cmim  25.8   25.8    - mim_right 0 -     {dly vss}}
     {CDn    cmim  36.5   36.5    - mim_right 1 -     {vbn vss}}
 }
@@ -139,12 +138,12 @@ set rf_devices {
     {M3     nmos  3.2    0.4  1   rf - g3      {in d3}}
     {M4     nmos  60     0.13 24  rf - g4r     {vdd out}}
     {M5     nmos  30     0.4  12  rf - vbn     {vss out}}
-    {RG     rppd  10.31  1    -   rf - -       {gate g1}}
+    {RG     rppd  20     0.5  -   rf - -       {gate g1}}
     {RG2    rppd  4      1    -   rf - -       {g2 vb2}}
     {RG4    rppd  9      1    -   rf - -       {g4r g4}}
     {RB3    rppd  0.5    62   -   rf - -       {g3 vb3}}
     {RB4    rppd  0.5    20.64 -  rf - -       {g4 vb4}}
-    {RD2    rppd  3      1.811 -  rf - -       {pk outd}}
+    {RD2    rppd  3      3.54 -   rf - -       {pk outd}}
     {RD3    rppd  1      30.68 -  rf - -       {vdd d3}}
     {CC3    cmim  10     10   -   rf - -       {outd g3}}
     {CC4    cmim  17.6   17.6 -   rf - -       {outd g4}}
@@ -155,20 +154,12 @@ set rf_devices {
     {CD4B   cmim  25.8   25.8 -   rf - -       {vb4 vss}}
 }
 
-# Pins by edge
-set pins {
-    left   {in g1 vb1}
-    top    {x y pk}
-    right  {out}
-    bottom {en iref vdd vss}
-}
+# Pins of the bias region, at the bottom edge. vdd and vss come down TopMetal2 spines,
+# and the RF pins (in, g1, vb1 left, x, y, pk top, out right) are drawn with the RF region.
 set bias_pins {en iref}
 
 # Bias lines that leave the bias region at its top edge for the RF region
 set bias_exits {vb1 vb2 vb3 vb4 vbn}
-
-# RF nets, in the order in which they get the tracks nearest to their rows
-set rf_nets {in x gate g1 y outd out g2 g3 g4 g4r d3 pk}
 
 # Layout rules in grid units of 5 nm
 set G 200
@@ -186,13 +177,11 @@ set lane_pitch 800
 set lane_width 300
 set body_clearance 200
 
-# Wide wiring. The supply, the nets that carry the signal or M1's current, and vb1 and
-# vb2, whose decoupling closes the gate loops of M1 and M2, get tracks
-# and columns of 1.5 um: a 0.3 um track of metal3 is 0.34 ohm a micron, and on the first
-# drawing, with every net at 0.3 um, the extracted wire resistance took the gain at tt
-# from 12.6 dB to 2.4 dB. vdd and vss run up the row zone in TopMetal1 (metal6), 4 um
-# wide, at both ends of the rows, with a stack of vias onto each of their tracks.
-set wide_nets {vss vdd in x y outd pk out gate g1 vb1 vb2}
+# Wide wiring in the bias region. The supply and vb1 and vb2, whose decoupling closes the
+# gate loops of M1 and M2, get tracks and columns of 1.5 um, because a 0.3 um track of
+# metal3 is 0.34 ohm a micron. vdd and vss run up the row zone in TopMetal1 (metal6),
+# 4 um wide, at both ends of the rows, with a stack of vias onto each of their tracks.
+set wide_nets {vss vdd vb1 vb2}
 set wide_width 300
 set wide_space 60
 set power_width 800
@@ -558,21 +547,6 @@ foreach row $rows {
 
 # Channel tracks and row heights
 
-# RF nets take the tracks next to their rows, which keeps their strips and stubs short.
-
-proc track_order {nets half} {
-    set rf {}
-    set other {}
-    foreach net $::rf_nets {
-        if {$net in $nets} { lappend rf $net }
-    }
-    foreach net $nets {
-        if {$net ni $::rf_nets} { lappend other $net }
-    }
-    if {$half eq "lo"} { return [concat $rf $other] }
-    return [concat $other [lreverse $rf]]
-}
-
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
     # cursor: lower edge of the next track
@@ -580,7 +554,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
     set previous ""
     set last_edge ""
     foreach half {lo hi} {
-        foreach net [track_order [dict get $half_nets $c,$half] $half] {
+        foreach net [dict get $half_nets $c,$half] {
             set w [net_width $net]
             if {$previous ne ""} {
                 set space [expr {max($w, $previous) > $track_width ? $wide_space : $track_pitch - $track_width}]
@@ -1175,16 +1149,16 @@ proc U {ux0 uy0 ux1 uy1} { return [list [g $ux0] [ry $uy0] [g $ux1] [ry $uy1]] }
 # far ends of RB3 and RB4.
 
 set row 101
-set top_edge [expr {$row + 10}]
+set top_edge [expr {$row + 18.5}]
 
 rf_mos  M1  0   [g 8.3]   [ry $row] x 6 6 170
-rf_res  RG  90  [g -0.3]  [ry [expr {$row + 2.5}]]
+rf_res  RG  90  [g -0.3]  [ry [expr {$row + 7.5}]]
 rf_mos  M3  0   [g -1.3]  [ry [expr {$row - 8.7}]] in 6 6
 rf_cap  CD3     [g -1.5]  [ry [expr {$row - 17}]]
 rf_cap  CC3     [g 7.8]   [ry [expr {$row - 20}]]
 rf_mos  M2  0   [g 22]    [ry $row] y
 rf_res  RG2 270 [g 29.3]  [ry $row]
-rf_res  RD2 0   [g 31]    [ry [expr {$row + 6.9}]]
+rf_res  RD2 0   [g 31]    [ry [expr {$row + 9}]]
 rf_cap  CC4     [g 23.5]  [ry [expr {$row - 16.8}]]
 rf_cap  CD2     [g 50]    [ry [expr {$row - 6.9}]]
 rf_res  RG4 90  [g 68.2]  [ry $row]
@@ -1203,8 +1177,8 @@ set link [at M1.left]
 stack [list [x0 [at RG.a]] [y0 $link] [x1 [at RG.a]] [y1 $link]] 2 3
 rect metal2 [x0 [at RG.a]] [y0 $link] [x1 $link] [y1 $link]
 rect metal3 [x0 [at RG.a]] [y0 $link] [x1 $link] [y1 $link]
-stack [list [x0 [at RG.a]] [y0 [at RG.a]] [expr {[x1 [at RG.a]] + 80}] [y1 [at RG.a]]] 2 3
-set g1_strap [list [g $rf_x0_um] [ry [expr {$row + 1}]] [x1 [at RG.b]] [ry [expr {$row + 7}]]]
+stack [list [x0 [at RG.a]] [y0 [at RG.a]] [expr {[x1 [at RG.a]] + 80}] [y1 [at RG.a]]] 2 4
+set g1_strap [list [g $rf_x0_um] [ry [expr {$row + 1}]] [x1 [at RG.b]] [ry [expr {$row + 17}]]]
 stack $g1_strap 2 6 g1
 set in_strap [list [g $rf_x0_um] [y0 [at M3.up]] [x1 [at M1.down]] [y1 [at M1.down]]]
 rect metal6 {*}$in_strap
@@ -1213,11 +1187,11 @@ rect metal6 {*}$x_strap
 
 # M3: gate from CC3's bottom plate, drain on CD3 and RD3
 set link [at M3.right]
-rect metal3 [x0 $link] [ry [expr {$row - 9.2}]] [g 2.3] [ry [expr {$row - 7.2}]]
-stack [U 1.3 [expr {$row - 9.2}] 2.3 [expr {$row - 7.2}]] 3 4
-rect metal4 {*}[U 1.3 [expr {$row - 13.6}] 2.3 [expr {$row - 7.2}]]
-stack [U 1.3 [expr {$row - 13.6}] 2.3 [expr {$row - 12.6}]] 4 5 g3
-plate_tab [U 1.3 [expr {$row - 14.6}] 2.3 [expr {$row - 12.6}]]
+rect metal3 [x0 $link] [ry [expr {$row - 9.2}]] [g 4.3] [ry [expr {$row - 7.2}]]
+stack [U 1.3 [expr {$row - 9.2}] 4.3 [expr {$row - 7.2}]] 3 4
+rect metal4 {*}[U 1.3 [expr {$row - 13.6}] 4.3 [expr {$row - 7.2}]]
+stack [U 1.3 [expr {$row - 13.6}] 4.3 [expr {$row - 12.6}]] 4 5 g3
+plate_tab [U 1.3 [expr {$row - 14.6}] 4.3 [expr {$row - 12.6}]]
 set d3_strap [list [x0 [at M3.down]] [y0 [at CD3.top]] [x1 [at M3.down]] [y1 [at M3.down]]]
 rect metal6 {*}$d3_strap
 set rd3_box [list [g -3.6] [y0 [at RD3.b]] [x1 [at RD3.b]] [ry 73.1]]
@@ -1257,9 +1231,9 @@ stack $pk_strap 2 6 pk
 
 # Follower: g4 from CC4's top corner under CD2 to RG4 and RB4, M4 drain on vdd, the
 # sources of M4 and M5 on the out strap to the right edge
-plate_tab [list [g 31] [expr {[y1 [at CC4.plate]] - 40}] [g 32.5] [ry [expr {$row - 5.9}]]]
-stack [U 31 [expr {$row - 6.9}] 32.5 [expr {$row - 5.9}]] 3 5 g4
-rect metal3 {*}[U 31 [expr {$row - 6.9}] [expr {[x1 [at RG4.b]] / 200.0}] [expr {$row - 5.9}]]
+plate_tab [list [g 31] [expr {[y1 [at CC4.plate]] - 40}] [g 33] [ry [expr {$row - 5.4}]]]
+stack [U 31 [expr {$row - 6.9}] 33 [expr {$row - 5.4}]] 3 5 g4
+rect metal3 {*}[U 31 [expr {$row - 6.9}] [expr {[x1 [at RG4.b]] / 200.0}] [expr {$row - 5.4}]]
 stack [list [x0 [at RG4.b]] [ry [expr {$row - 6.9}]] [x1 [at RG4.b]] [y1 [at RG4.b]]] 2 3
 set link [at M4.left]
 stack [list [x0 [at RG4.a]] [y0 $link] [x1 [at RG4.a]] [y1 $link]] 2 3
@@ -1321,17 +1295,16 @@ rect metal4 {*}[U 100.1 2.3 100.9 [expr {$row + 1}]]
 stack [U 100.1 [expr {$row - 1}] 100.9 [expr {$row + 1}]] 3 4
 rect metal3 [x0 [at M5.right]] [ry [expr {$row - 1}]] [g 100.9] [ry [expr {$row + 1}]]
 
-# vdd: RD3 by a metal3 rail under the MIMs, M4 by a TopMetal2 strap, both onto the
+# vdd: RD3 and M4 by TopMetal2 straps onto the
 # TopMetal2 spine that runs down to the vdd pin over the bias region's vdd column
 set vdd_spine [list [g 104] 0 [g 112] [ry [expr {$row + 5.5}]]]
 rect metal7 {*}$vdd_spine
 set column [lsearch -inline -index 0 [lsort -index 1 -integer -decreasing [lsearch -all -inline -index 0 $columns vdd]] vdd]
 lassign $column - cx cy0 cy1 cw
 rect via6 [expr {$cx - $cw / 2 + 40}] [expr {$cy0 + 40}] [expr {$cx + $cw / 2 - 40}] [expr {$cy1 - 40}]
-stack [list [x0 [at RD3.a]] [ry 70.2] [x1 [at RD3.a]] [y1 [at RD3.a]]] 2 3
-rect metal3 [x0 [at RD3.a]] [ry 70.2] [g 121.4] [ry 71.0]
-stack [U 119.2 69.5 121.4 71.7] 3 7 vdd
-rect metal7 [g 111] [ry 69.5] [g 121.4] [ry 71.7]
+set rd3_top [list [x0 [at RD3.a]] [ry 70.3] [expr {[x0 [at RD3.a]] + 440}] [ry 72.5]]
+stack $rd3_top 2 7 vdd
+rect metal7 [x0 $rd3_top] [y0 $rd3_top] [x1 $vdd_spine] [y1 $rd3_top]
 
 # vss: a metal5 plane under the RF region, with holes round every other net that reaches
 # metal5 and under the signal straps, fed from a TopMetal2 spine at the left edge and the
@@ -1416,7 +1389,7 @@ drc on
 drc check
 drc catchup
 set errors [drc list count total]
-puts "lna_core: [dict size $geometry] devices, [llength $columns] columns, [format %.1f [expr {($cell_x1 - $cell_x0) / double($G)}]] x [format %.1f [expr {($cell_y1 - $cell_y0) / double($G)}]] um, Magic DRC errors: $errors"
+puts "lna_core: [expr {[dict size $geometry] + [dict size $rf_geometry]}] devices, [llength $columns] columns, [format %.1f [expr {($cell_x1 - $cell_x0) / double($G)}]] x [format %.1f [expr {([ry $top_edge] - $cell_y0) / double($G)}]] um, Magic DRC errors: $errors"
 if {$errors > 0} {
     foreach {why boxes} [drc listall why] {
         puts "  $why: [llength $boxes]"
