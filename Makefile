@@ -105,8 +105,9 @@ wiring-hr: netlists venv layout
 	$(PYTHON) design/wiring_hr.py --run build/wiring
 
 # The shortest benches at every crossing of the specification's ranges,
-# outside CI. doc/crossings.md is written here.
-crossings: netlists venv
+# outside CI: ac, noise and sparam on the rc netlist, the transients on the
+# capacitance-only one. doc/crossings.md is written here.
+crossings: netlists venv layout
 	$(PYTHON) design/crossings.py
 
 # Radar frames on the model fitted at tt, outside CI. frame-fault runs the
