@@ -1245,7 +1245,7 @@ rect metal3 [x0 [at RG4.b]] [y0 [at RB4.a]] [x1 [at RG4.b]] [ry [expr {$row - 5.
 set vb4_box [list [x0 [at RB4.b]] [expr {[y1 [at RB4.b]] - 400}] [expr {[x0 [at RB4.b]] + 400}] [y1 [at RB4.b]]]
 stack $vb4_box 2 6 vb4
 rect metal6 [x0 $vb4_box] [expr {[y1 [at CD4B.top]] - 100}] [expr {max([x1 $vb4_box], [x0 [at CD4B.top]] + 340)}] [y0 $vb4_box]
-set out_strap [list [x0 [at M4.down]] [ry [expr {$row - 5.2}]] [g $rf_x1_um] [y1 [at M4.down]]]
+set out_strap [list [x0 [at M4.down]] [y0 [at M4.down]] [g $rf_x1_um] [y1 [at M4.down]]]
 rect metal6 {*}$out_strap
 set vdd_top [list [x0 [at M4.up]] [y0 [at M4.up]] [g 112] [ry [expr {$row + 5.5}]]]
 rect metal6 [x0 [at M4.up]] [y0 [at M4.up]] [x1 [at M4.up]] [y1 $vdd_top]
@@ -1319,8 +1319,11 @@ lassign [lindex $columns_vss end] - cx cy0 cy1 cw
 rect metal6 [expr {$cx - $cw / 2}] $cy1 [expr {$cx + $cw / 2}] [ry 1.9]
 stack [list [expr {$cx - $cw / 2}] [ry 0.1] [expr {$cx + $cw / 2}] [ry 1.9]] 5 6 vss
 
-foreach strap [list $in_strap $x_strap $y_strap $outd_strap $out_strap $g1_strap $pk_strap $d3_strap] {
+foreach strap [list $in_strap $outd_strap $g1_strap $d3_strap] {
     lappend plane_holes [grow $strap 120]
+}
+foreach strap [list $x_strap $y_strap $out_strap $pk_strap] {
+    lappend plane_holes [grow $strap 400]
 }
 set rf_box [list $cell_x0 $rf_y0 $cell_x1 [ry $top_edge]]
 load rf_plane

@@ -1,32 +1,36 @@
 # Layout of lna_core
 
-The core is drawn by one Magic script, `layout/lna_core.tcl`, from the kit's own device generators. It holds every device of the five leaf netlists in `build/xschem/`: M1 to M5, RG, RD2, RD3, RB3, RB4, CD3, CC3, CC4 and the whole bias cell. The coils and the transformer stay outside, and each of their ends has a pin on the edge that faces it.
+The core is drawn by one Magic script, `layout/lna_core.tcl`, from the kit's own device generators. It holds every device of the five leaf netlists in `build/xschem/`. The coils and the transformer stay outside, and each of their ends has a pin on the edge that faces it. The cell is 171.6 x 449.1 um, in two regions: the RF region along the top, 119.5 um tall, and the bias region below it.
 
 ![lna_core](lna_core_layout.png)
 
-## Floorplan
-
-Devices sit in rows, listed from the bottom up: the one-shot and enable logic (NMOS, then PMOS), the PMOS mirror with its legs, four rows of PMOS boost legs, the NMOS mirror, the NMOS replicas, two rows of bias resistors, the RF resistors (RG, RG2, RG4, RB3, RB4), M3 with M1 and the follower M5 and M4, then M2 above M1, and RD2 and RD3 at the top. Every MOS row has a tap row below and above it, so each RF device has substrate ties on both sides. Each PMOS row has its own n-well with ntap rows to vdd.
-
-The MIMs stand in two columns beside the rows. The left one holds CC3, CC4, CD3 and CD1 next to the RF rows and the `in`, `g1` and `vb1` pins. The right one holds the bias decoupling (CD2, CD3B, CD4B, CDn) and the one-shot's CDLY, near the bottom.
-
 | Edge | Pins | On layer |
 |---|---|---|
-| left | `in`, `g1`, `vb1` | metal3 |
-| top | `x`, `y`, `pk` | metal4 |
-| right | `out` | metal3 |
+| left | `in`, `g1`, `vb1` | TopMetal1 |
+| top | `x`, `y`, `pk` | TopMetal1 |
+| right | `out` | TopMetal1 |
 | bottom | `en`, `iref` | metal4 |
-| bottom | `vdd`, `vss` | TopMetal1 |
+| bottom | `vdd`, `vss` | TopMetal2 |
 
-## Wiring
+## RF region
 
-Between two rows lies a channel of horizontal metal3 tracks, one for each net. Its lower half takes the source and drain strips and the top resistor terminals of the row below, which rise in metal2, and its upper half takes the gates and bottom terminals of the row above, which drop in metal2. A stub therefore never crosses another one. Where a net has tracks in more than one half channel, a metal4 column joins them at a free place near the middle of its terminals. RF nets get the tracks next to their rows, which keeps their strips short.
+The RF devices are placed one by one, in the order the signal flows, and the floorplan in the script reads that way: a line for each device with its place, then its straps. Along the top edge lie RG, M1, M2 with RG2 and RD2, CD2, RG4, M4 and M5. Under M1 and M2 lie M3 with CD3, and the coupling capacitors CC3 and CC4. RB3 and RD3 run across below them, and CD1 fills the lower left next to the `vb1` pin. CD3B and CD4B sit at the far ends of RB3 and RB4, so every bias node that closes a gate loop has its decoupling at the RF end of its line.
 
-Tracks and columns are 0.3 um wide, except for the nets that carry the signal, M1's current or the supply, and the two bias nodes whose decoupling closes a gate loop: vss, vdd, `in`, `x`, `y`, `outd`, `pk`, `out`, M1's gate, `g1`, vb1 and vb2 have 1.5 um, and their via2 and via3 are columns of cuts across the track. vss and vdd rise in TopMetal1 columns 4 um wide at each end of the rows, with via3, via4 and TopVia1 onto each of their tracks, and reach the bottom edge there. The reason is the wire resistance: `doc/failures.md` gives the figures of the first drawing, whose wiring was all 0.3 um.
+Each MOS is drawn as a block by `rf_mos`:
 
-Each MIM has its own pair of metal4 lanes, 1.5 um wide, between its column and the rows. The bottom plate reaches its lane with a metal5 tab, the top plate with a TopMetal1 tab onto a metal5 island, and each lane runs to the nearest track of its net.
+- The gate pads at both ends of the fingers are joined by metal1 bars, each strapped by metal2 through a row of via1. Metal2-metal3 links at the two sides close the bars into a ring. M1's straps are 0.8 um wide, the others 0.3 um.
+- Every source and drain strip carries a metal3 finger through a column of via2. The fingers of one net run up past the gate bar to a bus above the device, those of the other down to a bus below it. Each bus is 2 um tall and stacked through via3, via4 and TopVia1 to a TopMetal1 strap.
+- A tap ring on vss goes round the block, with a stack to metal5 at each corner.
 
-The gates of a cell are joined by a metal1 bar under the fingers, with the via to metal2 on a tab below it. The generator's own gate via comes closer than 0.21 um to the drain and source metal2 of fingers under 1 um, so it is turned off.
+The gate loop of M1 runs from the `g1` pin on TopMetal1 onto RG's far pad, through RG (20 um by 0.5 um, 10 ohm) and in metal2 and metal3 onto the left link of M1's gate ring. RG stands on end beside M1, and its near pad is strapped up to metal4 along its whole width. `in` is a TopMetal1 strap from the pin across M1's source bus and M3's source bus. M1's drain bus rises straight to the `x` pin and M2's source bus to the `y` pin. M2's drain bus is joined on TopMetal1 to the top plate of CC4, which is bridged to CC3, and RD2 above RG2 reaches that strap by a short TopMetal2 drop. The sources of M4 and M5 share the `out` strap to the right edge. The bottom plates of CC3 and CC4 (`g3`, `g4`) leave the MIMs by metal5 tabs, with via4 kept 0.81 um from the MIM (MIM.i). `g4` runs under CD2 on metal3 to RG4 and RB4.
+
+vss is a metal5 plane under the whole RF region. It joins the bottom plates of CD1, CD2, CD3, CD3B and CD4B and the corners of every tap ring. Every other net that reaches metal5 cuts a hole 0.6 um wider than itself, and so do the signal straps on TopMetal1, so that `in`, `x`, `y`, `outd`, `out`, `g1`, `pk` and d3 have no plane just under them. Square slots every 16 um keep the plane under the 30 um that the kit allows without slits (Slt.c). The plane is fed from the `vss` pin by a TopMetal2 spine up the left edge and by the right vss column of the bias region. vdd reaches M4's drain bus and RD3 by TopMetal2 straps from a spine above the bias region's right vdd column.
+
+## Bias region
+
+The bias cell keeps its rows with a channel of horizontal metal3 tracks between them, one for each net, and metal4 columns where a net needs tracks in more than one channel. Its devices are listed row by row in the device table, from the bottom up: the one-shot and enable logic, the PMOS mirror, four rows of PMOS boost legs, the NMOS mirror, the replicas and two rows of bias resistors. Each MOS row has a tap row below and above it, and each PMOS row its own n-well. vdd and vss rise in TopMetal1 columns 4 um wide at both ends of the rows. vss, vdd, vb1 and vb2 have 1.5 um tracks. The one-shot's CDLY and the vbn decoupling CDn stand in a MIM column on the right, each with its own pair of metal4 lanes.
+
+vb1, vb2, vb3, vb4 and vbn leave the top of the bias region in metal4 columns. In the RF region each rises on metal4, crosses on metal3 where it must, and lands on the top plate of its decoupling MIM through a stack, or on M5's gate link for vbn. These lines carry DC only. The MIMs they pass under have no via4 near them.
 
 ## Matching
 
@@ -41,80 +45,63 @@ The dummies have gate, source and drain on the cell's gate net, so LVS drops the
 
 ## Changing a size
 
-A size is one line of the device table, and the placement follows from the widths that the generator draws. For example, M1 at 96 um in 36 fingers is
+A size is one line of a device table: `devices` for the bias rows and `rf_devices` for the RF region. For example, M1 at 96 um in 36 fingers is
 
-    {M1     nmos  96     0.13 36  rf_a    1  gate    {in x}}
+    {M1     nmos  96     0.13 36  rf - gate    {in x}}
 
-For a MOS, `w` is the total width as in the netlist and `nf` the finger count. For a matched cell, the finger counts are the first numbers of the `interdigitate` arguments. Fingers are rounded to 10 nm, because a finger of an odd number of 5 nm steps grows by 5 nm in the generator, which is over 1 % at 0.66 um.
+For a MOS, `w` is the total width as in the netlist and `nf` the finger count. For a matched cell, the finger counts are the first numbers of the `interdigitate` arguments. Fingers are rounded to 10 nm, because a finger of an odd number of 5 nm steps grows by 5 nm in the generator, which is over 1 % at 0.66 um. In the bias region the placement follows from the widths that the generator draws. In the RF region a device that grows may need its neighbours moved in the floorplan, and Magic's DRC in the script says where.
 
-The generator names its cells by a hash of the parameter values, and that hash collides (a 3 um finger and a five-finger 4 um device once got one name, and the second was drawn into the first cell). The script adds the device name as an extra parameter and stops if two devices still share a cell.
+The generator names its cells by a hash of the parameter values, and that hash collides (a 3 um finger and a five-finger 4 um device once got one name, and the second was drawn into the first cell). The script adds the device name as an extra parameter and stops if two devices still share a cell. It also lists every device with its parameters in `build/layout/devices.tsv`, which the wiring table reads.
 
 ## Build and checks
 
-`make layout` runs the script in `build/layout` (about 5 s, Magic's DRC included) and then `layout/extblock.py`, which covers the SalBlock and the body pSD of each rppd with EXTBlock (111/0), as the kit's own rppd cell does. That GDS is what `signoff/lna_core.toml` judges, and `signoff/lna.toml` simulates the netlist extracted from it. `make doc/lna_core_layout.png` redraws the picture above.
+`make layout` runs the script in `build/layout` (about 30 s, Magic's DRC included) and then `layout/extblock.py`, which covers the SalBlock and the body pSD of each rppd with EXTBlock (111/0), as the kit's own rppd cell does. That GDS is what `signoff/lna_core.toml` judges, and `signoff/lna.toml` simulates the netlist extracted from it. `make doc/lna_core_layout.png` redraws the picture above.
 
-Magic's default DRC style reads zero inside the script, and the kit's KLayout deck reads zero in `signoff run signoff/lna_core.toml`. Magic's full style adds two findings that the deck does not make:
+Magic's default DRC style reads zero inside the script, and the kit's KLayout deck reads zero in `signoff run signoff/lna_core.toml`. Magic's full style adds findings that the deck does not make, for the TopMetal1 of MIMs wider than 30 um (Slt.c, since the generator stops at 30 um a side and the script lifts that limit) and for TopMetal1 tabs leaving a MIM (MIM.e, because Magic checks the tab apart from the MIM's own cell). The vss plane is built in a cell of its own, `rf_plane`, so that its holes and slots can be cut without touching anything else, and the slivers that two close holes leave are erased where Magic's width rule finds them.
 
-- Slt.c on the TopMetal1 of CD1, CD2 and CDn, which are wider than 30 um. The generator itself stops at 30 um a side, so the script lifts that limit to draw them as netlisted.
-- MIM.e where the TopMetal1 tab leaves each MIM. Magic checks the tab apart from the MIM's own cell and takes it for unrelated metal.
-
-The planted fault `tests/faults/layout_mirror.patch` wires one finger of MP1 to the drain of the MP3 finger next to it, and LVS reports MP1 at 46 um and MP3 at 28 um.
+Two layout faults are planted in `signoff/lna_core.toml`. `tests/faults/layout_mirror.patch` wires one finger of MP1 to the drain of the MP3 finger next to it, and LVS reports MP1 at 46 um and MP3 at 28 um. `tests/faults/vb1_lane.patch` draws the `vb1` pin on a 0.2 um metal2 lane along the bottom of the RF region to the bias line's landing at CD1, in place of the TopMetal1 tab onto CD1's top plate. LVS still matches, and the `nf_core` row fails at ff_hot (4.93 dB against 4.5 in `signoff sim signoff/lna_core.toml noise` on a patched copy).
 
 ## Results
 
-`signoff run -j 1 signoff/lna_core.toml` on this drawing (commit 4ef1fa8) gives SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match, and `gain_core` met at every corner with the core extracted (capacitance only) and the lumped coils outside it:
-
-| Corner | Gain, least in band (dB) |
-|---|---|
-| tt | 12.97 |
-| ss_cold | 12.17 |
-| ff_hot | 13.06 |
-
-The cell is 265.1 x 472.0 um (125130 um2 by signoff's figure). The whole amplifier's figures on this drawing, on the schematic and with wire resistance are in the README's results table.
-
-The extracted core is quieter than the schematic (NF at tt 3.96 dB against 4.31 dB) because extraction writes M1 finger by finger, without the RF card's lumped gate resistance of about 40 ohm a device (finding 17 of the design review). The gain is lower (12.97 dB against 17.57 dB): extraction adds the wiring capacitance, largest on `outd` and `out`, and the junctions of the drawn fingers; the share of each was not run apart on this drawing. On the first drawing, leaving the wiring capacitance of the RF nets out of the extracted netlist gave back most of the S11 that it had lost against the schematic, and the capacitance of `outd` alone about 0.4 dB of it; those runs were not repeated on this drawing. Lc and LD2, which lie outside the core, were set again on the extracted core (Lc 3 nH, LD2 11 nH).
-
-With its wire resistance extracted as well (`make wiring`), the core misses the gain and noise rows (gain 10.00 dB and NF 6.15 dB at tt). signoff judges the capacitance-only netlist, its default; the reasons and the open item are in `signoff/pending` and `doc/failures.md`.
-
-The wake transient on the extracted core needs `abstol=1e-10`: at the default, ngspice stopped at its first step ("Timestep too small" at 20 fs, node `vddref#branch`), because the sleeping core has nodes held only by leakage. With that, `trtol=30` and a 12 ps step limit, the wake bench gives 21.0 / 28.8 / 17.2 ns at tt / ss_cold / ff_hot in the extracted run (`signoff run signoff/lna.toml` on the sources of commit 8707440, whose deck lasts 150 ns).
+RESULTS_PLACEHOLDER
 
 <!-- wiring table: generated by design/wiring_table.py -->
 
-This section is written by `make wiring-table` from the run of `make wiring` on commit a34b5fd (`design/wiring.toml`, signoff 1.6c). Its rc netlist holds 5067 wire resistors.
+This section is written by `make wiring-table` from the run of `make wiring` on commit f13199e (`signoff/lna_core.toml`, signoff 1.6c). Its rc netlist holds 5425 wire resistors.
 
-Resistance comes from a DC solve on the wire resistors, from the pin (or the device named in the row) to the terminals of each device on the net, with every finger of a device in parallel. Where a row crosses RG, RG2 or RG4, the wiring on both sides is added and the resistor itself left out. Where it reaches several devices, the worst one is given. Capacitance is everything the net carries, less what its devices carry when each is generated and extracted alone. The last two columns are what we get back by setting the row's wire resistors to 1 mohm, in the least gain and the greatest NF over the band, from 10.00 dB and 6.15 dB at tt and 10.24 dB and 6.55 dB at ff_hot.
+Resistance comes from a DC solve on the wire resistors, from the pin (or the device named in the row) to the terminals of each device on the net, with every finger of a device in parallel. Where a row crosses RG, RG2 or RG4, the wiring on both sides is added and the resistor itself left out. Where it reaches several devices, the worst one is given. Capacitance is everything the net carries, less what its devices carry when each is generated and extracted alone. The last two columns are what we get back by setting the row's wire resistors to 1 mohm, in the least gain and the greatest NF over the band, from 13.80 dB and 3.50 dB at tt and 13.29 dB and 3.92 dB at ff_hot.
 
 | Net | Resistance (ohm) | Budget (ohm) | Capacitance (fF) | Budget (fF) | Gain back tt / ff_hot (dB) | NF back tt / ff_hot (dB) | Status |
 |---|---|---|---|---|---|---|---|
-| `in` | 15.207 | 0.5 | 27.4 | 30 | 0.65 / 0.62 | 0.33 / 0.33 | over (R) |
-| `x` | 6.773 | 0.5 | 23.9 | 15 | 0.21 / 0.19 | 0.08 / 0.07 | over (R, C) |
-| `y` | 6.070 | 0.5 | 19.0 | 15 | 0.20 / 0.19 | 0.07 / 0.07 | over (R, C) |
-| M1's gate (`g1`, RG, fingers) | 56.793 | 1 | 17.9 | 20 | 0.83 / 0.79 | 1.05 / 1.01 | over (R) |
-| vb1 (pin to CD1) | 16.412 | 0.5 |  |  | 0.29 / 0.28 | 0.31 / 0.32 | over (R) |
-| vb2 (CD2, RG2, M2's gate) | 115.006 | 5 |  |  | 0.42 / 0.41 | 0.22 / 0.11 | over (R) |
-| g3 (CC3 to M3) | 54.308 | 5 | 16.2 | 10 | 0.01 / 0.01 | 0.00 / 0.00 | over (R, C) |
-| g4 (CC4, RG4, M4) | 148.087 | 5 | 31.1 | 10 | 0.08 / 0.08 | 0.25 / 0.25 | over (R, C) |
-| `outd` (M2 to RD2, CC3, CC4) | 16.609 | 2 | 30.0 | 10 | 0.11 / 0.14 | 0.04 / 0.04 | over (R, C) |
-| `out` | 10.619 | 2 | 51.0 | 15 | 0.21 / 0.20 | 0.06 / 0.07 | over (R, C) |
-| vss (RF devices, CD1, CD2, CD3) | 12.135 | 0.3 |  |  | 0.14 / 0.14 | 0.16 / 0.17 | over (R) |
-| vdd (RD3, M4) | 20.255 | 0.3 |  |  | 0.10 / 0.09 | 0.02 / 0.02 | over (R) |
-| every net above at once | | | | | 3.00 / 2.90 | 2.28 / 2.31 | |
+| `in` | 8.523 | 0.5 | 24.8 | 30 | 0.00 / -0.05 | 0.06 / 0.06 | over (R) |
+| `x` | 1.120 | 0.5 | 21.2 | 15 | 0.03 / 0.02 | 0.00 / 0.00 | over (R, C) |
+| `y` | 1.351 | 0.5 | 18.9 | 15 | 0.05 / 0.04 | 0.00 / 0.00 | over (R, C) |
+| M1's gate (`g1`, RG, fingers) | 3.300 | 1 | 25.1 | 20 | 0.04 / 0.03 | 0.08 / 0.08 | over (R, C) |
+| vb1 (pin to CD1) | 0.012 | 0.5 |  |  | 0.00 / 0.00 | 0.00 / 0.00 | met |
+| vb2 (CD2, RG2, M2's gate) | 8.269 | 5 |  |  | 0.05 / 0.04 | 0.00 / 0.00 | over (R) |
+| g3 (CC3 to M3) | 12.098 | 5 | 12.2 | 10 | 0.00 / 0.00 | 0.00 / 0.00 | over (R, C) |
+| g4 (CC4, RG4, M4) | 10.085 | 5 | 25.2 | 10 | -0.00 / 0.00 | 0.01 / 0.01 | over (R, C) |
+| `outd` (M2 to RD2, CC3, CC4) | 7.303 | 2 | 21.6 | 10 | 0.15 / 0.23 | 0.01 / 0.02 | over (R, C) |
+| `out` | 2.060 | 2 | 42.5 | 15 | 0.11 / 0.10 | 0.01 / 0.01 | over (R, C) |
+| vss (RF devices, CD1, CD2, CD3) | 12.399 | 0.3 |  |  | 0.10 / 0.17 | 0.01 / 0.02 | over (R) |
+| vdd (RD3, M4) | 13.819 | 0.3 |  |  | 0.01 / -0.00 | 0.00 / 0.00 | over (R) |
+| every net above at once | | | | | 0.56 / 0.61 | 0.20 / 0.22 | |
 
 Alone, M1 has 19.35 fF from `in` to `x`, M2 13.50 fF from `outd` to `y`, and M4 and M5 together 23.47 fF from `out` to their other strips, as finding 29 of the design review has them. The table below lists each pair of at least 0.2 fF in the netlist's net names (vss includes the substrate).
 
 | Device | Capacitance alone (fF) |
 |---|---|
-| M1 | in to x 19.35, vss to xcg_gate 2.03, in to vss 0.79, x to xcg_gate 0.59, in to xcg_gate 0.59, vss to x 0.32 |
-| M2 | outd to y 13.50, vss to xcascode_g2 1.57, vss to y 0.67, xcascode_g2 to y 0.42, outd to xcascode_g2 0.42, outd to vss 0.26 |
-| M3 | in to xfeedback_d3 0.46, in to vss 0.26, vss to xfeedback_d3 0.26, vss to xfeedback_g3 0.25 |
-| M4 | out to vdd 19.21, vss to xfollower_g4r 2.30, out to vss 0.78, vdd to xfollower_g4r 0.61, out to xfollower_g4r 0.61, vdd to vss 0.39 |
-| M5 | out to vss 4.47, vbn to vss 2.83, out to vbn 0.62 |
-| RG | g1 to vss 1.68, vss to xcg_gate 1.68, body to vss 0.99, g1 to xcg_gate 0.68, body to g1 0.40, body to xcg_gate 0.40 |
+| M1 | in to x 19.35, vss to xcg_gate 2.69, in to vss 0.77, x to xcg_gate 0.73, in to xcg_gate 0.73, vss to x 0.30 |
+| M2 | outd to y 13.50, vss to xcascode_g2 2.09, vss to y 0.65, outd to xcascode_g2 0.53, xcascode_g2 to y 0.53, outd to vss 0.25 |
+| M3 | in to xfeedback_d3 0.46, vss to xfeedback_g3 0.29, vss to xfeedback_d3 0.26, in to vss 0.26 |
+| M4 | out to vdd 19.21, vss to xfollower_g4r 3.07, vdd to xfollower_g4r 0.77, out to xfollower_g4r 0.77, vdd to vss 0.76, out to vss 0.37 |
+| M5 | out to vss 4.47, vbn to vss 3.15, out to vbn 0.62 |
+| RG | g1 to vss 3.19, vss to xcg_gate 3.19, g1 to xcg_gate 2.44, body to vss 0.92, body to g1 0.50, body to xcg_gate 0.50 |
 | RG2 | vb2 to vss 0.70, vss to xcascode_g2 0.70, body to vss 0.44, vb2 to xcascode_g2 0.26 |
-| RG4 | vss to xfollower_g4 1.48, vss to xfollower_g4r 1.48, body to vss 0.88, xfollower_g4 to xfollower_g4r 0.60, body to xfollower_g4r 0.35, body to xfollower_g4 0.35 |
+| RG4 | vss to xfollower_g4 1.48, vss to xfollower_g4r 1.48, body to vss 0.88, xfollower_g4 to xfollower_g4r 0.60, body to xfollower_g4 0.35, body to xfollower_g4r 0.35 |
 | RB3 | body to vss 8.23 |
 | RB4 | body to vss 2.74 |
-| RD2 | body to vss 0.64, outd to vss 0.55, pk to vss 0.55 |
+| RD2 | body to vss 1.24, outd to vss 0.55, pk to vss 0.55 |
 | RD3 | body to vss 5.42, vss to xfeedback_d3 0.25, vdd to vss 0.25 |
 | CC3 | vss to xfeedback_g3 2.13, outd to vss 1.37, outd to xfeedback_g3 0.97 |
 | CC4 | vss to xfollower_g4 4.59, outd to vss 2.46, outd to xfollower_g4 1.73 |
@@ -122,12 +109,6 @@ Alone, M1 has 19.35 fF from `in` to `x`, M2 13.50 fF from `outd` to `y`, and M4 
 | CD2 | vb2 to vss 7.60 |
 | CD3 | vss to xfeedback_d3 0.58 |
 
-`make wiring-hr` extracts the same GDS in the `ngspice(hrhc)` style of the kit's Magic rules, where vias 1 to 4 take 20 ohm a cut instead of 9 and the metals 17 to 36 % more a square, and runs ac and noise at ff_hot on it. That netlist holds 10 % more capacitance as well. The same flow at the typical style is checked against the netlist of `make wiring`.
-
-| Netlist at ff_hot | Gain (dB) | S11 (dB) | NF (dB) |
-|---|---|---|---|
-| `make wiring` | 10.24 | -8.14 | 6.55 |
-| typical style | 10.27 | -8.14 | 6.57 |
-| hrhc style | 7.46 | -7.42 | 8.44 |
+`make wiring-hr` has not been run on this netlist, so the high-resistance figures are missing.
 
 <!-- end of wiring table -->
