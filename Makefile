@@ -85,7 +85,7 @@ design: netlists venv layout
 	cp build/signoff/lna_design.sim.feedback/spec/feedback/tt/s11_feedback.png doc/
 
 # ac, noise and sparam at the three corners on the core extracted with its wire
-# resistance, outside CI (design/wiring.toml says why).
+# resistance, into build/wiring for the wiring table.
 wiring: netlists venv layout
 	signoff sim $(WIRING_CONFIG) ac noise sparam -j 3 --samples 0 --out build/wiring | grep -e ' tt: ' -e ' ss_cold: ' -e ' ff_hot: '
 

@@ -6,7 +6,7 @@ The corners of the specification (tt, ss_cold and ff_hot) move process, supply, 
 
 Every figure is from `lna_core` as Magic extracts it from its layout, in one of two ways. The small-signal benches (ac, noise and sparam) simulate the rc netlist, with the wire resistance as well as the capacitance, which is how `signoff/lna_core.toml` signs off the core. The transient benches (wake, pd and power) simulate the capacitance-only netlist of `signoff/lna.toml`, because one wake run on the rc netlist took 29 minutes at tt. The two configurations share their crossings, since `design/crossings_rc.toml` includes `design/crossings.toml` and only sets `parasitics = "rc"`. The netlist of every bench run is read back from the cells that signoff wrote for it. The bench's enable driver, the kit's sg13g2_buf_1, has no layout, which is why signoff's status words say 'on the schematic'.
 
-Runs, with signoff 1.6c, on the project at commit 271911a:
+Runs, with signoff 1.6c, on the project at commit fc35df4:
 
 - rc (wire resistance and capacitance): `signoff sim design/crossings_rc.toml ac noise sparam --corner CROSSING --samples 0 -j 1 --out build/crossings/rc/CROSSING`
 - c (capacitance only): `signoff sim design/crossings.toml wake pd power --corner CROSSING --samples 0 -j 1 --out build/crossings/c/CROSSING`
@@ -27,12 +27,12 @@ A figure marked missed fails its row at that crossing. A row that the specificat
 
 | Row | Limit | Unit | Stated at | Netlist | ss_hot_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ff_cold_bcs | tt_iref_45 | tt_iref_55 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_typ | at least 12 | dB | tt | rc | (11.42) | (11.99) | (13.31) | (11.08) | (15.41) | 13.94 | 13.32 |
-| gain | at least 11 | dB | every corner | rc | 11.42 | 11.99 | 13.31 | 11.08 | 15.41 | 13.94 | 13.32 |
-| s11 | at most -7 | dB | every corner | rc | -11.79 | -11.62 | -10.49 | -9.608 | **-6.369, missed** | -9.64 | -8.976 |
-| nf | at most 4.5 | dB | every corner | rc | 4.484 | 4.159 | 3.029 | 4.255 | 2.68 | 3.576 | 3.475 |
-| mu | at least 1 |  | every corner | rc | 1.506 | 1.566 | 1.546 | 1.542 | 1.489 | 1.564 | 1.517 |
-| wake | at most 60 | ns | every corner | c | 26.4 | 18.4 | 25 | 24 | 18.4 | 23.2 | 21.6 |
+| gain_typ | at least 12 | dB | tt | rc | (11.61) | (12.13) | (13.49) | (11.19) | (15.52) | 14.1 | 13.43 |
+| gain | at least 11 | dB | every corner | rc | 11.61 | 12.13 | 13.49 | 11.19 | 15.52 | 14.1 | 13.43 |
+| s11 | at most -7 | dB | every corner | rc | -11.66 | -11.66 | -10.5 | -9.684 | **-6.417, missed** | -9.675 | -9.025 |
+| nf | at most 4.5 | dB | every corner | rc | 4.482 | 4.16 | 3.03 | 4.245 | 2.681 | 3.576 | 3.474 |
+| mu | at least 1 |  | every corner | rc | 1.538 | 1.578 | 1.55 | 1.546 | 1.493 | 1.568 | 1.521 |
+| wake | at most 60 | ns | every corner | c | 26.4 | 18.4 | 25.2 | 24 | 18.4 | 23.2 | 21.6 |
 | power | at most 7 | mW | tt | c | (3.902) | (4.716) | (4.091) | (6.944) | (6.957) | 5.11 | 5.965 |
 | pd_current | at most 2 | uA | ff_hot | c | (0.01432) | (0.4331) | (0.0002011) | 0.4855 | (0.007892) | (0.008637) | (0.008662) |
 
@@ -40,4 +40,4 @@ A figure marked missed fails its row at that crossing. A row that the specificat
 
 These rows fail at a crossing:
 
-- s11 at ff_cold_bcs: -6.369 dB against at most -7 on the rc netlist, missed on the schematic
+- s11 at ff_cold_bcs: -6.417 dB against at most -7 on the rc netlist, missed on the schematic
