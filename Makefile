@@ -122,7 +122,7 @@ frame-fault: frame
 # The datasheet from the sign-off run of signoff/lna.toml and the frame run,
 # each made here when it is missing. The generator refuses a run whose inputs
 # differ from the tree.
-datasheet: netlists venv layout model
+datasheet: netlists venv layout model doc/lna_core_layout.png
 	@test -f build/signoff/lna/report.json || signoff run signoff/lna.toml
 	@test -f build/frame/frame.json || $(MAKE) frame
 	$(PYTHON) scripts/datasheet.py --run build/signoff/lna --frame build/frame/frame.json --out doc/datasheet.md --png doc/datasheet

@@ -304,3 +304,56 @@ hand calculation.
      - minor
      - No row fails. The wake time at ss_cold is measured, not budgeted.
      - ``wake`` bench at every corner
+
+Fourth round: the RF drawing and the gain step
+----------------------------------------------
+
+The rewritten layout plan (two regions, straps, wiring budgets, sign-off with
+wire resistance) and the plan of the gain step were reviewed by one reviewer
+who saw only the specification, the plan and the built design, by hand and by
+short trial runs on copies of the extracted core. Findings 28 and 31 belong to
+the gain step and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - NF at ff_hot read 4.33 dB with capacitance only. Allowances of 0.2 dB
+       for the wiring and 0.1 dB for the gain step would take it past 4.5 dB,
+       and signoff's rc netlist uses typical sheet resistances at every
+       corner, while the kit's high-resistance style is 17 to 32 % higher.
+     - serious
+     - The drawing is judged on the rc netlist against the locked rows, with
+       NF at ff_hot aimed at 4.45 dB or less. It reads 3.92 dB
+       (``signoff run signoff/lna_core.toml``). The wiring's share was run
+       once on Magic's high-resistance style at ff_hot (``make wiring-hr``,
+       figures in ``doc/layout.md``).
+     - ``nf_core`` in ``signoff/lna_core.toml`` (rc), ``make wiring-hr``
+   * - 29
+     - The capacitance budgets of the wiring table were below what the
+       devices' own strips give (M2 13.5 fF from ``outd`` to ``y``, M4 and
+       M5 23.5 fF on ``out``, M1 19.4 fF from ``in`` to ``x``).
+     - moderate
+     - Each capacitance in the wiring table is taken beyond the same
+       generated device extracted alone. The device-alone figures are
+       reproduced within 0.05 fF.
+     - the wiring table in ``doc/layout.md`` (``make wiring-table``)
+   * - 30
+     - Resistance "from the pin to every device terminal" takes in each
+       finger's contacts, so one finger alone breaks a 1 ohm budget, and the
+       costly nets (vb2 with M2's gate, the supplies) had no row.
+     - moderate
+     - Each row is the net's effective resistance with every finger of a
+       device in parallel, by a DC solve on the rc netlist, beside the dB
+       that shorting the net's wires gives back. Rows were added for vb2
+       with RG2, g3, g4 and vdd. Most rows stay over their ohm budget
+       (M3's single finger, the supply pins at the bottom edge), but all
+       the table's nets shorted at once give back only about 0.6 dB of gain
+       and 0.2 dB of NF.
+     - the wiring table in ``doc/layout.md``

@@ -35,7 +35,7 @@ The figures below are simulated at these corners:
 
 ## Performance
 
-Every row of the specification is listed below with its value from `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98. The margin is the distance to the limit, positive when the row is met. A mismatch row gives the worst of its samples, and a stretch row gates nothing.
+Every row of the specification is listed below with its value from `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 5b15c91. The margin is the distance to the limit, positive when the row is met. A mismatch row gives the worst of its samples, and a stretch row gates nothing.
 
 signoff writes schematic in its own netlist column for every row, because the benches' enable driver (the kit's standard cell sg13g2_buf_1) has no layout. Here a row is marked extracted when its bench simulated `lna_core` as Magic extracted it from the layout, with capacitance only.
 
@@ -59,81 +59,81 @@ signoff writes schematic in its own netlist column for every row, because the be
 
 | Row | Corner | Limit | Value | Margin | Simulated on | Status |
 |---|---|---|---|---|---|---|
-| `gain_typ` | tt | at least 12 dB | 12.97 | +0.968 | extracted | met |
-| `gain` | tt | at least 11 dB | 12.97 | +1.97 | extracted | met |
-| `gain` | ss_cold | at least 11 dB | 12.17 | +1.17 | extracted | met |
-| `gain` | ff_hot | at least 11 dB | 13.06 | +2.06 | extracted | met |
-| `s11` | tt | at most -7 dB | -9.899 | +2.9 | extracted | met |
-| `s11` | ss_cold | at most -7 dB | -10.29 | +3.29 | extracted | met |
-| `s11` | ff_hot | at most -7 dB | -9.552 | +2.55 | extracted | met |
-| `nf` | tt | at most 4.5 dB | 3.964 | +0.536 | extracted | met |
-| `nf` | ss_cold | at most 4.5 dB | 3.52 | +0.98 | extracted | met |
-| `nf` | ff_hot | at most 4.5 dB | 4.334 | +0.166 | extracted | met |
-| `mu` | tt | at least 1 | 1.488 | +0.488 | extracted | met |
-| `mu` | ss_cold | at least 1 | 1.468 | +0.468 | extracted | met |
-| `mu` | ff_hot | at least 1 | 1.487 | +0.487 | extracted | met |
-| `iip3` | tt | at least -18 dBm | -7.745 | +10.3 | extracted | met |
-| `wake` | tt | at most 60 ns | 21 | +39 | extracted | met |
-| `wake` | ss_cold | at most 60 ns | 28.8 | +31.2 | extracted | met |
-| `wake` | ff_hot | at most 60 ns | 17.2 | +42.8 | extracted | met |
-| `power` | tt | at most 7 mW | 5.576 | +1.42 | extracted | met |
+| `gain_typ` | tt | at least 12 dB | 14.76 | +2.76 | extracted | met |
+| `gain` | tt | at least 11 dB | 14.76 | +3.76 | extracted | met |
+| `gain` | ss_cold | at least 11 dB | 14.14 | +3.14 | extracted | met |
+| `gain` | ff_hot | at least 11 dB | 14.56 | +3.56 | extracted | met |
+| `s11` | tt | at most -7 dB | -9.333 | +2.33 | extracted | met |
+| `s11` | ss_cold | at most -7 dB | -10.08 | +3.08 | extracted | met |
+| `s11` | ff_hot | at most -7 dB | -9.17 | +2.17 | extracted | met |
+| `nf` | tt | at most 4.5 dB | 3.372 | +1.13 | extracted | met |
+| `nf` | ss_cold | at most 4.5 dB | 2.943 | +1.56 | extracted | met |
+| `nf` | ff_hot | at most 4.5 dB | 3.768 | +0.732 | extracted | met |
+| `mu` | tt | at least 1 | 1.527 | +0.527 | extracted | met |
+| `mu` | ss_cold | at least 1 | 1.523 | +0.523 | extracted | met |
+| `mu` | ff_hot | at least 1 | 1.529 | +0.529 | extracted | met |
+| `iip3` | tt | at least -18 dBm | -11.91 | +6.09 | extracted | met |
+| `wake` | tt | at most 60 ns | 22.4 | +37.6 | extracted | met |
+| `wake` | ss_cold | at most 60 ns | 30.4 | +29.6 | extracted | met |
+| `wake` | ff_hot | at most 60 ns | 17.6 | +42.4 | extracted | met |
+| `power` | tt | at most 7 mW | 5.557 | +1.44 | extracted | met |
 | `pd_current` | ff_hot | at most 2 uA | 0.4855 | +1.51 | extracted | met |
-| `ringing` | tt | at most -40 dB | -112.5 | +72.5 | extracted | met |
-| `ringing` | ss_cold | at most -40 dB | -112.7 | +72.7 | extracted | met |
-| `ringing` | ff_hot | at most -40 dB | -112.8 | +72.8 | extracted | met |
-| `gain_mismatch` | tt, worst of 20 samples | at least 11 dB | 12.58 | +1.58 | extracted | met |
-| `s11_mismatch` | tt, worst of 20 samples | at most -7 dB | -9.848 | +2.85 | extracted | met |
-| `model_gain` | tt | at most 1 dB | 0.1817 | +0.818 | model against extracted | met |
-| `model_gain` | ss_cold | at most 1 dB | 0.1533 | +0.847 | model against extracted | met |
-| `model_gain` | ff_hot | at most 1 dB | 0.2046 | +0.795 | model against extracted | met |
-| `nf_typ` | tt | at most 3.5 dB | 3.964 | -0.464 | extracted | **missed** (stretch) |
-| `s11_typ` | tt | at most -10 dB | -9.899 | -0.101 | extracted | **missed** (stretch) |
+| `ringing` | tt | at most -40 dB | -110.2 | +70.2 | extracted | met |
+| `ringing` | ss_cold | at most -40 dB | -110.4 | +70.4 | extracted | met |
+| `ringing` | ff_hot | at most -40 dB | -110.4 | +70.4 | extracted | met |
+| `gain_mismatch` | tt, worst of 20 samples | at least 11 dB | 14.45 | +3.45 | extracted | met |
+| `s11_mismatch` | tt, worst of 20 samples | at most -7 dB | -8.73 | +1.73 | extracted | met |
+| `model_gain` | tt | at most 1 dB | 0.2432 | +0.757 | model against extracted | met |
+| `model_gain` | ss_cold | at most 1 dB | 0.1918 | +0.808 | model against extracted | met |
+| `model_gain` | ff_hot | at most 1 dB | 0.2807 | +0.719 | model against extracted | met |
+| `nf_typ` | tt | at most 3.5 dB | 3.372 | +0.128 | extracted | met (stretch) |
+| `s11_typ` | tt | at most -10 dB | -9.333 | -0.667 | extracted | **missed** (stretch) |
 
 ## Curves
 
 ![Gain, S11 and NF](datasheet/small_signal.png)
 
-Gain from the available source voltage to `out` (20 log10 of twice v(out) over v(src)), S11 and NF at tt, ss_cold and ff_hot, from the ac and noise benches of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98, on the extracted core. Dashed lines are the limits of every corner.
+Gain from the available source voltage to `out` (20 log10 of twice v(out) over v(src)), S11 and NF at tt, ss_cold and ff_hot, from the ac and noise benches of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 5b15c91, on the extracted core. Dashed lines are the limits of every corner.
 
 ![Stability factor mu](datasheet/mu.png)
 
-Edwards-Sinsky stability factor mu from 0.1 to 20 GHz, from the sparam bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98, on the extracted core.
+Edwards-Sinsky stability factor mu from 0.1 to 20 GHz, from the sparam bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 5b15c91, on the extracted core.
 
 ![Wake envelope](datasheet/wake.png)
 
-Output amplitude at 5 GHz over each cycle after the first rising edge of `en`, from the wake bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98, on the extracted core. Dotted lines mark the wake time of each corner, after which the gain stays within 1 dB of its final value.
+Output amplitude at 5 GHz over each cycle after the first rising edge of `en`, from the wake bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 5b15c91, on the extracted core. Dotted lines mark the wake time of each corner, after which the gain stays within 1 dB of its final value.
 
 ## Model against the extracted transistors
 
-The Verilog-A model is compared at each corner with the transistors it was fitted to. The figures come from the model bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 8991c98. The gain error at 5 GHz is the row `model_gain`.
+The Verilog-A model is compared at each corner with the transistors it was fitted to. The figures come from the model bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 5b15c91. The gain error at 5 GHz is the row `model_gain`.
 
 | Corner | Transistors | Gain error at 5 GHz (dB) | NF error (dB) |
 |---|---|---|---|
-| tt | extracted | 0.1817 | 7.276e-05 |
-| ss_cold | extracted | 0.1533 | 1.469e-05 |
-| ff_hot | extracted | 0.2046 | 0.0002995 |
+| tt | extracted | 0.2432 | 0.001692 |
+| ss_cold | extracted | 0.1918 | 0.001159 |
+| ff_hot | extracted | 0.2807 | 0.005263 |
 
 | Corner | Frequency (GHz) | Gain, model / transistors (dB) | S11, model / transistors (dB) | NF, model / transistors (dB) |
 |---|---|---|---|---|
-| tt | 3.1 | 18.26 / 17.97 | -9.472 / -9.899 | 3.964 / 3.964 |
-| tt | 5 | 16.09 / 15.92 | -13.54 / -13.47 | 3.362 / 3.362 |
-| tt | 6 | 12.64 / 12.97 | -10.87 / -10.75 | 3.59 / 3.59 |
-| ss_cold | 3.1 | 17.67 / 17.42 | -9.924 / -10.29 | 3.52 / 3.52 |
-| ss_cold | 5 | 15.22 / 15.08 | -14.6 / -14.54 | 3.025 / 3.025 |
-| ss_cold | 6 | 11.9 / 12.17 | -11.74 / -11.62 | 3.272 / 3.272 |
-| ff_hot | 3.1 | 18.26 / 17.93 | -9.072 / -9.552 | 4.334 / 4.334 |
-| ff_hot | 5 | 16.28 / 16.08 | -13.22 / -13.14 | 3.666 / 3.666 |
-| ff_hot | 6 | 12.68 / 13.06 | -10.58 / -10.46 | 3.9 / 3.9 |
+| tt | 3.1 | 18.46 / 18.16 | -13.02 / -12.68 | 3.374 / 3.372 |
+| tt | 5 | 15.95 / 15.73 | -12.68 / -12.79 | 2.834 / 2.835 |
+| tt | 6 | 14.34 / 14.76 | -9.591 / -9.333 | 2.914 / 2.913 |
+| ss_cold | 3.1 | 17.99 / 17.71 | -13.25 / -12.95 | 2.944 / 2.943 |
+| ss_cold | 5 | 15.46 / 15.28 | -13.74 / -13.86 | 2.503 / 2.504 |
+| ss_cold | 6 | 13.83 / 14.14 | -10.32 / -10.08 | 2.614 / 2.615 |
+| ff_hot | 3.1 | 18.3 / 17.97 | -12.73 / -12.4 | 3.771 / 3.768 |
+| ff_hot | 5 | 15.7 / 15.44 | -12.42 / -12.51 | 3.168 / 3.17 |
+| ff_hot | 6 | 14.06 / 14.56 | -9.449 / -9.17 | 3.237 / 3.232 |
 
 ## Radar frame
 
-The frame run (`build/frame/frame.json`) simulates the model at tt over a frame of 1000 ns. The enabled amplifier draws 5.576 mW and the sleeping one 0.01039 uW. `en` rises 21.2 ns, one wake time, before the listening window, and the average power counts that time and the wake energy. Devices are silent in transient, so the frame NF is an estimate from .noise.
+The frame run (`build/frame/frame.json`) simulates the model at tt over a frame of 1000 ns. The enabled amplifier draws 5.557 mW and the sleeping one 0.01039 uW. `en` rises 22.4 ns, one wake time, before the listening window, and the average power counts that time and the wake energy. Devices are silent in transient, so the frame NF is an estimate from .noise.
 
 | Duty cycle (%) | Window (ns) | Enabled (ns) | Average power (uW) | Wake energy (pJ) | NF (dB) |
 |---|---|---|---|---|---|
-| 1 | 10 | 31.2 | 166.6 | 101.8 | 4.084 |
-| 10 | 100 | 121.2 | 668.4 | 101.2 | 3.979 |
-| 50 | 500 | 521.2 | 2899 | 101.2 | 3.969 |
+| 1 | 10 | 32.4 | 167.3 | 106.7 | 3.49 |
+| 10 | 100 | 122.4 | 667.4 | 106.2 | 3.388 |
+| 50 | 500 | 522.4 | 2890 | 106.2 | 3.378 |
 
 The frame run notes: power from the model's transient over the second of two frames; noise from the model's .noise, worst over 3.1 to 6 GHz, with its excess over 1 scaled by the gain fraction in the window (an estimate, since devices are silent in transient)
 
@@ -153,6 +153,4 @@ These items of `signoff/pending` are open:
 
 | Item | Reason |
 |---|---|
-| `lna_wiring` | the gain and nf rows miss once the core's wire resistance is extracted: gain 10.00 / 8.75 / 10.24 dB, NF 6.15 / 5.83 / 6.55 dB, S11 -8.35 / -8.53 / -8.14 dB at tt / ss_cold / ff_hot (make wiring, design/wiring.toml, parasitics = "rc"), against 12.97 / 12.17 / 13.06 dB and 3.96 / 3.52 / 4.33 dB with capacitance only; the sign-off extracts capacitance only, signoff's default, because on the rc netlist the wake and two-tone transients each took over 15 minutes; M1's gate net, in, x and y, and vb1 and vb2 hold most of the loss (doc/failures.md) |
-| `lna_crossing_ss_hot_low` | gain 10.63 dB (at least 11) and NF 4.944 dB (at most 4.5) at ss, 85 C, 1.08 V, wcs passives (make crossings, doc/crossings.md); temperature and the slow devices take gm1 down together at a fixed bias current, and more M1 current cost stability at ff, -40 C (design review finding 20) |
-| `lna_crossing_ff_hot_low` | NF 4.516 dB (at most 4.5) at ff, 85 C, 1.08 V, bcs passives (make crossings, doc/crossings.md) |
+| `lna_crossing_ff_cold_bcs` | S11 -6.42 dB (at most -7) at ff, -40 C, 1.32 V, bcs passives, on the core extracted with its wire resistance (make crossings, doc/crossings.md); gm1 is largest there and the input resistance at 6 GHz falls to about 18 ohm; three recorded attempts (a 2.7 nH primary, Lc at 4.5 nH, a stronger M3) each cost the noise or gain row at ss, 85 C, 1.08 V (doc/failures.md) |

@@ -119,3 +119,43 @@ The first smooth threshold of the model's gain fraction, a softplus with a width
 ## CI at the edge of its 30 minutes
 
 With the model bench added, `.ci/run` on a fresh clone took 29 min 50 s. The sign-off's faults stage waited on the one-shot fault's wake transient at ss_cold (14.3 minutes, 70 000 time points against 17 000 without the fault, most of them late in the 200 ns run). Fix: the wake deck's first segment lasts 70 ns instead of 120 ns and the deck 150 ns. Each segment still lasts 65 ns or more, past the 60 ns limit and the final window. The wake times read 21.0 / 28.8 / 17.2 ns at tt / ss_cold / ff_hot (29.0 ns at ss_cold before, through the earlier final window), and with the one-shot fault planted 64.9 ns at tt and 69.5 ns at ss_cold, a lower bound, in 4.2 minutes (`signoff sim signoff/lna.toml wake` on the tree and on a patched copy).
+
+## Channel tracks for the RF nets
+
+The first two drawings ran every net, RF and bias alike, on channel tracks across the whole 265 x 472 um cell. Extracted with its wire resistance (`parasitics = "rc"`), the second drawing held 5,088 wire resistors, 1,795 of them on vss, and gave gain 10.00 / 8.75 / 10.24 dB and NF 6.15 / 5.83 / 6.55 dB at tt / ss_cold / ff_hot, against 12.97 / 12.17 / 13.06 dB and 3.96 / 3.52 / 4.33 dB with capacitance only. The long tracks cost gain in capacitance alone as well, which is why LD2 had grown to 11 nH, and the gain then fell by 7 dB across the band (19.97 dB near 4 GHz, 13.0 dB at 6 GHz at tt). The cause was the topology of the drawing, not the width of the wires: a strip of M1 reached its pin through a stub, a track of the channel, a column and another track, each with its via cuts, and every RF node carried the capacitance of a track as long as the cell.
+
+Fix: the RF devices now stand in their own region along the top edge, each next to its pins, with straps on TopMetal1 and TopMetal2 and a metal5 vss plane under them (`doc/layout.md`). Only DC bias lines cross from the bias region. On the first cut of that drawing, with the old Lc and LD2, the rc netlist already gave gain 13.07 / 12.01 / 13.25 dB and NF 4.15 / 3.73 / 4.53 dB (`signoff sim signoff/lna_core.toml ac noise sparam`). Three smaller faults of that cut are in the notes below, and the values that the shorter wiring allowed are in "Noise at the slow hot crossing".
+
+## MIM bottom plate shorted to the vss plane
+
+In the first cut of the RF drawing LVS put M3's gate on vss. The metal5 tab that takes `g3` off CC3's bottom plate reached 0.2 um past the hole that the tab's own via stack cut in the plane, and touched the plane there. Fix: every such tab is drawn by `plate_tab`, which cuts its own hole, 0.6 um wider than the tab.
+
+## Bias lines drawn at the width of the wide nets
+
+vb2, vb4 and vbn came out as one net. The risers that carry the bias lines up from the bias region were drawn 1.5 um wide whatever the width of their column, and vb4's 0.3 um column lies 1.4 um from vb2's. Fix: each riser takes the width of its own column.
+
+## Gate resistor fed at one point
+
+With wire resistance, the shorting of M1's gate net gave back 0.11 dB of NF at ff_hot, and a DC solve put 4.3 ohm between RG and the fingers. Most of it was the via2 column on RG's 0.37 um pad, through which the current reached the metal3 link. Joining the pad to the gate ring in metal2 as well, and strapping the whole pad up to metal4, took that to 2.0 ohm and NF at ff_hot from 4.53 dB to 4.45 dB. About 1.3 ohm of what is left lies in the contact row of RG's own head, which Magic's extraction counts as wire although the kit's rppd model includes its contacts, so the rc netlist reads the gate loop slightly worse than the device is.
+
+## Noise at the slow hot crossing
+
+At ss, 85 C, 1.08 V with wcs passives the extracted core gave gain 10.63 dB and NF 4.94 dB, and 10.46 dB and 5.09 dB once the wire resistance was extracted. Trial runs on copies of the extracted decks (85 of them, capacitance only, then about 30 on the rc netlist) found the lever in RG: at 32 ohm it held 0.44 of F - 1 at 3.1 GHz there. RG could not come down at Lc 3 nH, because the fast corner at -40 C then oscillated near 9 to 10 GHz, but above about 4.5 nH that mode is gone. The design now has Lc 5.5 nH, LD2 13 nH, RD2 330 ohm and RG 10 ohm (rppd, 20 um by 0.5 um), and the primary of the transformer at 2.9 nH to hold S11 at -9 dB at tt and ff_hot. On the rc netlist the crossing reads 11.61 dB and 4.48 dB (`make crossings`), and the gain ripple at tt came down from 6.8 dB to 3.5 dB. The price is 4 dB of IIP3 (-11.8 dBm at tt, extracted with capacitance only), 0.2 V more drop on RD2 at ss_cold, and the match at the fast cold crossing (next note).
+
+## Match at the fast cold crossing
+
+At ff, -40 C, 1.32 V with bcs passives, where gm1 is largest, the input resistance at 6 GHz falls to about 18 ohm with the values above, and S11 reads -6.42 dB against the -7 dB row (`make crossings`, rc netlist). It read -7.70 dB before the change. Three attempts, each a trial on the rc decks at that crossing and at ss, 85 C, 1.08 V:
+
+1. The primary at 2.7 nH: S11 -7.15 dB, but NF at the slow hot crossing 4.65 dB, over its row.
+2. Lc at 4.5 nH: S11 -7.10 dB, but the gain at the slow hot crossing 10.58 dB, under its row.
+3. M3's current 1.3 and 1.6 times larger, and CD3 at 4 um: S11 moved by less than 0.1 dB, because the feedback through M3 is weak at 6 GHz.
+
+The row stays open in `signoff/pending` with its figure. A bias whose current falls at the cold corner (constant gm rather than constant current) would take gm1 down where it is largest and is the next thing to try.
+
+## Transients on the netlist with wire resistance
+
+One wake transient at tt on the rc netlist took 1,753 s (`signoff sim` of `wake` on a copy of `signoff/lna.toml` with `parasitics = "rc"`, with other runs sharing the machine), against about 4.5 minutes with capacitance only, and read 26.2 ns against 21 ns. With three corners and the one-shot fault that would take CI far past its 30 minutes, so `signoff/lna.toml` keeps the capacitance-only netlist, and the rows of the extracted core are judged with the wire resistance in `signoff/lna_core.toml`.
+
+## Follower bias at the slow cold corner
+
+The budget asks for vb4 at least 0.2 V under vdd at ss_cold, so that the PMOS mirror leg that feeds vb4 stays saturated. The drawn core has vb4 0.097 V under vdd there, and MP4 has 65 mV across it against a Vdsat of 131 mV (operating point of the `power` deck at ss_cold, capacitance only, found while the crossings were run). vb4 then follows the supply and MP4's current more than the mirror. No row fails on it (gain, wake and ringing hold at ss_cold and at ss, -40 C with bcs passives), and it is not mended yet.

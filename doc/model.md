@@ -36,31 +36,31 @@ We write every internal node against `vss`. ngspice 45 places an OSDI noise sour
 
 The `model` bench runs the model and the extracted transistors in one transient (`model/decks/compare.sp`), each from its own 50 ohm source resistor and 80 fF pad with a -40 dBm tone at 5 GHz, and prints the difference of the two gains as `gain_error_db`. It also prints the worst difference of NF over the band as `nf_error_db`, and S11, NF and gain at 3.1, 5 and 6 GHz from the model's own `.ac` and `.noise` runs as notes.
 
-Figures of the `model` bench in `signoff run signoff/lna.toml` on the sources of commit 8991c98, extracted core:
+Figures of the `model` bench in `signoff run signoff/lna.toml` on the sources of commit 5b15c91, core extracted with capacitance only:
 
 | Corner | Gain error at 5 GHz (dB) | Worst NF error (dB) | Worst gain error of the fit in band (dB) | Worst Zin error of the fit | Delay left out (ps) |
 |---|---|---|---|---|---|
-| tt | 0.18 | 0.0001 | 0.33 | 3.0 % | 35 |
-| ss_cold | 0.15 | 0.0000 | 0.26 | 2.5 % | 37 |
-| ff_hot | 0.20 | 0.0003 | 0.38 | 3.5 % | 34 |
+| tt | 0.24 | 0.0017 | 0.42 | 2.4 % | 65 |
+| ss_cold | 0.19 | 0.0012 | 0.31 | 2.0 % | 67 |
+| ff_hot | 0.28 | 0.0053 | 0.50 | 2.9 % | 62 |
 
-S11, NF and gain at 3.1, 5 and 6 GHz of both are tabled in `doc/datasheet.md`. The worst S11 of the model in band is 0.4 to 0.5 dB above the transistors' (at 3.1 GHz), and its least gain 0.3 to 0.4 dB under theirs (at 6 GHz). The bench also runs the model's own wake from a long sleep. It comes within 1 dB of its final gain after 20.4 / 27.6 / 17.2 ns at tt / ss_cold / ff_hot, against 21.2 / 28.8 / 17.4 ns for the transistors in the same bench, which starts them from the operating point with EN low and has one edge.
+S11, NF and gain at 3.1, 5 and 6 GHz of both are tabled in `doc/datasheet.md`. The worst S11 of the model in band is 0.24 to 0.28 dB under the transistors' (at 6 GHz), and its least gain 0.3 to 0.5 dB under theirs (at 6 GHz). The bench also runs the model's own wake from a long sleep. It comes within 1 dB of its final gain after 21.2 / 29.2 / 16.6 ns at tt / ss_cold / ff_hot, against 22.4 / 30.2 / 17.8 ns for the transistors in the same bench, which starts them from the operating point with EN low and has one edge.
 
-The fitted two-pole response follows the transistors' gain within about 0.4 dB over the band, and their phase within 2 degrees at tt once a pure delay of about 35 ps is taken out. The model leaves that delay out (continuous-time Verilog-A has no delay line that OpenVAF compiles correctly), so its output leads the transistors' by about 35 ps in band. The input network follows Zin within about 3.5 %.
+The fitted two-pole response follows the transistors' gain within about 0.5 dB over the band once a pure delay of about 65 ps is taken out. With Lc at 5.5 nH and LD2 at 13 nH the response has more phase than two poles and a zero carry, so the fit moves that excess into the delay, and the damping of its poles sits at the bound of the fit. The model leaves the delay out (continuous-time Verilog-A has no delay line that OpenVAF compiles correctly), so its output leads the transistors' by about 65 ps in band. The input network follows Zin within about 3 %.
 
-The model is linear and valid from 3.1 to 6 GHz only. For compression (input P1dB near -17.6 dBm at tt), intermodulation and the response out of band, use the transistors (`doc/records.md`).
+The model is linear and valid from 3.1 to 6 GHz only. For compression, intermodulation and the response out of band, use the transistors (`doc/records.md`).
 
 ## Radar frames
 
-`make frame` fits the model at tt to the extracted transistors and runs it over two frames of 1 us (`model/decks/frame.sp`), at duty cycles of 1, 10 and 50 %. A frame of 1 us is a pulse repetition of 1 MHz, which gives an IR-UWB radar 150 m of unambiguous range. EN rises one wake time before each listening window and falls at its end, so at 1 % the amplifier is enabled for 31 ns for a 10 ns window. The average power is taken over the second frame, with the reference current included. The wake energy is the energy drawn in the wake time above the sleep floor.
+`make frame` fits the model at tt to the extracted transistors and runs it over two frames of 1 us (`model/decks/frame.sp`), at duty cycles of 1, 10 and 50 %. A frame of 1 us is a pulse repetition of 1 MHz, which gives an IR-UWB radar 150 m of unambiguous range. EN rises one wake time before each listening window and falls at its end, so at 1 % the amplifier is enabled for 32 ns for a 10 ns window. The average power is taken over the second frame, with the reference current included. The wake energy is the energy drawn in the wake time above the sleep floor.
 
-Figures of `make frame` on the sources of commit 3a67bdc, model fitted at tt on the extracted core (wake time 21.2 ns, enabled 5.58 mW, asleep 10 nW, settled NF 3.96 dB):
+Figures of `make frame` on the sources of commit 5b15c91, model fitted at tt on the core extracted with capacitance only (wake time 22.4 ns, enabled 5.56 mW, asleep 10 nW, settled NF 3.37 dB):
 
 | Duty cycle | Window (ns) | EN high (ns) | Average power (uW) | Wake energy (pJ) | NF over the window (dB, estimate) |
 |---|---|---|---|---|---|
-| 1 % | 10 | 31.2 | 166.6 | 101.8 | 4.08 |
-| 10 % | 100 | 121.2 | 668.4 | 101.2 | 3.98 |
-| 50 % | 500 | 521.2 | 2898.8 | 101.2 | 3.97 |
+| 1 % | 10 | 32.4 | 167.3 | 106.7 | 3.49 |
+| 10 % | 100 | 122.4 | 667.4 | 106.2 | 3.39 |
+| 50 % | 500 | 522.4 | 2890.3 | 106.2 | 3.38 |
 
 Devices are silent in transient, so the frame noise is an estimate: the model's worst NF over the band from `.noise`, with its excess over 1 divided by the gain fraction of the enable state and averaged over the listening window.
 
@@ -68,11 +68,11 @@ Devices are silent in transient, so the frame noise is an estimate: the model's 
 
 `make frame-fault` copies the tree, applies `tests/faults/iref_switch.patch` (the IREF path switch stuck closed, in the schematic and the layout), builds it, and runs the frame there. The stuck switch keeps the reference current flowing in power-down, which the fit takes into `gref_pd`, so the frame power rises.
 
-Figures of `make frame` and `make frame-fault` on the sources of commit 3a67bdc, model fitted at tt on the extracted core:
+Figures of `make frame` and `make frame-fault` on the sources of commit 5b15c91, model fitted at tt on the core extracted with capacitance only:
 
 | | Asleep (uW) | 1 % (uW) | 10 % (uW) | 50 % (uW) |
 |---|---|---|---|---|
-| As drawn | 0.010 | 166.6 | 668.4 | 2898.8 |
-| IREF switch stuck closed | 58.650 | 221.7 | 718.2 | 2925.1 |
+| As drawn | 0.010 | 167.3 | 667.4 | 2890.3 |
+| IREF switch stuck closed | 58.650 | 223.2 | 718.0 | 2917.5 |
 
-The stuck switch raises the frame power at 1 % by 55.1 uW, about a third, and the sleep floor from 10 nW to 58.7 uW.
+The stuck switch raises the frame power at 1 % by 55.9 uW, about a third, and the sleep floor from 10 nW to 58.7 uW.

@@ -96,9 +96,9 @@ IIP3 at tt: **-7.75 dBm**, from the lines of slope 1 and 3 through the levels -4
 <!-- wideband -->
 ## Wideband response
 
-Run on commit 3fe49f1 with signoff 1.6c, wall time 11 s:
+Run on commit 5b15c91 with signoff 1.6c, wall time 13 s:
 
-- `signoff sim design/records.toml records_wide_ac records_wide_noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/wideband` (10 s, exit 0)
+- `signoff sim design/records.toml records_wide_ac records_wide_noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/wideband` (13 s, exit 0)
 
 Gain (20 log10 |2 v(out)/v(src)|), S11 and the noise figure at 290 K with a noiseless source resistor, from 0.1 to 21 GHz on a log sweep of 50 points a decade (`design/records_wide_ac.sp`, `design/records_wide_noise.sp`). The Verilog-A model is fitted over 3.1 to 6 GHz only and is not valid out of band, so these figures come from the transistors. Values between sweep points are interpolated on a log frequency axis.
 
@@ -108,56 +108,56 @@ Rejection is the in-band least gain minus the gain at that frequency. The -3 dB 
 
 | Corner | In-band least gain (dB) | In-band peak (dB) | Gain at 1 GHz (dB) | Rejection at 1 GHz (dB) | Gain at 10 GHz (dB) | Rejection at 10 GHz (dB) | Lower -3 dB (GHz) | Upper -3 dB (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.97 at 6 GHz | 19.93 at 3.82 GHz | 6.01 | 6.97 | 6.40 | 6.57 | 2.91 | 4.74 |
-| ss_cold | 12.17 at 6 GHz | 18.97 at 3.64 GHz | 5.98 | 6.19 | 4.48 | 7.69 | 2.81 | 4.76 |
-| ff_hot | 13.07 at 6 GHz | 20.30 at 3.82 GHz | 5.40 | 7.67 | 7.16 | 5.91 | 2.99 | 4.7 |
+| tt | 14.76 at 6 GHz | 18.26 at 3.32 GHz | 10.32 | 4.44 | -1.92 | 16.68 | 2 | 5.35 |
+| ss_cold | 14.14 at 6 GHz | 17.77 at 3.32 GHz | 10.38 | 3.75 | -3.17 | 17.30 | 1.88 | 5.37 |
+| ff_hot | 14.56 at 6 GHz | 18.11 at 3.32 GHz | 9.59 | 4.98 | -1.64 | 16.20 | 2.1 | 5.24 |
 
 ### tt
 
 | Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|
-| 0.1 | -10.37 | -1.05 | 30.46 |
-| 0.5 | 0.75 | -1.61 | 14.97 |
-| 1 | 6.01 | -2.97 | 9.72 |
-| 2 | 11.83 | -6.09 | 5.71 |
-| 3.1 | 17.96 | -9.93 | 3.97 |
-| 5 | 15.92 | -13.48 | 3.36 |
-| 6 | 12.97 | -10.75 | 3.59 |
-| 8 | 10.20 | -6.53 | 4.27 |
-| 10 | 6.40 | -4.92 | 5.65 |
-| 15 | -15.98 | -8.54 | 20.08 |
-| 20 | -30.17 | -4.03 | 32.19 |
+| 0.1 | -5.91 | -1.02 | 28.57 |
+| 0.5 | 5.18 | -1.51 | 13.48 |
+| 1 | 10.32 | -2.76 | 8.38 |
+| 2 | 15.26 | -6.23 | 4.76 |
+| 3.1 | 18.15 | -12.70 | 3.37 |
+| 5 | 15.73 | -12.79 | 2.84 |
+| 6 | 14.76 | -9.33 | 2.91 |
+| 8 | 10.22 | -6.20 | 3.97 |
+| 10 | -1.92 | -8.83 | 9.51 |
+| 15 | -22.20 | -6.71 | 26.49 |
+| 20 | -28.14 | -3.27 | 30.70 |
 
 ### ss_cold
 
 | Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|
-| 0.1 | -10.29 | -1.05 | 28.50 |
-| 0.5 | 0.70 | -1.58 | 14.05 |
-| 1 | 5.98 | -2.89 | 8.92 |
-| 2 | 11.72 | -6.06 | 5.11 |
-| 3.1 | 17.42 | -10.32 | 3.52 |
-| 5 | 15.08 | -14.55 | 3.03 |
-| 6 | 12.17 | -11.62 | 3.27 |
-| 8 | 9.05 | -7.47 | 4.03 |
-| 10 | 4.48 | -6.44 | 5.62 |
-| 15 | -17.28 | -9.07 | 20.07 |
-| 20 | -30.80 | -4.11 | 31.52 |
+| 0.1 | -5.74 | -1.02 | 26.72 |
+| 0.5 | 5.22 | -1.48 | 12.58 |
+| 1 | 10.38 | -2.68 | 7.61 |
+| 2 | 15.19 | -6.19 | 4.18 |
+| 3.1 | 17.70 | -12.97 | 2.94 |
+| 5 | 15.29 | -13.86 | 2.50 |
+| 6 | 14.14 | -10.08 | 2.62 |
+| 8 | 8.53 | -7.35 | 3.85 |
+| 10 | -3.17 | -9.34 | 9.43 |
+| 15 | -22.97 | -6.86 | 25.98 |
+| 20 | -28.55 | -3.30 | 29.78 |
 
 ### ff_hot
 
 | Frequency (GHz) | Gain (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|
-| 0.1 | -11.22 | -1.05 | 32.60 |
-| 0.5 | 0.10 | -1.62 | 15.86 |
-| 1 | 5.40 | -3.02 | 10.47 |
-| 2 | 11.39 | -6.10 | 6.25 |
-| 3.1 | 17.93 | -9.58 | 4.34 |
-| 5 | 16.08 | -13.15 | 3.67 |
-| 6 | 13.07 | -10.46 | 3.90 |
-| 8 | 10.45 | -6.10 | 4.55 |
-| 10 | 7.16 | -3.99 | 5.83 |
-| 15 | -15.68 | -8.17 | 20.46 |
-| 20 | -30.18 | -3.94 | 32.88 |
+| 0.1 | -6.87 | -1.02 | 30.48 |
+| 0.5 | 4.42 | -1.52 | 14.35 |
+| 1 | 9.59 | -2.80 | 9.12 |
+| 2 | 14.71 | -6.20 | 5.30 |
+| 3.1 | 17.96 | -12.41 | 3.77 |
+| 5 | 15.45 | -12.51 | 3.17 |
+| 6 | 14.56 | -9.16 | 3.23 |
+| 8 | 10.88 | -5.44 | 4.20 |
+| 10 | -1.64 | -8.48 | 9.90 |
+| 15 | -22.26 | -6.59 | 27.24 |
+| 20 | -28.34 | -3.22 | 31.58 |
 
 <!-- end wideband -->
