@@ -140,7 +140,7 @@ With wire resistance, the shorting of M1's gate net gave back 0.11 dB of NF at f
 
 ## Noise at the slow hot crossing
 
-At ss, 85 C, 1.08 V with wcs passives the extracted core gave gain 10.63 dB and NF 4.94 dB, and 10.46 dB and 5.09 dB once the wire resistance was extracted. Trial runs on copies of the extracted decks (85 of them, capacitance only, then about 30 on the rc netlist) found the lever in RG: at 32 ohm it held 0.44 of F - 1 at 3.1 GHz there. RG could not come down at Lc 3 nH, because the fast corner at -40 C then oscillated near 9 to 10 GHz, but above about 4.5 nH that mode is gone. The design now has Lc 5.5 nH, LD2 13 nH, RD2 330 ohm and RG 10 ohm (rppd, 20 um by 0.5 um), and the primary of the transformer at 2.9 nH to hold S11 at -9 dB at tt and ff_hot. On the rc netlist the crossing reads 11.61 dB and 4.48 dB (`make crossings`), and the gain ripple at tt came down from 6.8 dB to 3.5 dB. The price is 4 dB of IIP3 (-11.8 dBm at tt, extracted with capacitance only), 0.2 V more drop on RD2 at ss_cold, and the match at the fast cold crossing (next note).
+At ss, 85 C, 1.08 V with wcs passives the extracted core gave gain 10.63 dB and NF 4.94 dB, and 10.46 dB and 5.09 dB once the wire resistance was extracted. Trial runs on copies of the extracted decks (85 of them with capacitance only, recorded in `design/crossing_trials.md`, then about 30 on the rc netlist) found the lever in RG: at 32 ohm it held 0.44 of F - 1 at 3.1 GHz there. RG could not come down at Lc 3 nH, because the fast corner at -40 C then oscillated near 9 to 10 GHz, but above about 4.5 nH that mode is gone. The design now has Lc 5.5 nH, LD2 13 nH, RD2 330 ohm and RG 10 ohm (rppd, 20 um by 0.5 um), and the primary of the transformer at 2.9 nH to hold S11 at -9 dB at tt and ff_hot. On the rc netlist the crossing reads 11.61 dB and 4.48 dB (`make crossings`), and the gain ripple at tt came down from 6.8 dB to 3.5 dB. The price is 4 dB of IIP3 (-11.8 dBm at tt, extracted with capacitance only), 0.2 V more drop on RD2 at ss_cold, and the match at the fast cold crossing (next note).
 
 ## Match at the fast cold crossing
 
