@@ -1,6 +1,6 @@
 # Closing the crossings: trial runs
 
-The extracted core misses two crossings of the specification's ranges (`doc/crossings.md`). At ss_hot_low (ss, 85 C, 1.08 V, wcs passives) the least gain is 10.63 dB and NF 4.944 dB, and at ff_hot_low (ff, 85 C, 1.08 V, bcs passives) NF is 4.516 dB. In both the gain is least at 6 GHz and the noise is worst at 3.1 GHz. The runs below look for changes that meet every crossing by 0.2 dB (gain at least 11.2 dB, NF at most 4.3 dB) while the corners keep gain of at least 12.5 dB, S11 of at most -9 dB and NF of at most 4.0 dB at tt, NF of at most 4.45 dB at ff_hot, S11 of at most -7 dB and mu of at least 1.05 everywhere, at most 7 mW at tt and the headroom rules of the budget table at ss_cold. The gain ripple over the band at tt (7 dB now) should come down to at most 4 dB.
+The extracted core of the drawing with channel tracks missed two crossings of the specification's ranges. At ss_hot_low (ss, 85 C, 1.08 V, wcs passives) the least gain was 10.63 dB and NF 4.944 dB, and at ff_hot_low (ff, 85 C, 1.08 V, bcs passives) NF was 4.516 dB. In both the gain is least at 6 GHz and the noise is worst at 3.1 GHz. The runs below look for changes that meet every crossing by 0.2 dB (gain at least 11.2 dB, NF at most 4.3 dB) while the corners keep gain of at least 12.5 dB, S11 of at most -9 dB and NF of at most 4.0 dB at tt, NF of at most 4.45 dB at ff_hot, S11 of at most -7 dB and mu of at least 1.05 everywhere, at most 7 mW at tt and the headroom rules of the budget table at ss_cold. The gain ripple over the band at tt (7 dB then) should come down to at most 4 dB.
 
 All of them are trial runs on edited copies of the capacitance-only decks of the drawing with channel tracks, before the RF region was drawn. The design took the two changes below (trial A5), with the primary of the transformer at 2.9 nH, and the runs on the netlist with wire resistance that set those values are described in `doc/failures.md`.
 
