@@ -989,12 +989,9 @@ proc grow {box d} {
 
 proc xrect {T layer box} { rect $layer {*}[xf $T $box] }
 
-# Boxes in um, from the placed blocks' anchors
+# Anchors of the placed blocks, and heights in the RF region in um
 proc at {name} { return [dict get $::anchors $name] }
 proc ry {value} { return [expr {$::rf_y0 + [g $value]}] }
-proc box_um {x0 y0 x1 y1} {
-    return [list [g $x0] [expr {$::rf_y0 + [g $y0]}] [g $x1] [expr {$::rf_y0 + [g $y1]}]]
-}
 
 # Metal from layer `from` to layer `to` over a box, with a via area between each pair.
 # via1 to via4 keep 0.25 um of metal along the box and at least 0.1 um across it, TopVia1
@@ -1028,7 +1025,6 @@ proc place_cell {name orient x y} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell [dict get $info def] $orient child 0 0
     identify $name
-    dict set ::rf_geometry $name T [placement $orient $x $y]
     return [placement $orient $x $y]
 }
 
