@@ -153,10 +153,37 @@ def test_garbled_device_table_fails():
 
 # Devices extracted alone
 
+# Node lines in the form of Magic's .ext files, written by hand: the strips' places
+# decide which strip is which.
+ALONE_M1_NODES = """\
+node "a_200_74#" 2 0 200 74 ndif 0 0
+node "M1.S1" 2 0 100 74 ndif 0 0
+node "M1.D0" 2 0 0 74 ndif 0 0
+node "M1.G0" 0 0 50 0 p 0 0
+node "M1.G1" 0 0 150 0 p 0 0
+"""
+ALONE_M3_NODES = """\
+timestamp 0
+tech ihp-sg13g2
+node "M3.S" 3 200 148 74 ndif 0 0 0 0 36720 1344 25120 1336 0 0
+node "M3.D" 3 400 0 74 ndif 0 0 0 0 36720 1344 25120 1336 0 0
+node "M3.G" 0 250 68 0 p 0 0 0 0 2304 208 0 0 0 0
+substrate "sub!" 0 0 -1073741817 -1073741817 space 0 0 0 0 0 0
+"""
+ALONE_M3_TURNED_NODES = """\
+timestamp 0
+tech ihp-sg13g2
+node "M3.S" 3 200 0 74 ndif 0 0 0 0 36720 1344 25120 1336 0 0
+node "M3.D" 3 400 148 74 ndif 0 0 0 0 36720 1344 25120 1336 0 0
+node "M3.G" 0 250 68 0 p 0 0 0 0 2304 208 0 0 0 0
+substrate "sub!" 0 0 -1073741817 -1073741817 space 0 0 0 0 0 0
+"""
+
+
 def test_alone_groups_by_strip_place():
     drawn = wiring.read_devices((CASES / "devices.tsv").read_text())
     pairs = wiring.alone_capacitance(drawn["M1"], (CASES / "alone_M1.spice").read_text(),
-                                     (CASES / "alone_M1.ext").read_text())
+                                     ALONE_M1_NODES)
     assert pairs == {("in", "x"): pytest.approx(2e-15), ("gate", "substrate"): pytest.approx(0.3e-15),
                      ("in", "substrate"): pytest.approx(0.1e-15)}
 
@@ -164,8 +191,8 @@ def test_alone_groups_by_strip_place():
 def test_alone_strip_order_follows_the_places():
     drawn = wiring.read_devices((CASES / "devices.tsv").read_text())
     spice = (CASES / "alone_M3.spice").read_text()
-    upright = wiring.alone_capacitance(drawn["M3"], spice, (CASES / "alone_M3.ext").read_text())
-    turned = wiring.alone_capacitance(drawn["M3"], spice, (CASES / "alone_M3_turned.ext").read_text())
+    upright = wiring.alone_capacitance(drawn["M3"], spice, ALONE_M3_NODES)
+    turned = wiring.alone_capacitance(drawn["M3"], spice, ALONE_M3_TURNED_NODES)
     # d3 is the left strip: M3.D (at 0) upright, M3.S once turned
     assert upright[("d3", "substrate")] == pytest.approx(0.4e-15)
     assert upright[("in", "substrate")] == pytest.approx(0.2e-15)
@@ -185,8 +212,8 @@ def test_alone_missing_input_fails():
     with pytest.raises(WiringError, match="no node lines"):
         wiring.alone_capacitance(drawn["M1"], spice, "")
     with pytest.raises(WiringError, match="nothing extracted"):
-        wiring.alone_capacitance(drawn["M1"], "* empty\n", (CASES / "alone_M1.ext").read_text())
-    three_strips = (CASES / "alone_M1.ext").read_text().replace('node "a_200_74#"', 'node "a_gone"')
+        wiring.alone_capacitance(drawn["M1"], "* empty\n", ALONE_M1_NODES)
+    three_strips = ALONE_M1_NODES.replace('node "a_200_74#"', 'node "a_gone"')
     with pytest.raises(WiringError, match="no place"):
         wiring.alone_capacitance(drawn["M1"], spice, three_strips)
 
