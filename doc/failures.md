@@ -136,7 +136,7 @@ vb2, vb4 and vbn came out as one net. The risers that carry the bias lines up fr
 
 ## Gate resistor fed at one point
 
-With wire resistance, the shorting of M1's gate net gave back 0.11 dB of NF at ff_hot, and a DC solve put 4.3 ohm between RG and the fingers. Most of it was the via2 column on RG's 0.37 um pad, through which the current reached the metal3 link. Joining the pad to the gate ring in metal2 as well, and strapping the whole pad up to metal4, took that to 2.0 ohm and NF at ff_hot from 4.53 dB to 4.45 dB. About 1.3 ohm of what is left lies in the contact row of RG's own head, which Magic's extraction counts as wire although the kit's rppd model includes its contacts, so the rc netlist reads the gate loop slightly worse than the device is.
+With wire resistance, the shorting of M1's gate net gave back 0.11 dB of NF at ff_hot, and a DC solve put 4.3 ohm between RG and the fingers. Most of it was the via2 column on RG's 0.37 um pad, through which the current reached the metal3 link. Joining the pad to the gate ring in metal2 as well, and strapping the whole pad up to metal4, took that to 2.0 ohm and NF at ff_hot from 4.53 dB to 4.45 dB (`signoff sim signoff/lna_core.toml noise --corner ff_hot`, rc netlist, with the old Lc and LD2). About 1.3 ohm of what is left lies in the contact row of RG's own head, which Magic's extraction counts as wire although the kit's rppd model includes its contacts, so the rc netlist reads the gate loop slightly worse than the device is.
 
 ## Noise at the slow hot crossing
 
