@@ -15,12 +15,13 @@ xref iref vdd vddref 0 bench_reference
 * the first segment reads about 65 ns at tt and ends unsettled at ss_cold.
 ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 75n {vdd} 75.1n 0 85n 0 85.1n {vdd})
 xenbuf en en_drive vdd 0 sg13g2_buf_1
+xset gs1 gs0 vdd bench_setting
 
 * -40 dBm tone from the 50 ohm source
 vs src 0 dc 0 sin(0 6.325m 5g)
 rs src rfin 50
 cpad rfin 0 80f
-xdut rfin out en iref vdd 0 lna_top
+xdut rfin out en iref gs1 gs0 vdd 0 lna_top
 cmix out 0 150f
 
 * The extracted core sleeps with nodes held only by leakage, and the first

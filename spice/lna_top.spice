@@ -7,8 +7,8 @@
 * source of M2 sets the gain at 6 GHz, and at 5.5 nH it keeps the gate
 * resonance of M1 out of reach with a 10 ohm RG. LD2 lifts the gain below the
 * middle of the band, where the noise is worst.
-.subckt lna_top rfin out en iref vdd vss
-xcore rfin g1 vb1 x y pk out en iref vdd vss lna_core
+.subckt lna_top rfin out en iref gs1 gs0 vdd vss
+xcore rfin g1 vb1 x y pk out en iref gs1 gs0 vdd vss lna_core
 xinput rfin vss vb1 g1 lna_xfmr l=2.9n k=0.7 rdc=3.0 cw=12f
 xlc x y lna_coil l=5.5n rdc=3.3 cw=11f
 xld2 pk vdd lna_coil l=13n rdc=13.5 cw=23f
