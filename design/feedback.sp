@@ -8,12 +8,13 @@ vddref vddref 0 {vdd}
 xref iref vdd vddref 0 bench_reference
 ven en_drive 0 {vdd}
 xenbuf en en_drive vdd 0 sg13g2_buf_1
+xset gs1 gs0 vdd bench_setting
 
 * 50 ohm source, pad and mixer load
 vs src 0 dc 0 ac 1
 rs src rfin 50
 cpad rfin 0 80f
-xdut rfin out en iref vdd 0 lna_top
+xdut rfin out en iref gs1 gs0 vdd 0 lna_top
 cmix out 0 150f
 
 * M3 is taken out by scaling its multiplier to nothing, which leaves the

@@ -8,13 +8,14 @@ vddref vddref 0 {vdd}
 xref iref vdd vddref 0 bench_reference
 ven en_drive 0 {vdd}
 xenbuf en en_drive vdd 0 sg13g2_buf_1
+xset gs1 gs0 vdd bench_setting
 
 * The source resistor is noiseless: F is taken against 4kT0Rs at 290 K in
 * the post script, whatever the corner's temperature.
 vs src 0 dc 0 ac 1
 rs src rfin 50 noisy=0
 cpad rfin 0 80f
-xdut rfin out en iref vdd 0 lna_top
+xdut rfin out en iref gs1 gs0 vdd 0 lna_top
 cmix out 0 150f
 
 .control

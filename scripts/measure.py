@@ -48,6 +48,11 @@ WAKE_SETTLED_DB = 0.5
 # bias does not reach into it.
 WAKE_EDGE_GUARD = 0.5e-9
 
+# gain step: the settings' steps are read at 5 GHz and stated at the band edges.
+# Pin edges closer than GAIN_CHANGE_MERGE are one change of setting.
+GAIN_STEP_FREQUENCY = 5e9
+GAIN_CHANGE_MERGE = 1e-9
+
 STEP_PEAK_WINDOW = 1e-9
 STEP_RING_WINDOW = (3e-9, 5e-9)
 STEP_CORNER = 1e9
@@ -404,6 +409,68 @@ def measure_sparam(trace, band=STABILITY_BAND):
          f"Rollet K is least at {freq[np.argmin(k)] / 1e9:.4g} GHz ({np.min(k):.4g})"])
 
 
+def measure_sparam_settings(traces, band=STABILITY_BAND):
+    """Least mu over several runs, one for each gain setting."""
+    if not traces:
+        raise MeasureError("no S-parameter file given")
+    results = [measure_sparam(trace, band) for trace in traces]
+    worst = int(np.argmin([result.figures["mu_min"] for result in results]))
+    notes = [f"setting {number}: mu_min {result.figures['mu_min']:.4g}, {result.notes[0]}"
+             for number, result in enumerate(results)]
+    if len(results) > 1:
+        notes.append(f"mu_min is least in setting {worst}")
+    return Result({"mu_min": results[worst].figures["mu_min"]}, notes)
+
+
+# gain step
+
+def measure_gainstep(traces, band=LNA_BAND, frequency=GAIN_STEP_FREQUENCY):
+    """Step of each setting against the first (full) run, at frequency and at the band edges.
+
+    Each trace is an .ac run in one setting with v(src), v(rfin) and v(out),
+    all on the same frequency points. S11 is the greatest over the band and
+    every setting.
+    """
+    if len(traces) < 2:
+        raise MeasureError(f"needs the full setting and at least one step, got {len(traces)} runs")
+    low, high = band
+    if not low <= frequency <= high:
+        raise MeasureError(f"step frequency {frequency:.4g} Hz is outside the band")
+
+    curves = []
+    for trace in traces:
+        mask = _band_mask(trace, band)
+        freq = trace.scale[mask]
+        source = trace.complex("v(src)")[mask]
+        gain = gain_db(trace.complex("v(out)")[mask], source)
+        s11 = s11_db(trace.complex("v(rfin)")[mask], source)
+        curves.append((trace.path, freq, gain, s11))
+
+    reference_freq = curves[0][1]
+    for path, freq, _, _ in curves[1:]:
+        if freq.shape != reference_freq.shape or not np.allclose(freq, reference_freq, rtol=1e-9):
+            raise MeasureError(f"{path}: frequency points differ from those of {curves[0][0]}")
+
+    def at(freq, values, point):
+        return float(np.interp(point, freq, values))
+
+    _, freq, full, _ = curves[0]
+    figures = {}
+    notes = [f"setting 0: gain {at(freq, full, frequency):.4g} dB at {frequency / 1e9:.4g} GHz"]
+    for number, (_, freq, gain, _) in enumerate(curves[1:], start=1):
+        step = gain - full
+        figures[f"step{number}_db"] = at(freq, step, frequency)
+        figures[f"step{number}_low_db"] = at(freq, step, freq[0])
+        figures[f"step{number}_high_db"] = at(freq, step, freq[-1])
+
+    worst_setting = int(np.argmax([np.max(curve[3]) for curve in curves]))
+    _, freq, _, s11 = curves[worst_setting]
+    worst_point = int(np.argmax(s11))
+    figures["s11_db"] = float(s11[worst_point])
+    notes.append(f"s11_db is greatest in setting {worst_setting}, at {freq[worst_point] / 1e9:.4g} GHz")
+    return Result(figures, notes)
+
+
 # two-tone intermodulation
 
 def available_power_dbm(amplitude, rs=Z0):
@@ -539,60 +606,109 @@ def cycle_envelope(spline, start, stop, f0, samples=WAKE_SAMPLES_PER_CYCLE):
     return starts + period, np.abs(values @ phasor) * 2 / samples
 
 
+def _segment_ready(spline, edge, stop, f0, number):
+    """Time from edge until the f0 envelope stays within 1 dB of its final value.
+
+    Returns the time and the notes of the segment. A segment whose last
+    window still moves gives its whole length, marked as a lower bound.
+    """
+    if stop - edge < WAKE_MIN_SEGMENT:
+        raise MeasureError(
+            f"segment {number} lasts {(stop - edge) * 1e9:.4g} ns, "
+            f"needs {WAKE_MIN_SEGMENT * 1e9:.4g} ns")
+
+    ends, envelope = cycle_envelope(spline, edge, stop, f0)
+    period = 1 / f0
+    tail = ends - period >= stop - WAKE_FINAL_WINDOW - 1e-15
+    final = float(np.mean(envelope[tail]))
+    if final <= MAGNITUDE_FLOOR or final < 1e-6 * envelope.max():
+        raise MeasureError(f"segment {number} ends with no signal at f0")
+
+    # An envelope that still moves at the end has no final value, so the
+    # segment's whole length stands for its settling time, as a lower bound.
+    spread = float(_db20(envelope[tail].max()) - _db20(envelope[tail].min()))
+    if spread > WAKE_SETTLED_DB:
+        length = stop - edge
+        return length, [
+            f"segment {number}: edge at {edge * 1e9:.4g} ns, its last {WAKE_FINAL_WINDOW * 1e9:.4g} ns "
+            f"vary by {spread:.2f} dB, not settled after {length * 1e9:.4g} ns",
+            f"note: segment {number} ends unsettled, so its length ({length * 1e9:.4g} ns) "
+            f"stands for its settling time as a lower bound"]
+
+    error = np.abs(_db20(envelope) - _db20(final))
+    outside = np.flatnonzero(error > WAKE_TOLERANCE_DB)
+    settle = ends[outside[-1]] - edge if len(outside) else 0.0
+    return settle, [
+        f"segment {number}: edge at {edge * 1e9:.4g} ns, final envelope {final:.4g} V, "
+        f"ready after {settle * 1e9:.4g} ns"]
+
+
+def _switching(trace, name):
+    """Edges of a logic vector at half its swing; refuses one that never switches."""
+    values = trace.real(name)
+    low, high = float(values.min()), float(values.max())
+    if high - low <= 1e-6 * max(abs(high), abs(low), 1.0):
+        raise MeasureError(f"{trace.path}: {name} never switches")
+    return _edges(trace.scale, values, (low + high) / 2)
+
+
+def _segments_ready(trace, edges, stops, f0):
+    spline = _interpolant(trace, "v(out)")
+    ready, notes = [], []
+    for number, edge in enumerate(edges, start=1):
+        stop = next((stop - WAKE_EDGE_GUARD for stop in stops if stop > edge), trace.scale[-1])
+        try:
+            time, segment_notes = _segment_ready(spline, edge, stop, f0, number)
+        except MeasureError as exc:
+            raise MeasureError(f"{trace.path}: {exc}") from None
+        ready.append(time)
+        notes.extend(segment_notes)
+    return ready, notes
+
+
 def measure_wake(trace, f0=5e9):
     if not f0 > 0:
         raise MeasureError(f"f0 must be positive, got {f0}")
-    time = trace.scale
-    enable = trace.real("v(en)")
-    low, high = float(enable.min()), float(enable.max())
-    if high - low <= 1e-6 * max(abs(high), abs(low), 1.0):
-        raise MeasureError(f"{trace.path}: v(en) never switches")
-
-    rising, falling = _edges(time, enable, (low + high) / 2)
+    rising, falling = _switching(trace, "v(en)")
     if len(rising) != 2:
         raise MeasureError(f"{trace.path}: v(en) has {len(rising)} rising edges, expected 2")
 
-    spline = _interpolant(trace, "v(out)")
-    notes = []
-    ready = []
-    for number, edge in enumerate(rising, start=1):
-        fall = next((fall for fall in falling if fall > edge), None)
-        stop = time[-1] if fall is None else fall - WAKE_EDGE_GUARD
-        if stop - edge < WAKE_MIN_SEGMENT:
-            raise MeasureError(
-                f"{trace.path}: enabled segment {number} lasts {(stop - edge) * 1e9:.4g} ns, "
-                f"needs {WAKE_MIN_SEGMENT * 1e9:.4g} ns")
-
-        ends, envelope = cycle_envelope(spline, edge, stop, f0)
-        period = 1 / f0
-        tail = ends - period >= stop - WAKE_FINAL_WINDOW - 1e-15
-        final = float(np.mean(envelope[tail]))
-        if final <= MAGNITUDE_FLOOR or final < 1e-6 * envelope.max():
-            raise MeasureError(f"{trace.path}: segment {number} ends with no signal at f0")
-
-        # An envelope that still moves at the end has no final value, so the
-        # segment's whole length stands for its wake time, as a lower bound.
-        spread = float(_db20(envelope[tail].max()) - _db20(envelope[tail].min()))
-        if spread > WAKE_SETTLED_DB:
-            length = stop - edge
-            ready.append(length)
-            notes.append(
-                f"segment {number}: edge at {edge * 1e9:.4g} ns, its last {WAKE_FINAL_WINDOW * 1e9:.4g} ns "
-                f"vary by {spread:.2f} dB, not settled after {length * 1e9:.4g} ns")
-            notes.append(
-                f"note: segment {number} ends unsettled, so its length ({length * 1e9:.4g} ns) "
-                f"stands for its wake time as a lower bound")
-            continue
-
-        error = np.abs(_db20(envelope) - _db20(final))
-        outside = np.flatnonzero(error > WAKE_TOLERANCE_DB)
-        settle = ends[outside[-1]] - edge if len(outside) else 0.0
-        ready.append(settle)
-        notes.append(
-            f"segment {number}: edge at {edge * 1e9:.4g} ns, final envelope {final:.4g} V, "
-            f"ready after {settle * 1e9:.4g} ns")
-
+    ready, notes = _segments_ready(trace, rising, falling, f0)
     return Result({"t_ready_ns": float(max(ready) * 1e9)}, notes)
+
+
+def measure_gainchange(trace, f0=5e9, pins=("v(gs1)", "v(gs0)")):
+    """Wake time and settling after each change of setting while enabled.
+
+    The first segment runs from the one rising edge of v(en) to the first
+    change of setting, and each change (an edge of any pin, edges within
+    1 ns counted as one) starts a segment that runs to the next change.
+    t_settle_ns is the slowest change.
+    """
+    if not f0 > 0:
+        raise MeasureError(f"f0 must be positive, got {f0}")
+    rising, falling = _switching(trace, "v(en)")
+    if len(rising) != 1 or len(falling):
+        raise MeasureError(
+            f"{trace.path}: v(en) must rise once and stay high, "
+            f"it has {len(rising)} rising and {len(falling)} falling edges")
+
+    changes = []
+    for pin in pins:
+        up, down = _switching(trace, pin)
+        changes.extend(up)
+        changes.extend(down)
+    merged = []
+    for change in sorted(changes):
+        if not merged or change - merged[-1] > GAIN_CHANGE_MERGE:
+            merged.append(change)
+    if merged[0] <= rising[0]:
+        raise MeasureError(f"{trace.path}: the setting changes before EN rises")
+
+    wake, notes = _segments_ready(trace, rising, merged, f0)
+    settle, settle_notes = _segments_ready(trace, merged, merged, f0)
+    notes.extend(note.replace("segment ", "change ", 1) for note in settle_notes)
+    return Result({"t_ready_ns": float(wake[0] * 1e9), "t_settle_ns": float(max(settle) * 1e9)}, notes)
 
 
 # step response
@@ -671,9 +787,16 @@ def _build_parser():
     noise.add_argument("--rs", type=float, default=Z0, help="source resistance in ohm")
     noise.set_defaults(run=lambda args: measure_noise(read_wrdata(args.file, "frequency"), args.rs))
 
-    sparam = kinds.add_parser("sparam", help="mu_min from .sp S_1_1 S_2_1 S_1_2 S_2_2")
-    sparam.add_argument("file")
-    sparam.set_defaults(run=lambda args: measure_sparam(read_wrdata(args.file, "frequency")))
+    sparam = kinds.add_parser("sparam", help="mu_min from .sp S_1_1 S_2_1 S_1_2 S_2_2, least over the files")
+    sparam.add_argument("files", nargs="+", metavar="file")
+    sparam.set_defaults(run=lambda args: measure_sparam_settings(
+        [read_wrdata(path, "frequency") for path in args.files]))
+
+    gainstep = kinds.add_parser(
+        "gainstep", help="stepN_db at 5 GHz and the band edges, and s11_db, from .ac runs, full setting first")
+    gainstep.add_argument("files", nargs="+", metavar="file")
+    gainstep.set_defaults(run=lambda args: measure_gainstep(
+        [read_wrdata(path, "frequency") for path in args.files]))
 
     iip3 = kinds.add_parser("iip3", help="iip3_dbm from transient runs at two or more input levels")
     iip3.add_argument("files", nargs="+", metavar="file")
@@ -688,6 +811,12 @@ def _build_parser():
     wake.add_argument("file")
     wake.add_argument("--f0", type=float, default=5e9)
     wake.set_defaults(run=lambda args: measure_wake(read_wrdata(args.file, "time"), args.f0))
+
+    gainchange = kinds.add_parser(
+        "gainchange", help="t_ready_ns and t_settle_ns from a transient with v(out), v(en), v(gs1) and v(gs0)")
+    gainchange.add_argument("file")
+    gainchange.add_argument("--f0", type=float, default=5e9)
+    gainchange.set_defaults(run=lambda args: measure_gainchange(read_wrdata(args.file, "time"), args.f0))
 
     step = kinds.add_parser("step", help="ringing_db from a transient step response")
     step.add_argument("file")

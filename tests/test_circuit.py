@@ -147,7 +147,9 @@ def test_core_junction_areas_are_set(tmp_path):
 vdd vdd 0 1.2
 ven en 0 1.2
 iref vdd iref 50u
-xcore in g1 vb1 x y pk out en iref vdd 0 lna_core
+vgs1 gs1 0 0
+vgs0 gs0 0 0
+xcore in g1 vb1 x y pk out en iref gs1 gs0 vdd 0 lna_core
 rin in 0 5
 rg1 g1 vb1 5
 rx x y 1

@@ -750,3 +750,188 @@ def test_cli_fails_on_bad_input(tmp_path, args, reason):
     assert done.stdout == ""
     assert reason in done.stderr
     assert len(done.stderr.strip().splitlines()) == 1
+
+
+# gain step
+
+STEP_GRID = np.linspace(3.1e9, 6e9, 59)
+
+
+def setting_file(path, freq, gain_db, s11_db=-12.0):
+    gamma = np.broadcast_to(10 ** (np.asarray(s11_db) / 20), freq.shape) * np.exp(0.3j)
+    return ac_file(path, freq, np.broadcast_to(gain_db, freq.shape), gamma)
+
+
+def step_files(tmp_path, freq, steps, s11=(-12.0, -12.0, -12.0, -12.0)):
+    full = 15 + 2 * (freq - 5e9) / 1e9
+    return [setting_file(tmp_path / f"gainstep{number}.txt", freq, full + step, s11[number])
+            for number, step in enumerate([0 * freq, *steps])]
+
+
+def sloped(nominal, slope_per_ghz):
+    return lambda freq: nominal + slope_per_ghz * (freq - 5e9) / 1e9
+
+
+@pytest.mark.parametrize("freq", [STEP_GRID, np.linspace(3.0e9, 6.2e9, 47)])
+def test_gainstep_reads_each_step_at_5ghz_and_the_band_edges(tmp_path, freq):
+    shapes = [sloped(-6.0, 1.5), sloped(-12.3, 2.0), sloped(-17.4, -0.5)]
+    paths = step_files(tmp_path, freq, [shape(freq) for shape in shapes])
+    result = measure.measure_gainstep([measure.read_wrdata(path) for path in paths])
+
+    for number, shape in enumerate(shapes, start=1):
+        assert result.figures[f"step{number}_db"] == pytest.approx(shape(5e9), abs=1e-6)
+        assert result.figures[f"step{number}_low_db"] == pytest.approx(shape(3.1e9), abs=0.1)
+        assert result.figures[f"step{number}_high_db"] == pytest.approx(shape(6e9), abs=0.1)
+    assert result.figures["step3_low_db"] > result.figures["step3_high_db"]
+
+
+def test_gainstep_of_a_gain_that_rises(tmp_path):
+    # a setting with more gain than full reads a positive step
+    paths = step_files(tmp_path, STEP_GRID, [np.full_like(STEP_GRID, 2.0)])
+    result = measure.measure_gainstep([measure.read_wrdata(path) for path in paths])
+    assert result.figures["step1_db"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", [1, 3])
+def test_gainstep_s11_is_the_worst_of_every_setting(tmp_path, worst):
+    s11 = [-11.0, -10.0, -10.0, -10.0]
+    s11[worst] = -7.5
+    steps = [np.full_like(STEP_GRID, value) for value in (-6.0, -12.0, -18.0)]
+    paths = step_files(tmp_path, STEP_GRID, steps, s11)
+    result = measure.measure_gainstep([measure.read_wrdata(path) for path in paths])
+    assert result.figures["s11_db"] == pytest.approx(-7.5, abs=1e-6)
+    assert f"setting {worst}" in result.notes[-1]
+
+
+def test_gainstep_failures(tmp_path):
+    steps = [np.full_like(STEP_GRID, value) for value in (-6.0, -12.0)]
+    paths = step_files(tmp_path, STEP_GRID, steps)
+    traces = [measure.read_wrdata(path) for path in paths]
+    with pytest.raises(measure.MeasureError, match="at least one step"):
+        measure.measure_gainstep(traces[:1])
+
+    other = setting_file(tmp_path / "other.txt", np.linspace(3.1e9, 6e9, 30), 3.0)
+    with pytest.raises(measure.MeasureError, match="frequency points differ"):
+        measure.measure_gainstep([traces[0], measure.read_wrdata(other)])
+
+    narrow = setting_file(tmp_path / "narrow.txt", np.linspace(3.1e9, 5.5e9, 59), 3.0)
+    with pytest.raises(measure.MeasureError, match="covers"):
+        measure.measure_gainstep([traces[0], measure.read_wrdata(narrow)])
+
+    bare = tmp_path / "bare.txt"
+    write(bare, "frequency", STEP_GRID, {"v(src)": np.ones(59, complex), "v(out)": np.ones(59, complex)})
+    with pytest.raises(measure.MeasureError, match="rfin"):
+        measure.measure_gainstep([traces[0], measure.read_wrdata(bare)])
+
+
+def test_cli_gainstep(tmp_path):
+    steps = [np.full_like(STEP_GRID, value) for value in (-5.5, -11.0, -16.5)]
+    done = run_cli("gainstep", *step_files(tmp_path, STEP_GRID, steps))
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["step1_db"] == pytest.approx(-5.5, abs=1e-4)
+    assert values["step3_db"] == pytest.approx(-16.5, abs=1e-4)
+    assert set(values) == {f"step{n}{part}_db" for n in (1, 2, 3) for part in ("", "_low", "_high")} | {"s11_db"}
+
+    assert run_cli("gainstep", tmp_path / "gainstep0.txt").returncode == 1
+
+
+def flat_sparam_file(path, s21):
+    freq = np.linspace(0.1e9, 20e9, 200)
+    zeros = np.zeros(freq.shape, complex)
+    vectors = {"S_1_1": zeros + 0.2, "S_2_1": zeros + s21, "S_1_2": zeros + 0.05, "S_2_2": zeros + 0.3}
+    return write(path, "frequency", freq, vectors)
+
+
+@pytest.mark.parametrize("order", [(1.0, 8.0), (8.0, 1.0)])
+def test_sparam_takes_the_least_mu_of_the_settings(tmp_path, order):
+    paths = [flat_sparam_file(tmp_path / f"sp{number}.txt", s21) for number, s21 in enumerate(order)]
+    single = [measure.measure_sparam(measure.read_wrdata(path)).figures["mu_min"] for path in paths]
+    assert single[0] != pytest.approx(single[1], rel=1e-3)
+
+    done = run_cli("sparam", *paths)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["mu_min"] == pytest.approx(min(single), rel=1e-6)
+    assert f"least in setting {int(np.argmin(single))}" in done.stderr
+
+
+# setting changes while enabled
+
+CHANGES = (75e-9, 145e-9)
+
+
+def down_up_envelope(high, low, wake_tau, down_tau, up_tau):
+    def envelope(time):
+        wake = high * (1 - np.exp(-np.maximum(time - 5e-9, 0) / wake_tau))
+        after_down = np.maximum(time - CHANGES[0], 0)
+        down = low + (high - low) * np.exp(-after_down / down_tau)
+        after_up = np.maximum(time - CHANGES[1], 0)
+        up = high - (high - low) * np.exp(-after_up / up_tau)
+        return np.where(time < CHANGES[0], wake, np.where(time < CHANGES[1], down, up))
+    return envelope
+
+
+def gainchange_file(path, envelope, stop=215e-9, enable=((5e-9, None),), pins=("v(gs1)", "v(gs0)")):
+    time = jittered_time(stop, 4e-12)
+    en = np.zeros_like(time)
+    for rise, fall in enable:
+        en += ramp(time, rise, 50e-12) - (0 if fall is None else ramp(time, fall, 50e-12))
+    setting = 1 - ramp(time, CHANGES[0], 50e-12) + ramp(time, CHANGES[1], 50e-12)
+    vectors = {"v(out)": 0.3 + envelope(time) * np.sin(2 * np.pi * F0 * time + 0.2), "v(en)": 1.2 * en}
+    for pin in pins:
+        vectors[pin] = 1.2 * setting
+    return write(path, "time", time, vectors)
+
+
+def settle_down(ratio, tau):
+    return tau * math.log((ratio - 1) / (10 ** (1 / 20) - 1))
+
+
+def settle_up(ratio, tau):
+    return tau * math.log((1 - 1 / ratio) / (1 - 10 ** (-1 / 20)))
+
+
+@pytest.mark.parametrize("down_tau, up_tau", [(4e-9, 1e-9), (1e-9, 4e-9)])
+def test_gainchange_reports_wake_and_the_slower_change(tmp_path, down_tau, up_tau):
+    path = gainchange_file(tmp_path / "change.txt", down_up_envelope(0.08, 0.01, 2e-9, down_tau, up_tau))
+    result = measure.measure_gainchange(measure.read_wrdata(path))
+
+    expected = max(settle_down(8, down_tau), settle_up(8, up_tau)) * 1e9
+    assert expected > 8
+    assert result.figures["t_settle_ns"] == pytest.approx(expected, abs=0.25)
+    assert result.figures["t_ready_ns"] == pytest.approx(2 * SETTLE_TO_1DB, abs=0.25)
+
+
+def test_gainchange_of_a_change_that_never_settles(tmp_path):
+    settled = down_up_envelope(0.08, 0.01, 1e-9, 1e-9, 1e-9)
+
+    # after the second change the envelope still climbs 0.6 dB in the last 5 ns
+    def envelope(time):
+        climbing = 0.005 + 1.2e6 * np.maximum(time - CHANGES[1], 0)
+        return np.where(time < CHANGES[1], settled(time), climbing)
+
+    result = measure.measure_gainchange(measure.read_wrdata(gainchange_file(tmp_path / "c.txt", envelope)))
+    # the change is read at the middle of its 50 ps edge
+    assert result.figures["t_settle_ns"] == pytest.approx(69.975, abs=0.005)
+    assert any(note.startswith("note: change 2 ends unsettled") for note in result.notes)
+
+
+@pytest.mark.parametrize("enable, pins, reason", [
+    (((5e-9, 40e-9), (50e-9, None)), ("v(gs1)", "v(gs0)"), "rise once"),
+    (((80e-9, None),), ("v(gs1)", "v(gs0)"), "before EN rises"),
+    (((5e-9, None),), ("v(gs1)",), "gs0"),
+])
+def test_gainchange_failures(tmp_path, enable, pins, reason):
+    envelope = down_up_envelope(0.08, 0.01, 1e-9, 1e-9, 1e-9)
+    path = gainchange_file(tmp_path / "c.txt", envelope, enable=enable, pins=pins)
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.measure_gainchange(measure.read_wrdata(path))
+
+
+def test_cli_gainchange(tmp_path):
+    path = gainchange_file(tmp_path / "c.txt", down_up_envelope(0.08, 0.01, 2e-9, 3e-9, 1e-9))
+    done = run_cli("gainchange", path)
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["t_settle_ns"] == pytest.approx(settle_down(8, 3e-9) * 1e9, abs=0.25)
+    assert run_cli("gainchange", tmp_path / "missing.txt").returncode == 1
