@@ -424,13 +424,16 @@ def measure_sparam_settings(traces, band=STABILITY_BAND):
 
 # gain step
 
-def measure_gainstep(traces, band=LNA_BAND, frequency=GAIN_STEP_FREQUENCY):
+def measure_gainstep(traces, band=LNA_BAND, frequency=GAIN_STEP_FREQUENCY, noise_traces=(), rs=Z0):
     """Step of each setting against the first (full) run, at frequency and at the band edges.
 
     Each trace is an .ac run in one setting with v(src), v(rfin) and v(out),
     all on the same frequency points. S11 is the greatest over the band and
-    every setting.
+    every setting. Noise runs, where given, are one for each setting in the
+    same order, and give each setting's NF.
     """
+    if noise_traces and len(noise_traces) != len(traces):
+        raise MeasureError(f"{len(noise_traces)} noise runs for {len(traces)} settings")
     if len(traces) < 2:
         raise MeasureError(f"needs the full setting and at least one step, got {len(traces)} runs")
     low, high = band
@@ -468,6 +471,8 @@ def measure_gainstep(traces, band=LNA_BAND, frequency=GAIN_STEP_FREQUENCY):
     worst_point = int(np.argmax(s11))
     figures["s11_db"] = float(s11[worst_point])
     notes.append(f"s11_db is greatest in setting {worst_setting}, at {freq[worst_point] / 1e9:.4g} GHz")
+    for number, trace in enumerate(noise_traces):
+        figures[f"nf{number}_db"] = measure_noise(trace, rs, band).figures["nf_db"]
     return Result(figures, notes)
 
 
@@ -793,10 +798,14 @@ def _build_parser():
         [read_wrdata(path, "frequency") for path in args.files]))
 
     gainstep = kinds.add_parser(
-        "gainstep", help="stepN_db at 5 GHz and the band edges, and s11_db, from .ac runs, full setting first")
+        "gainstep", help="stepN_db at 5 GHz and the band edges, s11_db and nfN_db, from .ac runs, full setting first")
     gainstep.add_argument("files", nargs="+", metavar="file")
+    gainstep.add_argument("--noise", nargs="+", default=[], metavar="file",
+                          help=".noise inoise_spectrum of each setting, in the same order; prints nfN_db")
+    gainstep.add_argument("--rs", type=float, default=Z0, help="source resistance in ohm")
     gainstep.set_defaults(run=lambda args: measure_gainstep(
-        [read_wrdata(path, "frequency") for path in args.files]))
+        [read_wrdata(path, "frequency") for path in args.files],
+        noise_traces=[read_wrdata(path, "frequency") for path in args.noise], rs=args.rs))
 
     iip3 = kinds.add_parser("iip3", help="iip3_dbm from transient runs at two or more input levels")
     iip3.add_argument("files", nargs="+", metavar="file")

@@ -836,6 +836,30 @@ def test_cli_gainstep(tmp_path):
     assert run_cli("gainstep", tmp_path / "gainstep0.txt").returncode == 1
 
 
+def white_noise_file(path, factor_db):
+    """inoise of a flat noise figure behind 50 ohm."""
+    freq = np.linspace(3e9, 6.5e9, 20)
+    inoise = np.full_like(freq, math.sqrt((10 ** (factor_db / 10) - 1) * 4 * K * T0 * 50))
+    return write(path, "frequency", freq, {"inoise_spectrum": inoise})
+
+
+def test_gainstep_gives_the_nf_of_each_setting_in_order(tmp_path):
+    steps = [np.full_like(STEP_GRID, value) for value in (-6.0, -12.0, -18.0)]
+    paths = step_files(tmp_path, STEP_GRID, steps)
+    factors = (3.0, 9.5, 14.0, 18.5)
+    noise = [white_noise_file(tmp_path / f"noise{n}.txt", factor) for n, factor in enumerate(factors)]
+
+    done = run_cli("gainstep", *paths, "--noise", *noise)
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    for number, factor in enumerate(factors):
+        assert values[f"nf{number}_db"] == pytest.approx(factor, abs=1e-4)
+
+    # a noise run missing for one setting
+    done = run_cli("gainstep", *paths, "--noise", *noise[:3])
+    assert done.returncode == 1 and "3 noise runs for 4 settings" in done.stderr
+
+
 def flat_sparam_file(path, s21):
     freq = np.linspace(0.1e9, 20e9, 200)
     zeros = np.zeros(freq.shape, complex)
