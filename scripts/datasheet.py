@@ -30,6 +30,7 @@ PNG_LIMIT = 150_000
 LAYOUT_PNG = ROOT / "doc" / "lna_core_layout.png"
 MODEL_POINT_KEYS = ("freq_ghz", "gain_model_db", "gain_transistor_db", "s11_model_db", "s11_transistor_db",
                     "nf_model_db", "nf_transistor_db")
+SETTINGS = (("00", "full", 0), ("01", "step 1", -6), ("10", "step 2", -12), ("11", "step 3", -18))
 FRAME_KEYS = ("corner", "netlist", "period_ns", "wake_ns", "p_enabled_mw", "p_pd_uw", "runs")
 FRAME_RUN_KEYS = ("duty_pct", "window_ns", "enable_ns", "p_avg_uw", "e_wake_pj", "nf_db")
 
@@ -77,22 +78,35 @@ def read_toml(path):
         raise DatasheetError(f"{shown(path)}: cannot read ({exc})") from None
 
 
+def check_specs(path, specs, corners):
+    names = [corner["name"] for corner in corners]
+    for spec in specs:
+        if "name" not in spec or "figure" not in spec or "." not in spec["figure"]:
+            raise DatasheetError(f"{shown(path)}: a [[spec]] table lacks its name or BENCH.FIGURE")
+        if "min" not in spec and "max" not in spec:
+            raise DatasheetError(f"{shown(path)}: row {spec['name']} has neither min nor max")
+        unknown = set(spec.get("corners", [])) - set(names)
+        if unknown:
+            raise DatasheetError(f"{shown(path)}: row {spec['name']} names unknown corners {sorted(unknown)}")
+
+
 def read_limits(path):
     limits = read_toml(path)
     corners = limits.get("corner", [])
     specs = limits.get("spec", [])
     if not corners or not specs:
         raise DatasheetError(f"{shown(path)}: no [[corner]] or no [[spec]] tables")
-    names = [corner["name"] for corner in corners]
-    for spec in specs:
-        if "name" not in spec or "figure" not in spec or "." not in spec["figure"]:
-            raise DatasheetError(f"{shown(path)}: a [[spec]] table lacks its name or BENCH.FIGURE")
-        if ("min" in spec) == ("max" in spec):
-            raise DatasheetError(f"{shown(path)}: row {spec['name']} needs exactly one of min and max")
-        unknown = set(spec.get("corners", [])) - set(names)
-        if unknown:
-            raise DatasheetError(f"{shown(path)}: row {spec['name']} names unknown corners {sorted(unknown)}")
+    check_specs(path, specs, corners)
     return corners, specs
+
+
+def read_own_rows(path, corners):
+    """The project's own [[spec]] rows of a configuration, beside the locked ones."""
+    specs = read_toml(path).get("spec", [])
+    if not specs:
+        raise DatasheetError(f"{shown(path)}: no [[spec]] tables")
+    check_specs(path, specs, corners)
+    return specs
 
 
 def read_values(path):
@@ -191,18 +205,23 @@ def run_folder(run, bench, where):
 # rows
 
 def margin(spec, value):
-    """Distance to the limit, positive when the row is met."""
+    """Distance to the nearer limit, positive when the row is met."""
+    margins = []
     if "min" in spec:
-        return value - spec["min"]
-    return spec["max"] - value
+        margins.append(value - spec["min"])
+    if "max" in spec:
+        margins.append(spec["max"] - value)
+    return min(margins)
 
 
 def worst(spec, values):
-    return min(values) if "min" in spec else max(values)
+    return min(values, key=lambda value: margin(spec, value))
 
 
 def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
     if "min" in spec:
         return f"at least {spec['min']:g}{unit}"
     return f"at most {spec['max']:g}{unit}"
@@ -384,6 +403,48 @@ def read_curves(run, corners):
     return curves, kinds
 
 
+def read_settings(run, corners):
+    """Gain, S11 and NF of every setting at every corner, from the gainstep bench."""
+    settings, kinds = {}, {}
+    for corner in corners:
+        name = corner["name"]
+        folder = run_folder(run, "gainstep", name)
+        kinds[name] = measure.netlist_kind(folder / "cells.spice")
+        ac = [measure.read_wrdata(folder / f"gainstep{number}.dat", "frequency") for number in range(len(SETTINGS))]
+        noise = [measure.read_wrdata(folder / f"gainstep_noise{number}.dat", "frequency")
+                 for number in range(len(SETTINGS))]
+        steps = measure.measure_gainstep(ac, noise_traces=noise).figures
+        rows = []
+        for number, trace in enumerate(ac):
+            freq, gain, s11 = ac_curves(trace)
+            row = {"freq": freq, "gain": gain, "s11_db": float(np.max(s11)), "nf_db": steps[f"nf{number}_db"]}
+            if number:
+                row.update({"step_low_db": steps[f"step{number}_low_db"], "step_db": steps[f"step{number}_db"],
+                            "step_high_db": steps[f"step{number}_high_db"]})
+            rows.append(row)
+        settings[name] = rows
+    return settings, kinds
+
+
+def read_linearity(path, corners):
+    """Input P1dB of every setting and corner from the linearity records, None where not reached."""
+    data = read_json(path)
+    table = data.get("p1db_dbm") if isinstance(data, dict) else None
+    if not isinstance(table, dict) or not isinstance(data.get("state"), str):
+        raise DatasheetError(f"{shown(path)}: no state or no p1db_dbm table")
+    p1db = {}
+    for code, _, _ in SETTINGS:
+        for corner in corners:
+            value = table.get(code, {}).get(corner["name"], "missing") if isinstance(table.get(code), dict) \
+                else "missing"
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                      or not math.isfinite(value)):
+                raise DatasheetError(f"{shown(path)}: P1dB of setting {code} at {corner['name']} is missing "
+                                     f"or not a number")
+            p1db[code, corner["name"]] = value
+    return {"path": Path(path), "state": data["state"], "tone_ghz": number(data, "tone_ghz", path), "p1db": p1db}
+
+
 def netlist_words(kinds, benches):
     """How a caption names the netlists that the benches behind a figure simulated."""
     found = {kind for bench in benches for kind in kinds[bench].values()}
@@ -468,6 +529,23 @@ def plot_wake(curves, wake_times, path):
     save(figure, path)
 
 
+def plot_settings(settings, path):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+    for number, (code, label, _) in enumerate(SETTINGS):
+        color = f"C{number}"
+        for corner, rows in settings.items():
+            row = rows[number]
+            axis.plot(row["freq"] / 1e9, row["gain"], color=color, linestyle=styles.get(corner, "-."),
+                      label=f"{code} ({label})" if corner == next(iter(settings)) else None)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Gain (dB)")
+    axis.set_title(" / ".join(f"{corner} {styles.get(corner, '-.')}" for corner in settings), fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, path)
+
+
 def plot_frame(frame, path):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     duty = np.logspace(-1, 2, 61)
@@ -522,6 +600,70 @@ def series(words):
 
 def link(target, markdown):
     return os.path.relpath(Path(target).resolve(), Path(markdown).resolve().parent)
+
+
+def row_line(line):
+    if line.value is None:
+        return (f"| `{line.spec['name']}` | {line.where} | {limit_text(line.spec)} | not run | | "
+                f"| {status(line)} |")
+    return (f"| `{line.spec['name']}` | {line.where} | {limit_text(line.spec)} | {fmt(line.value)} "
+            f"| {margin(line.spec, line.value):+.3g} | {line.netlist} | {status(line)} |")
+
+
+def gain_step_lines(sheet, markdown, pngs, names):
+    run_text, linearity = sheet["run_text"], sheet["linearity"]
+    words = netlist_words({"gainstep": sheet["setting_kinds"]}, ["gainstep"])
+    lines = [
+        "",
+        "## Gain step",
+        "",
+        "The gain is set by the static pins `gs1` and `gs0` by steering part of the cascode's current to "
+        "`vdd`, so the bias and the supply current are the same in every setting. A setting applied while "
+        "`en` is low holds at the next wake, and a change while `en` is high fires the recharge of the bias "
+        "again. The rows above are judged in the full setting.",
+        "",
+        "| `gs1` `gs0` | Setting | Nominal step at 5 GHz (dB) |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {code[0]} {code[1]} | {label} | {step:g} |" for code, label, step in SETTINGS]
+    lines += [
+        "",
+        f"The project holds the gain step to these rows of its own, with their values from {run_text}:",
+        "",
+        "| Row | Figure |",
+        "|---|---|",
+    ]
+    lines += [f"| `{spec['name']}` | {spec.get('about', '')} |" for spec in sheet["own_specs"]]
+    lines += ["", "| Row | Corner | Limit | Value | Margin | Simulated on | Status |", "|---|---|---|---|---|---|---|"]
+    lines += [row_line(line) for line in sheet["own_lines"]]
+    lines += [
+        "",
+        f"Each setting at each corner, from the gainstep bench of {run_text}, {words}. The step is the gain "
+        "against the full setting at the same frequency, S11 and NF are the greatest over 3.1 to 6 GHz, and "
+        f"the input P1dB at {linearity['tone_ghz']:g} GHz comes from the linearity records "
+        f"(`{shown(linearity['path'])}`, {linearity['state']}).",
+        "",
+        "| Setting | Corner | Step at 3.1 GHz (dB) | Step at 5 GHz (dB) | Step at 6 GHz (dB) | S11 (dB) | NF (dB) "
+        "| Input P1dB (dBm) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for number, (code, label, _) in enumerate(SETTINGS):
+        for corner in names:
+            row = sheet["settings"][corner][number]
+            steps = ("| | |" if not number else
+                     f"| {row['step_low_db']:.2f} | {row['step_db']:.2f} | {row['step_high_db']:.2f} |")
+            p1db = linearity["p1db"][code, corner]
+            p1db_text = "beyond the levels run" if p1db is None else f"{p1db:.1f}"
+            lines.append(f"| {code} ({label}) | {corner} {steps} {row['s11_db']:.2f} | {row['nf_db']:.2f} "
+                         f"| {p1db_text} |")
+    lines += [
+        "",
+        f"![Gain in each setting]({link(pngs['settings'], markdown)})",
+        "",
+        f"Gain from the available source voltage to `out` in each setting at {series(names)}, from the "
+        f"gainstep bench of {run_text}, {words}.",
+    ]
+    return lines
 
 
 def render(sheet, markdown, pngs):
@@ -585,13 +727,7 @@ def render(sheet, markdown, pngs):
         "| Row | Corner | Limit | Value | Margin | Simulated on | Status |",
         "|---|---|---|---|---|---|---|",
     ]
-    for line in sheet["lines"]:
-        if line.value is None:
-            lines.append(f"| `{line.spec['name']}` | {line.where} | {limit_text(line.spec)} | not run | | "
-                         f"| {status(line)} |")
-        else:
-            lines.append(f"| `{line.spec['name']}` | {line.where} | {limit_text(line.spec)} | {fmt(line.value)} "
-                         f"| {margin(line.spec, line.value):+.3g} | {line.netlist} | {status(line)} |")
+    lines += [row_line(line) for line in sheet["lines"]]
 
     kinds = sheet["kinds"]
     lines += [
@@ -615,6 +751,8 @@ def render(sheet, markdown, pngs):
         f"{run_text}, {netlist_words(kinds, ['wake'])}. Dotted lines mark the wake time of each corner, after "
         "which the gain stays within 1 dB of its final value.",
     ]
+
+    lines += gain_step_lines(sheet, markdown, pngs, names)
 
     models, folder = sheet["models"], sheet["model_folder"]
     if folder.resolve().is_relative_to(sheet["run"].resolve()):
@@ -705,10 +843,16 @@ def collect(args):
                 f"{report['verdict']}) on the sources of {source_state(paths)}")
 
     corners, specs = read_limits(args.limits)
+    own = read_own_rows(args.config, corners)
     values_path = run / "spec" / "values.csv"
     values = read_values(values_path)
     pending = read_pending(args.pending)
-    lines = spec_lines(specs, corners, values, pending, run, values_path)
+    lines = spec_lines(specs + own, corners, values, pending, run, values_path)
+    own_names = {spec["name"] for spec in own}
+    own_lines = [line for line in lines if line.spec["name"] in own_names]
+    lines = [line for line in lines if line.spec["name"] not in own_names]
+    settings, setting_kinds = read_settings(run, corners)
+    linearity = read_linearity(args.linearity, corners)
 
     names = [corner["name"] for corner in corners]
     models = [read_model(args.model, name) for name in names]
@@ -723,13 +867,16 @@ def collect(args):
         "run_text": run_text, "corners": corners, "specs": specs, "lines": lines, "pending": pending,
         "models": models, "model_folder": Path(args.model), "frame": frame, "curves": curves, "kinds": kinds,
         "wake_times": wake_times, "pins": read_pins(ROOT / "README.md"), "run": run,
+        "own_specs": own, "own_lines": own_lines, "settings": settings, "setting_kinds": setting_kinds,
+        "linearity": linearity,
     }
 
 
 def write(sheet, markdown, png_folder):
     png_folder.mkdir(parents=True, exist_ok=True)
-    pngs = {name: png_folder / f"{name}.png" for name in ("small_signal", "mu", "wake", "frame")}
+    pngs = {name: png_folder / f"{name}.png" for name in ("small_signal", "mu", "wake", "settings", "frame")}
     plot_small_signal(sheet["curves"], sheet["specs"], pngs["small_signal"])
+    plot_settings(sheet["settings"], pngs["settings"])
     plot_mu(sheet["curves"], sheet["specs"], pngs["mu"])
     plot_wake(sheet["curves"], sheet["wake_times"], pngs["wake"])
     plot_frame(sheet["frame"], pngs["frame"])
@@ -746,6 +893,9 @@ def build_parser():
     parser.add_argument("--out", default="doc/datasheet.md", help="markdown to write")
     parser.add_argument("--png", default="doc/datasheet", help="folder of the plots")
     parser.add_argument("--limits", default="signoff/lna.limits.toml")
+    parser.add_argument("--config", default="signoff/lna.toml", help="configuration with the project's own rows")
+    parser.add_argument("--linearity", default="doc/records/linearity.json",
+                        help="P1dB of each setting, written by design/records.py")
     parser.add_argument("--pending", default="signoff/pending")
     return parser
 

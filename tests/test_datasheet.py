@@ -33,6 +33,11 @@ WAKE_AMPLITUDE = 0.01
 WAKE_EDGE = 5e-9
 WAKE_TAU = 5e-9
 
+# each setting's gain below full, flat, and its S11 and NF
+SETTING_STEPS = (0.0, -5.5, -11.2, -16.9)
+SETTING_S11 = (-9.0, -9.5, -10.0, -8.5)
+SETTING_NF = (3.0, 9.0, 14.0, 18.0)
+
 
 # case run
 
@@ -51,6 +56,16 @@ def write_data(folder, bench):
         ones = np.ones(len(freq), dtype=complex)
         measure.write_wrdata(folder / "sparam.dat", "frequency", freq,
                              {"S_1_1": 0.5 * ones, "S_2_1": 2 * ones, "S_1_2": 0 * ones, "S_2_2": 0.2 * ones})
+    elif bench == "gainstep":
+        freq = np.linspace(3.1e9, 6e9, 59)
+        ones = np.ones(len(freq), dtype=complex)
+        for number, (step, s11, nf) in enumerate(zip(SETTING_STEPS, SETTING_S11, SETTING_NF)):
+            rfin = ones * (1 + 10 ** (s11 / 20)) / 2
+            out = 2 * ones * 10 ** (step / 20)
+            measure.write_wrdata(folder / f"gainstep{number}.dat", "frequency", freq,
+                                 {"v(src)": ones, "v(rfin)": rfin, "v(out)": out})
+            inoise = math.sqrt((10 ** (nf / 10) - 1) * 4 * measure.BOLTZMANN * measure.T0 * 50) * np.ones(len(freq))
+            measure.write_wrdata(folder / f"gainstep_noise{number}.dat", "frequency", freq, {"inoise_spectrum": inoise})
     else:
         time = np.arange(0, 60e-9, 10e-12)
         enable = 1.2 * np.clip((time - WAKE_EDGE) / 50e-12 + 0.5, 0, 1)
@@ -62,20 +77,21 @@ def write_data(folder, bench):
 
 def make_run(folder):
     shutil.copytree(CASES / "run", folder)
-    for bench in ("ac", "noise", "sparam", "wake"):
+    for bench in ("ac", "noise", "sparam", "wake", "gainstep", "gainchange"):
         for where in CORNERS + (SAMPLES if bench == "ac" else ()):
             bench_folder = folder / "spec" / bench / where
             bench_folder.mkdir(parents=True)
             cells = SCHEMATIC if (bench, where) == ("noise", "ss_cold") else EXTRACTED
             (bench_folder / "cells.spice").write_text(cells.format(bench=bench))
-            if where in CORNERS:
+            if where in CORNERS and bench != "gainchange":
                 write_data(bench_folder, bench)
     return folder
 
 
 def arguments(run, out, **changes):
     options = {"run": run, "model": CASES / "model", "frame": CASES / "frame.json", "out": out / "datasheet.md",
-               "png": out / "datasheet", "limits": CASES / "limits.toml", "pending": CASES / "pending"}
+               "png": out / "datasheet", "limits": CASES / "limits.toml", "pending": CASES / "pending",
+               "config": CASES / "config.toml", "linearity": CASES / "linearity.json"}
     options.update(changes)
     return [item for key, value in options.items() for item in (f"--{key}", str(value))]
 
@@ -126,6 +142,7 @@ def test_worst_sample_in_either_order():
 
 def test_mismatch_rows_take_the_worst_whatever_the_file_order(run):
     corners, specs = datasheet.read_limits(CASES / "limits.toml")
+    specs += datasheet.read_own_rows(CASES / "config.toml", corners)
     pending = datasheet.read_pending(CASES / "pending")
     values = datasheet.read_values(run / "spec" / "values.csv")
     for ordered in (values, dict(reversed(list(values.items())))):
@@ -196,10 +213,60 @@ def test_captions_name_the_run_and_the_tables_the_model_and_frame(generated):
 
 def test_plots_are_written_and_small(generated):
     pngs = sorted((generated / "datasheet").glob("*.png"))
-    assert [png.name for png in pngs] == ["frame.png", "mu.png", "small_signal.png", "wake.png"]
+    assert [png.name for png in pngs] == ["frame.png", "mu.png", "settings.png", "small_signal.png", "wake.png"]
     for png in pngs:
         assert 5_000 < png.stat().st_size < 150_000
         assert f"](datasheet/{png.name})" in (generated / "datasheet.md").read_text()
+
+
+# gain step
+
+def test_two_sided_rows_take_the_nearer_limit_in_either_order():
+    spec = {"min": -7, "max": -5}
+    assert datasheet.margin(spec, -5.6) == pytest.approx(0.6)
+    assert datasheet.margin(spec, -7.3) == pytest.approx(-0.3)
+    assert datasheet.worst(spec, [-5.6, -6.9]) == -6.9
+    assert datasheet.worst(spec, [-6.9, -5.6]) == -6.9
+    assert datasheet.worst(spec, [-5.2, -6.5]) == -5.2
+    assert datasheet.limit_text(dict(spec, unit="dB")) == "-7 to -5 dB"
+
+
+def test_own_rows_stand_in_the_gain_step_section(generated):
+    text = (generated / "datasheet.md").read_text()
+    step, performance = text.split("## Gain step")[1], text.split("## Gain step")[0]
+    assert "step_6db" not in performance
+    assert "| `step_6db` | tt | -7 to -5 dB | -5.6 | +0.6 | extracted | met |" in step
+    assert "| `step_6db` | ss_cold | -7 to -5 dB | -7.3 | -0.3 | extracted | **missed** |" in step
+    assert "| `setting_change` | ss_cold | at most 60 ns | 21.5 | +38.5 |" in step
+
+
+def test_settings_table_has_known_answers(generated):
+    text = (generated / "datasheet.md").read_text()
+    assert "| 00 (full) | tt | | | -9.00 | 3.00 | -21.5 |" in text
+    assert "| 01 (step 1) | ss_cold | -5.50 | -5.50 | -5.50 | -9.50 | 9.00 | -18.5 |" in text
+    assert "| 10 (step 2) | ff_hot | -11.20 | -11.20 | -11.20 | -10.00 | 14.00 | beyond the levels run |" in text
+    assert "| 11 (step 3) | tt | -16.90 | -16.90 | -16.90 | -8.50 | 18.00 | beyond the levels run |" in text
+    assert "(`tests/cases/datasheet/linearity.json`, commit 0000000)" in text
+
+
+def test_linearity_without_a_corner_fails(run, tmp_path, capsys):
+    data = json.loads((CASES / "linearity.json").read_text())
+    del data["p1db_dbm"]["01"]["ff_hot"]
+    (tmp_path / "linearity.json").write_text(json.dumps(data))
+    refused(capsys, arguments(run, tmp_path, linearity=tmp_path / "linearity.json"),
+            "P1dB of setting 01 at ff_hot is missing")
+
+
+def test_missing_setting_file_fails(run, tmp_path, capsys):
+    (run / "spec" / "gainstep" / "ff_hot" / "gainstep_noise2.dat").unlink()
+    refused(capsys, arguments(run, tmp_path), "gainstep/ff_hot/gainstep_noise2.dat: no such file")
+
+
+def test_own_row_missing_from_the_config_fails(run, tmp_path, capsys):
+    config = tmp_path / "config.toml"
+    config.write_text((CASES / "config.toml").read_text().split("[[spec]]")[0] + "[[spec]]"
+                      + (CASES / "config.toml").read_text().split("[[spec]]")[2])
+    refused(capsys, arguments(run, tmp_path, config=config), "rows ['step_6db'] are not in the limits")
 
 
 # refused inputs
