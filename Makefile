@@ -135,7 +135,7 @@ records-linearity: netlists venv layout
 records-wideband: netlists venv layout
 	$(PYTHON) design/records.py wideband
 
-pytest: netlists venv
+pytest: netlists venv model
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists venv layout model

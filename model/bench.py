@@ -33,6 +33,11 @@ COMPARE_WINDOW = (6e-9, 12e-9)
 FRAME_PERIOD = 1e-6
 FRAME_DUTIES = (0.01, 0.10, 0.50)
 
+# gain settings in the order of the decks (gs1 gs0 = 00, 01, 10, 11)
+SETTINGS = ("full", "step1", "step2", "step3")
+SETTING_NAMES = fit.INPUT_NAMES + ("gm", "fp", "q", "fz", "f_low") + fit.NOISE_NAMES
+LEAST_STEP_DB = 1.0
+
 
 class BenchError(Exception):
     """A simulation or a fit that failed."""
@@ -140,36 +145,92 @@ def tone_gain_db(time, values, start, stop):
 
 # fit
 
+def fit_setting(ac, noise, rout):
+    """Input network, gain and noise of one gain setting, from its .ac and .noise readings."""
+    freq, zin, gain = ac
+    if not np.shape(freq) == np.shape(zin) == np.shape(gain):
+        raise BenchError(f"{np.shape(freq)} frequencies for {np.shape(zin)} impedances and {np.shape(gain)} gains")
+    params, input_error = fit.fit_input(freq, zin)
+
+    s = 2j * np.pi * freq
+    divider = fit.divider(fit.input_impedance(params, freq), freq, RS, CPAD)
+    shape, gain_error = fit.fit_gain(freq, gain / divider * (1 + s * rout * CLOAD))
+    params.update(gm=shape["k"] / rout, fp=shape["fp"], q=shape["q"], fz=shape["fz"])
+
+    noise_freq, factor = noise
+    densities, noise_error = fit.fit_noise(noise_freq, factor, fit.input_impedance(params, noise_freq), RS, CPAD)
+    params.update(densities)
+    figures = {"input_error": input_error, "gain_fit_error_db": gain_error, "delay_ps": shape["delay"] * 1e12,
+               "noise_fit_error": noise_error}
+    return params, figures
+
+
+def setting_parameters(params, setting):
+    """A step setting's parameters under the model's names, which carry the setting as a suffix."""
+    missing = [name for name in SETTING_NAMES if name not in params]
+    if setting not in SETTINGS or missing:
+        raise BenchError(f"{setting}: no such setting, or no fitted {', '.join(missing)}")
+    if setting == SETTINGS[0]:
+        return dict(params)
+    return {f"{name}_{setting}": params[name] for name in SETTING_NAMES}
+
+
+def check_settings(gains_db):
+    """The transistors' 5 GHz gain must fall by LEAST_STEP_DB from each setting to the next.
+
+    A setting that does not take (a pin left open, a deck that does not switch)
+    would otherwise be fitted and judged as if it were a step.
+    """
+    missing = [setting for setting in SETTINGS if setting not in gains_db]
+    if missing:
+        raise BenchError(f"no reading of the setting {', '.join(missing)}")
+    for before, after in zip(SETTINGS, SETTINGS[1:]):
+        fall = gains_db[before] - gains_db[after]
+        if not fall >= LEAST_STEP_DB:
+            raise BenchError(f"{after} reads {gains_db[after]:.2f} dB at 5 GHz against {gains_db[before]:.2f} dB in "
+                             f"{before}, less than {LEAST_STEP_DB:g} dB under it: the setting did not take")
+
+
+def gain_at(freq, gain, frequency=F_TONE):
+    """Gain in dB (2 |v(out)| over the source) at the point of the .ac scale nearest the frequency."""
+    at = int(np.argmin(np.abs(freq - frequency)))
+    if abs(freq[at] - frequency) > 1e-3 * frequency:
+        raise BenchError(f"no .ac point within 0.1 % of {frequency / 1e9:g} GHz")
+    return float(measure.gain_db(gain[at], 1))
+
+
 def fit_model(folder):
     """Transistor runs, then every parameter of lna_model.
 
     Returns the parameters, the fit's figures and the transistors' readings.
     """
     logs = run_all(folder, ["transistor_wake", "transistor_ac", "transistor_noise", "transistor_awake", "transistor_sleep"])
-    freq, zin, gain = ac_response(folder / "gain.dat")
-    params, input_error = fit.fit_input(freq, zin)
-
     zout = measure.read_wrdata(folder / "zout.dat")
     rout = fit.output_resistance(zout.scale, zout.complex("v(out)"), CLOAD)
-    s = 2j * np.pi * freq
-    divider = fit.divider(fit.input_impedance(params, freq), freq, RS, CPAD)
-    shape, gain_error = fit.fit_gain(freq, gain / divider * (1 + s * rout * CLOAD))
-    params.update(gm=shape["k"] / rout, fp=shape["fp"], q=shape["q"], fz=shape["fz"], rout=rout)
 
-    noise_freq, factor = noise_factor(folder / "noise.dat")
-    noise, noise_error = fit.fit_noise(noise_freq, factor, fit.input_impedance(params, noise_freq), RS, CPAD)
-    params.update(noise)
+    ac = {setting: ac_response(folder / f"gain_{setting}.dat") for setting in SETTINGS}
+    noise = {setting: noise_factor(folder / f"noise_{setting}.dat") for setting in SETTINGS}
+    check_settings({setting: gain_at(freq, gain) for setting, (freq, _, gain) in ac.items()})
+
+    # the output resistance is the follower's and moves by about 2 % over the
+    # settings, so the full setting's figure serves them all
+    params = {"rout": rout}
+    setting_figures = {}
+    for setting in SETTINGS:
+        fitted, setting_figures[setting] = fit_setting(ac[setting], noise[setting], rout)
+        params.update(setting_parameters(fitted, setting))
 
     awake, sleep = logs["transistor_awake"], logs["transistor_sleep"]
     reference_on = measured(awake, "iref_pin", "transistor_awake")
     reference_pd = measured(sleep, "iref_pin", "transistor_sleep")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     params.update(
         idd_on=-measured(awake, "idd", "transistor_awake") - reference_on,
         idd_pd=max(-measured(sleep, "idd", "transistor_sleep") - reference_pd, 0.0),
         gref_on=reference_on / measured(awake, "vref_pin", "transistor_awake"),
         gref_pd=max(reference_pd, 0.0) / measured(sleep, "vref_pin", "transistor_sleep"),
         vout_dc=measured(awake, "vout", "transistor_awake"),
-        ven_th=float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2)
+        ven_th=vdd / 2, vgs_th=vdd / 2)
 
     wake = wake_trace(folder / "wake.dat")
     ends, envelope, time, current = wake
@@ -179,11 +240,10 @@ def fit_model(folder):
     boost, charge = fit.fit_boost(time, current, fraction, params["idd_on"], params["idd_pd"])
     params.update(boost)
 
-    figures = {"input_error": input_error, "gain_fit_error_db": gain_error, "delay_ps": shape["delay"] * 1e12,
-               "noise_fit_error": noise_error, "wake_ns": ready * 1e9, "fit_wake_ns": model_ready * 1e9,
-               "boost_charge_pc": charge * 1e12}
+    figures = {**setting_figures["full"], "wake_ns": ready * 1e9, "fit_wake_ns": model_ready * 1e9,
+               "boost_charge_pc": charge * 1e12, "settings": setting_figures}
     write_card(folder / "lna_model.card", params)
-    readings = {"ac": (freq, zin, gain), "noise": (noise_freq, factor), "wake": wake}
+    readings = {"ac": ac, "noise": noise, "wake": wake}
     return params, figures, readings
 
 
@@ -194,6 +254,29 @@ def write_card(path, params):
 
 # comparison with the transistors
 
+def compare_settings(readings, model_ac, model_noise, transient_error):
+    """Each setting's 5 GHz gain, its error and its worst NF error, model against transistors.
+
+    The full setting's gain error is the transient's, the steps' are from the
+    .ac runs, because the transistors' transient costs about 50 s of CPU a setting.
+    """
+    rows = {}
+    for setting in SETTINGS:
+        freq, _, gain = readings["ac"][setting]
+        model_freq, _, gain_model = model_ac[setting]
+        noise_freq, factor = readings["noise"][setting]
+        _, factor_model = model_noise[setting]
+        if len(model_freq) != len(freq) or len(factor_model) != len(factor):
+            raise BenchError(f"{setting}: the model's runs have another scale than the transistors'")
+        transistor_db, model_db = gain_at(freq, gain), gain_at(model_freq, gain_model)
+        ac_error = fit.gain_error_db(model_db, transistor_db)
+        rows[setting] = {
+            "gain_transistor_db": transistor_db, "gain_model_db": model_db, "ac_error_db": ac_error,
+            "gain_error_db": transient_error if setting == SETTINGS[0] else ac_error,
+            "nf_error_db": float(np.max(np.abs(fit.noise_figure(factor_model) - fit.noise_figure(factor))))}
+    return rows
+
+
 def check(folder):
     params, figures, readings = fit_model(folder)
     run_all(folder, ["compare", "model_ac", "model_noise", "model_wake"])
@@ -203,12 +286,17 @@ def check(folder):
     model = tone_gain_db(trace.scale, trace.real("v(out_model)"), *COMPARE_WINDOW)
     error = fit.gain_error_db(model, core)
 
-    freq, zin, gain = readings["ac"]
-    _, zin_model, gain_model = ac_response(folder / "model_gain.dat")
-    noise_freq, factor = readings["noise"]
-    _, factor_model = noise_factor(folder / "model_noise.dat")
+    model_ac = {setting: ac_response(folder / f"model_gain_{setting}.dat") for setting in SETTINGS}
+    model_noise = {setting: noise_factor(folder / f"model_noise_{setting}.dat") for setting in SETTINGS}
+    settings = compare_settings(readings, model_ac, model_noise, error)
+    step_error = max(row["gain_error_db"] for row in settings.values())
+
+    freq, zin, gain = readings["ac"]["full"]
+    _, zin_model, gain_model = model_ac["full"]
+    noise_freq, factor = readings["noise"]["full"]
+    _, factor_model = model_noise["full"]
     nf, nf_model = fit.noise_figure(factor), fit.noise_figure(factor_model)
-    nf_error = float(np.max(np.abs(nf_model - nf)))
+    nf_error = settings["full"]["nf_error_db"]
 
     points = []
     for frequency in NOTE_FREQUENCIES:
@@ -230,8 +318,8 @@ def check(folder):
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
     summary = {"corner": corner, "netlist": netlist_kind(folder), "gain_error_db": error, "nf_error_db": nf_error,
-               "gain_model_db": model, "gain_transistor_db": core, "points": points, "fit": figures,
-               "parameters": params}
+               "gain_error_step_db": step_error, "gain_model_db": model, "gain_transistor_db": core, "points": points,
+               "settings": settings, "fit": figures, "parameters": params}
     (folder / "model.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     print(f"note: {summary['netlist']} core; 5 GHz gain from the transient {model:.3f} dB (model) and {core:.3f} dB (transistors)")
@@ -243,8 +331,16 @@ def check(folder):
     print(f"note: wake from a long sleep {figures['model_wake_ns']:.1f} / {figures['wake_ns']:.1f} ns, charge drawn past "
           f"the enabled current {figures['model_wake_charge_pc']:.1f} / {figures['wake_charge_pc']:.1f} pC "
           f"(model / transistors, transients)")
+    full = settings["full"]
+    for setting in SETTINGS[1:]:
+        row = settings[setting]
+        print(f"note: {setting}: 5 GHz gain {row['gain_model_db']:.2f} / {row['gain_transistor_db']:.2f} dB, step "
+              f"{row['gain_model_db'] - full['gain_model_db']:.2f} / {row['gain_transistor_db'] - full['gain_transistor_db']:.2f} dB, "
+              f"worst NF error {row['nf_error_db']:.3f} dB (model / transistors, .ac and .noise)")
+    print(f"note: full setting's gain error from .ac {full['ac_error_db']:.3f} dB against {error:.3f} dB from the transient")
     print(f"gain_error_db = {error:.4f}")
     print(f"nf_error_db = {nf_error:.4f}")
+    print(f"gain_error_step_db = {step_error:.4f}")
 
 
 # radar frames
@@ -271,7 +367,7 @@ def frame_power(path, vdd, period, enabled, wake):
 def frame(folder, output):
     params, figures, _ = fit_model(folder)
     simulate(folder, "model_noise")
-    noise_freq, factor = noise_factor(folder / "model_noise.dat")
+    noise_freq, factor = noise_factor(folder / "model_noise_full.dat")
     worst = float(np.max(factor))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     wake = figures["wake_ns"] * 1e-9

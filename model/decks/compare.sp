@@ -10,20 +10,21 @@ vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
 ven en_drive 0 {vdd}
 xenbuf en en_drive vdd 0 sg13g2_buf_1
+xset gs1 gs0 vdd bench_setting
 vs src 0 dc 0 sin(0 6.325m 5g)
 
 * transistors
 rs_core src rfin_core 50
 cpad_core rfin_core 0 80f
 xref_core iref_core vdd vddref 0 bench_reference
-xdut rfin_core out_core en iref_core vdd 0 lna_top
+xdut rfin_core out_core en iref_core gs1 gs0 vdd 0 lna_top
 cmix_core out_core 0 150f
 
 * model, from its own source resistor and pad, so an input error shows in its gain
 rs_model src rfin_model 50
 cpad_model rfin_model 0 80f
 xref_model iref_model vdd vddref 0 bench_reference
-nmodel rfin_model out_model en iref_model vdd 0 lna_fitted
+nmodel rfin_model out_model en iref_model gs1 gs0 vdd 0 lna_fitted
 cmix_model out_model 0 150f
 
 .control

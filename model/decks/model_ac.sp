@@ -1,4 +1,4 @@
-* model check: the fitted model, input and gain from .ac
+* model check: the fitted model, input and gain from .ac in every gain setting
 .include header.spice
 .include fixture.spice
 .include sg13g2_stdcell.spice
@@ -10,12 +10,13 @@ vddref vddref 0 {vdd}
 xref iref vdd vddref 0 bench_reference
 ven en_drive 0 {vdd}
 xenbuf en en_drive vdd 0 sg13g2_buf_1
+xset gs1 gs0 vdd bench_setting
 
 * 50 ohm source, pad and mixer load
 vs src 0 dc 0 ac 1
 rs src rfin 50
 cpad rfin 0 80f
-nmodel rfin out en iref vdd 0 lna_fitted
+nmodel rfin out en iref gs1 gs0 vdd 0 lna_fitted
 cmix out 0 150f
 
 .control
@@ -23,6 +24,22 @@ pre_osdi lna_model.osdi
 set wr_singlescale
 set wr_vecnames
 ac lin 59 3.1e9 6e9
-wrdata model_gain.dat v(src) v(rfin) v(out)
+wrdata model_gain_full.dat v(src) v(rfin) v(out)
+
+alterparam gs0_level=1
+reset
+ac lin 59 3.1e9 6e9
+wrdata model_gain_step1.dat v(src) v(rfin) v(out)
+
+alterparam gs1_level=1
+alterparam gs0_level=0
+reset
+ac lin 59 3.1e9 6e9
+wrdata model_gain_step2.dat v(src) v(rfin) v(out)
+
+alterparam gs0_level=1
+reset
+ac lin 59 3.1e9 6e9
+wrdata model_gain_step3.dat v(src) v(rfin) v(out)
 .endc
 .end

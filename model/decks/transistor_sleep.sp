@@ -12,11 +12,12 @@ xref irefsrc vddcore vddref 0 bench_reference
 vmeter irefsrc iref 0
 ven en_drive 0 0
 xenbuf en en_drive vdd 0 sg13g2_buf_1
+xset gs1 gs0 vdd bench_setting
 
 vs src 0 dc 0
 rs src rfin 50
 cpad rfin 0 80f
-xdut rfin out en iref vddcore 0 lna_top
+xdut rfin out en iref gs1 gs0 vddcore 0 lna_top
 cmix out 0 150f
 
 .options abstol=1e-10
