@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +11,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import bench  # noqa: E402
+import fit  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -118,3 +121,155 @@ def test_wake_charge_less_the_enabled_current():
     time = np.linspace(0, 50e-9, 501)
     current = np.where(time < 10e-9, 7e-3, 4e-3)
     assert bench.wake_charge(time, current, 4e-3) == pytest.approx(30e-12, rel=0.01)
+
+
+# gain settings
+
+BAND = np.linspace(3.1e9, 6e9, 59)
+INPUT = {"rs_in": 0.0, "ls_in": 1e-13, "l_in": 3e-9, "rl_in": 2.0, "c_in": 0.5e-12, "rc_in": 1e-2, "g_in": 20e-3}
+NOISE = {"f_low": 1e9, "sv": 2e-19, "sv_rate": 0.0, "sv_low": 6e-19, "si": 0.0, "si_rate": 3e-23, "si_low": 0.0}
+ROUT = 58.0
+
+
+def setting_readings(gm, fp=4.7e9, q=0.75, fz=1.1e9, noise=NOISE):
+    """The .ac and .noise readings of a setting whose model parameters are known."""
+    zin = fit.input_impedance(INPUT, BAND)
+    s = 2j * np.pi * BAND
+    shape = fit.gain_response({"k": gm * ROUT, "fp": fp, "q": q, "fz": fz, "delay": 0.0}, BAND)
+    gain = fit.divider(zin, BAND, bench.RS, bench.CPAD) * shape / (1 + s * ROUT * bench.CLOAD)
+    factor = fit.model_noise_factor(noise, BAND, zin, bench.RS, bench.CPAD)
+    return (BAND, zin, gain), (BAND, factor)
+
+
+def test_setting_fit_recovers_known_gain_and_noise():
+    params, figures = bench.fit_setting(*setting_readings(0.06), ROUT)
+    step, _ = bench.fit_setting(*setting_readings(0.06 / 8, fp=5.4e9, q=0.9), ROUT)
+    assert figures["gain_fit_error_db"] < 0.01
+    assert params["gm"] == pytest.approx(0.06, rel=0.01)
+    assert step["gm"] / params["gm"] == pytest.approx(1 / 8, rel=0.01)
+    assert step["fp"] == pytest.approx(5.4e9, rel=0.01)
+    assert step["q"] == pytest.approx(0.9, rel=0.01)
+    assert params["sv_low"] == pytest.approx(NOISE["sv_low"], rel=0.02)
+
+
+def test_setting_fit_refuses_a_garbled_reading():
+    ac, noise = setting_readings(0.06)
+    freq, zin, gain = ac
+    with pytest.raises(bench.BenchError):
+        bench.fit_setting((freq, zin, gain[:-1]), noise, ROUT)
+    with pytest.raises(fit.FitError):
+        bench.fit_setting(ac, (noise[0], np.full(len(BAND), 0.5)), ROUT)
+
+
+def test_setting_parameters_carry_the_suffix_of_their_setting():
+    params, _ = bench.fit_setting(*setting_readings(0.03), ROUT)
+    assert bench.setting_parameters(params, "full")["gm"] == params["gm"]
+    named = bench.setting_parameters(params, "step2")
+    assert named["gm_step2"] == params["gm"]
+    assert set(named) == {f"{name}_step2" for name in bench.SETTING_NAMES}
+    with pytest.raises(bench.BenchError):
+        bench.setting_parameters(params, "step4")
+    with pytest.raises(bench.BenchError):
+        bench.setting_parameters({name: value for name, value in params.items() if name != "fz"}, "step1")
+
+
+def test_every_setting_parameter_is_declared_in_the_model():
+    source = (ROOT / "model" / "lna_model.va").read_text()
+    declared = set(re.findall(r"(\w+)\s*=[^,;]*(?:,|;)", " ".join(
+        line for line in source.splitlines() if line.strip().startswith("parameter"))))
+    wanted = {f"{name}_{setting}" for name in bench.SETTING_NAMES for setting in bench.SETTINGS[1:]}
+    assert wanted | set(bench.SETTING_NAMES) | {"vgs_th", "rout"} <= declared
+
+
+def test_settings_must_step_down():
+    bench.check_settings({"full": 19.5, "step1": 13.3, "step2": 7.9, "step3": 2.9})
+    # a pin that does not take leaves two settings alike
+    with pytest.raises(bench.BenchError, match="step2"):
+        bench.check_settings({"full": 19.5, "step1": 13.3, "step2": 19.5, "step3": 13.3})
+    with pytest.raises(bench.BenchError, match="step1"):
+        bench.check_settings({"full": 19.5, "step1": 19.2, "step2": 7.9, "step3": 2.9})
+    with pytest.raises(bench.BenchError, match="step3"):
+        bench.check_settings({"full": 19.5, "step1": 13.3, "step2": 7.9})
+    with pytest.raises(bench.BenchError):
+        bench.check_settings({"full": 19.5, "step1": float("nan"), "step2": 7.9, "step3": 2.9})
+
+
+def test_gain_at_five_gigahertz():
+    gain = np.full(len(BAND), 0.1 + 0j)
+    gain[np.argmin(np.abs(BAND - 5e9))] = 3j
+    assert bench.gain_at(BAND, gain) == pytest.approx(20 * np.log10(6), abs=1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.gain_at(np.linspace(3.1e9, 6e9, 31), np.ones(31))
+
+
+def test_settings_compared_at_five_gigahertz():
+    transistor = {setting: setting_readings(0.06 / 2 ** number) for number, setting in enumerate(bench.SETTINGS)}
+    readings = {"ac": {setting: ac for setting, (ac, _) in transistor.items()},
+                "noise": {setting: noise for setting, (_, noise) in transistor.items()}}
+    model_ac = dict(readings["ac"])
+    freq, zin, gain = model_ac["step2"]
+    model_ac["step2"] = (freq, zin, gain * 10 ** (-0.5 / 20))
+    rows = bench.compare_settings(readings, model_ac, readings["noise"], 0.2)
+    # the full setting takes the transient's error, the steps their own .ac
+    assert rows["full"]["gain_error_db"] == pytest.approx(0.2)
+    assert rows["full"]["ac_error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert rows["step2"]["gain_error_db"] == pytest.approx(0.5, abs=1e-9)
+    assert rows["step1"]["gain_error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert rows["step3"]["gain_transistor_db"] - rows["full"]["gain_transistor_db"] == pytest.approx(
+        20 * np.log10(1 / 8), abs=1e-9)
+    model_ac["step3"] = (freq[:30], zin[:30], gain[:30])
+    with pytest.raises(bench.BenchError):
+        bench.compare_settings(readings, model_ac, readings["noise"], 0.2)
+
+
+# compiled model
+
+MODEL_DECK = """* lna_model in one gain setting
+.include lna_model.card
+vdd vdd 0 1.2
+ven en 0 1.2
+vgs1 gs1 0 {gs1}
+vgs0 gs0 0 {gs0}
+rref iref 0 10k
+vs src 0 dc 0 ac 1
+rs src rfin 50 noisy=0
+nmodel rfin out en iref gs1 gs0 vdd 0 lna_fitted
+cmix out 0 150f
+.control
+pre_osdi lna_model.osdi
+ac lin 3 4e9 5e9
+print mag(v(out))[2]
+noise v(out) vs lin 3 4e9 5e9
+setplot noise1
+print inoise_spectrum[2]
+.endc
+.end
+"""
+
+
+def model_at(folder, gs1, gs0):
+    if not bench.OSDI.is_file():
+        pytest.fail(f"{bench.OSDI} is missing: make model builds it")
+    (folder / "lna_model.osdi").unlink(missing_ok=True)
+    (folder / "lna_model.osdi").symlink_to(bench.OSDI)
+    (folder / "deck.sp").write_text(MODEL_DECK.replace("{gs1}", str(gs1)).replace("{gs0}", str(gs0)))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    values = dict(re.findall(r"^(mag\(v\(out\)\)\[2\]|inoise_spectrum\[2\]) = (\S+)", done.stdout, re.M))
+    assert done.returncode == 0 and len(values) == 2, done.stdout + done.stderr
+    return float(values["mag(v(out))[2]"]), float(values["inoise_spectrum[2]"])
+
+
+def test_compiled_model_takes_each_setting_from_its_pins(tmp_path):
+    # gm halves from each setting to the next and only the lowest setting has
+    # four times the white noise voltage, so a swapped pin or weight shows
+    params = {"gm": 0.08, "gm_step1": 0.04, "gm_step2": 0.02, "gm_step3": 0.01, "sv": 1e-18, "sv_step3": 4e-18,
+              "vgs_th": 0.6}
+    bench.write_card(tmp_path / "lna_model.card", params)
+    full, full_noise = model_at(tmp_path, 0, 0)
+    for (gs1, gs0), ratio in {(0, 1): 0.5, (1, 0): 0.25, (1, 1): 0.125}.items():
+        gain, _ = model_at(tmp_path, gs1 * 1.2, gs0 * 1.2)
+        assert gain / full == pytest.approx(ratio, rel=1e-6)
+    _, noise = model_at(tmp_path, 1.2, 1.2)
+    _, step1_noise = model_at(tmp_path, 0, 1.2)
+    assert noise / full_noise == pytest.approx(2.0, rel=1e-3)
+    assert step1_noise == pytest.approx(full_noise, rel=1e-6)
