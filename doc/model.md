@@ -1,6 +1,6 @@
 # Behavioural model
 
-`model/lna_model.va` is a Verilog-A model of `lna_top` for system simulation of the receive chain. It has the pins of `lna_top` (`rfin out en iref vdd vss`), compiles with OpenVAF (`make model` writes `build/model/lna_model.osdi`), and runs in ngspice in place of the transistors at a few hundred times their speed. Its parameters are fitted to the extracted transistors at one corner by `model/bench.py`, which the `model` bench of the sign-off runs at tt, ss_cold and ff_hot.
+`model/lna_model.va` is a Verilog-A model of `lna_top` for system simulation of the receive chain. It has the pins of `lna_top` (`rfin out en iref gs1 gs0 vdd vss`), compiles with OpenVAF (`make model` writes `build/model/lna_model.osdi`), and runs in ngspice in place of the transistors at a few hundred times their speed. Its parameters are fitted to the extracted transistors at one corner by `model/bench.py`, which the `model` bench of the sign-off runs at tt, ss_cold and ff_hot.
 
 ## Using it
 
@@ -8,22 +8,23 @@ Load the compiled model and give it a fitted parameter card. The `model` bench w
 
 ```spice
 .include lna_model.card
-nmodel rfin out en iref vdd 0 lna_fitted
+nmodel rfin out en iref gs1 gs0 vdd 0 lna_fitted
 .control
 pre_osdi lna_model.osdi
 .endc
 ```
 
-The `iref` pin wants the chip's 50 uA reference from a PMOS mirror on vdd, as in `benches/fixture.spice`, and `en` a CMOS level. The supply current of the model flows from `vdd` to `vss`, and the reference current into `iref`, so the power of the IP is counted as in the `power` bench.
+The `iref` pin wants the chip's 50 uA reference from a PMOS mirror on vdd, as in `benches/fixture.spice`, and `en`, `gs1` and `gs0` CMOS levels. The supply current of the model flows from `vdd` to `vss`, and the reference current into `iref`, so the power of the IP is counted as in the `power` bench.
 
 ## What it models
 
 | Part | Equations | Fitted from |
 |---|---|---|
-| Input | a series lead (`rs_in`, `ls_in`), then the primary (`l_in` with `rl_in`), the input capacitance (`c_in` with `rc_in`) and a conductance `g_in` in parallel | Zin of the transistors' `.ac` run, 3.1 to 6 GHz, pad taken off |
-| Gain | a transconductance `gm` through two poles (`fp`, `q`) and a zero (`fz`) into `rout`, scaled by the gain fraction | the gain from the available source voltage to `out` over the model's own input divider, with the 150 fF load taken off through `rout` |
+| Input | a series lead (`rs_in`, `ls_in`), then the primary (`l_in` with `rl_in`), the input capacitance (`c_in` with `rc_in`) and a conductance `g_in` in parallel | Zin of the transistors' `.ac` run in each gain setting, 3.1 to 6 GHz, pad taken off |
+| Gain | a transconductance `gm` through two poles (`fp`, `q`) and a zero (`fz`) into `rout`, scaled by the gain fraction | the gain from the available source voltage to `out` in each gain setting, over the model's own input divider, with the 150 fF load taken off through `rout` |
 | Output | `rout` and the DC level `vout_dc` | output impedance from a probe current at `out`, DC level from an enabled transient |
-| Noise | white, f-squared and low-pass noise voltages in series with the sensed input, and the same three currents into `rfin` | F from the transistors' `.noise` at 290 K, by non-negative least squares over the band |
+| Noise | white, f-squared and low-pass noise voltages in series with the sensed input, and the same three currents into `rfin` | F from the transistors' `.noise` at 290 K in each gain setting, by non-negative least squares over the band |
+| Gain setting | `gs1` and `gs0` through smooth thresholds at `vgs_th`, which pick the input, gain and noise parameters of one setting | the three rows above, once for each setting |
 | Enable | `en` through a smooth threshold, two lags (`tau_wake`, `tau_settle`) and a smooth threshold on the result, which scales the gain and the supply current; `tau_sleep` going down | the 5 GHz envelope of the transistors' wake from a long sleep, fitted on its shape and on the time to come within 1 dB |
 | Supply | `idd_pd` asleep, `idd_on` awake, and a rectangular boost pulse (`iboost` for `t_boost`) after each rising edge | transients of the transistors enabled (80 to 100 ns) and asleep (1.5 to 2 us), and the charge drawn during the wake beyond the gain fraction |
 | Reference | a conductance at `iref`, `gref_on` awake and `gref_pd` asleep | the same transients |
@@ -49,6 +50,34 @@ S11, NF and gain at 3.1, 5 and 6 GHz of both are tabled in `doc/datasheet.md`. T
 The fitted two-pole response follows the transistors' gain within about 0.5 dB over the band once a pure delay of about 65 ps is taken out. With Lc at 5.5 nH and LD2 at 13 nH the response has more phase than two poles and a zero carry, so the fit moves that excess into the delay, and the damping of its poles sits at the bound of the fit. The model leaves the delay out (continuous-time Verilog-A has no delay line that OpenVAF compiles correctly), so its output leads the transistors' by about 65 ps in band. The input network follows Zin within about 3 %.
 
 The model is linear and valid from 3.1 to 6 GHz only. For compression, intermodulation and the response out of band, use the transistors (`doc/records.md`).
+
+## Gain setting
+
+The model reads `gs1` and `gs0` through tanh thresholds at half the supply (`vgs_th`) and turns them into four weights, one for each setting, of which exactly one is 1 at CMOS levels. Every element of the input network, the gain path and the input noise takes the weighted sum of its four fitted values, so a setting changes the model's Zin, gain and NF together. The full setting's parameters keep their plain names (`gm`, `c_in`, `sv`), and those of the steps carry the suffixes `_step1`, `_step2` and `_step3`. A card without the step parameters gives the full setting in all four. The steps are fitted from their own runs and not from the nominal -6, -12 and -18 dB, because the group widths of the cascode are still being trimmed.
+
+| `gs1` `gs0` | Setting | Fitted in the setting | Shared with the full setting |
+|---|---|---|---|
+| 0 0 | full | input network, gain, noise | |
+| 0 1, 1 0, 1 1 | `step1`, `step2`, `step3` | input network (`rs_in` to `g_in`), gain (`gm`, `fp`, `q`, `fz`), noise (`f_low`, `sv` to `si_low`) | `rout`, `vout_dc`, enable, supply and reference |
+
+The follower sets `rout` and `vout_dc`, and the steering keeps M1's current, so the output resistance moves by less than 2 % over the settings (57.3 to 58.8 ohm at tt, on the netlists of the run below) and the supply current not at all. The wake is fitted in the full setting only.
+
+The transistor decks switch the setting with `alterparam` and `reset`, so the `.ac` and `.noise` runs of all four settings sit in one deck each. The bench refuses a run in which the 5 GHz gain does not fall by at least 1 dB from one setting to the next, because a setting that did not take would otherwise be fitted as a step. It prints `gain_error_step_db`, the worst 5 GHz gain error over the four settings. The full setting's error is the transient's, as in `gain_error_db`, and the steps' come from the `.ac` runs of the model and the transistors, each behind its own source and pad. A transient of the transistors costs about 50 s of CPU for each setting, while the `.ac` runs cost about 1 s. The model itself behaves alike in both: `compare.sp` with the transistors taken out, in the lowest setting and on the card of the tt run below, reads 3.016 dB at 5 GHz, and the model's `.ac` 3.017 dB.
+
+Figures of the `model` bench on the sources of commit c1f41fd, from `signoff sim` with `--schematic` and the reference netlists of `lna_cascode` and `lna_bias` with the gain step in place of the leaves not yet drawn. They are from the schematic until the drawn core exists.
+
+| Corner | Setting | Step at 5 GHz, model / transistors (dB) | Gain error at 5 GHz (dB) | Worst NF error (dB) |
+|---|---|---|---|---|
+| tt | full | | 0.22 (transient) | 0.003 |
+| tt | step1 | -5.39 / -5.29 | 0.08 | 0.08 |
+| tt | step2 | -10.84 / -10.73 | 0.08 | 0.25 |
+| tt | step3 | -16.65 / -16.55 | 0.09 | 0.25 |
+| ff_hot | full | | 0.25 (transient) | 0.004 |
+| ff_hot | step1 | -4.77 / -4.67 | 0.09 | 0.18 |
+| ff_hot | step2 | -10.08 / -9.97 | 0.09 | 0.22 |
+| ff_hot | step3 | -15.73 / -15.64 | 0.10 | 0.22 |
+
+`gain_error_step_db` is therefore the full setting's transient error, 0.22 dB at tt and 0.25 dB at ff_hot. In the steps the input fit is looser (at tt up to 6.2 % against 4.2 % in full, where the fit refuses 8 %), and the noise fit follows F - 1 within about 6 %, which gives the 0.2 to 0.25 dB of NF above. The transistors' NF in band is 6.0 to 9.9 dB in step1 and 13.4 to 18.2 dB in step3 at tt, so that error is small against it. There is no ss_cold figure yet. On the reference netlists the transistors' enabled transients take steps of about 40 fs at ss_cold, and the bench does not end in reasonable time. It comes from the three dump devices, which are off in the full setting and have `rfmode=1`. With `rfmode=0` on them the steps are as at tt.
 
 ## Radar frames
 
