@@ -40,6 +40,39 @@ set devices {
     {MPD3   nmos  2      0.13 1   n_logic  22  en_b    {vss vb3}}
     {MPD4   nmos  2      0.13 1   n_logic  23  en_b    {vss vb4}}
     {MPDn   nmos  2      0.13 1   n_logic  24  en_b    {vss vbn}}
+    {MI1N   nmos  0.5    0.13 1   n_logic  25  gs1     {vss s1b}}
+    {MB1N   nmos  0.5    0.13 1   n_logic  26  s1b     {vss s1i}}
+    {MI0N   nmos  0.5    0.13 1   n_logic  27  gs0     {vss s0b}}
+    {MB0N   nmos  0.5    0.13 1   n_logic  28  s0b     {vss s0i}}
+    {MODF   nmos  1      0.13 1   n_logic  29  s0b     {vss od2}}
+    {MODE   nmos  1      0.13 1   n_logic  30  s1b     {od2 od1}}
+    {MODD   nmos  1      0.13 1   n_logic  31  en_i    {od1 od_n}}
+    {MDDE   nmos  1      0.13 1   n_logic  32  s1i     {vss dd4}}
+    {MDDF   nmos  1      0.13 1   n_logic  33  s0i     {vss dd4}}
+    {MDDD   nmos  1      0.13 1   n_logic  34  en_i    {dd4 dd_n}}
+    {MOCD   nmos  1      0.13 1   n_logic  35  s1b     {vss oc1}}
+    {MOCC   nmos  1      0.13 1   n_logic  36  en_i    {oc1 oc_n}}
+    {MDCD   nmos  1      0.13 1   n_logic  37  s1i     {vss dc1}}
+    {MDCC   nmos  1      0.13 1   n_logic  38  en_i    {dc1 dc_n}}
+    {MLOD   nmos  1      0.13 1   n_logic  39  s0i     {vss lo1}}
+    {MLOC   nmos  1      0.13 1   n_logic  40  s1i     {lo1 lo_n}}
+    {MOBD   nmos  1      0.13 1   n_logic  41  lo_n    {vss ob1}}
+    {MOBC   nmos  1      0.13 1   n_logic  42  en_i    {ob1 ob_n}}
+    {MDBF   nmos  1      0.13 1   n_logic  43  s0i     {vss db4}}
+    {MDBE   nmos  1      0.13 1   n_logic  44  s1i     {db4 db3}}
+    {MDBD   nmos  1      0.13 1   n_logic  45  en_i    {db3 db_n}}
+    {ME1N   nmos  0.5    0.13 1   n_logic  46  e1r     {vss e1b}}
+    {MF1N   nmos  0.5    0.13 1   n_logic  47  e1b     {vss e1d}}
+    {MK1B   nmos  2      0.13 1   n_logic  48  e1b     {vss k1a}}
+    {MK1A   nmos  2      0.13 1   n_logic  49  s1i     {k1a dly}}
+    {MK1D   nmos  2      0.13 1   n_logic  50  e1d     {vss k1c}}
+    {MK1C   nmos  2      0.13 1   n_logic  51  s1b     {k1c dly}}
+    {ME0N   nmos  0.5    0.13 1   n_logic  52  e0r     {vss e0b}}
+    {MF0N   nmos  0.5    0.13 1   n_logic  53  e0b     {vss e0d}}
+    {MK0B   nmos  2      0.13 1   n_logic  54  e0b     {vss k0a}}
+    {MK0A   nmos  2      0.13 1   n_logic  55  s0i     {k0a dly}}
+    {MK0D   nmos  2      0.13 1   n_logic  56  e0d     {vss k0c}}
+    {MK0C   nmos  2      0.13 1   n_logic  57  s0b     {k0c dly}}
 
     {MEN1P  pmos  1      0.13 1   p_logic  0   en      {vdd en_b}}
     {MEN2P  pmos  4      0.2  1   p_logic  1   en_b    {vdd en_i}}
@@ -61,6 +94,31 @@ set devices {
     {MD3    pmos  2      0.13 1   p_logic  17  en_b    {p3 vb3}}
     {MD4    pmos  4      0.13 2   p_logic  18  en_b    {p4 vb4}}
     {MDn    pmos  2      0.13 1   p_logic  19  en_b    {pn rn}}
+    {MI1P   pmos  1      0.13 1   p_logic  20  gs1     {vdd s1b}}
+    {MB1P   pmos  1      0.13 1   p_logic  21  s1b     {vdd s1i}}
+    {MI0P   pmos  1      0.13 1   p_logic  22  gs0     {vdd s0b}}
+    {MB0P   pmos  1      0.13 1   p_logic  23  s0b     {vdd s0i}}
+    {MODA   pmos  1      0.13 1   p_logic  24  en_i    {vdd od_n}}
+    {MODB   pmos  1      0.13 1   p_logic  25  s1b     {vdd od_n}}
+    {MODC   pmos  1      0.13 1   p_logic  26  s0b     {vdd od_n}}
+    {MDDA   pmos  1      0.13 1   p_logic  27  en_i    {vdd dd_n}}
+    {MDDB   pmos  2      0.13 1   p_logic  28  s1i     {vdd dd3}}
+    {MDDC   pmos  2      0.13 1   p_logic  29  s0i     {dd3 dd_n}}
+    {MOCA   pmos  1      0.13 1   p_logic  30  en_i    {vdd oc_n}}
+    {MOCB   pmos  1      0.13 1   p_logic  31  s1b     {vdd oc_n}}
+    {MDCA   pmos  1      0.13 1   p_logic  32  en_i    {vdd dc_n}}
+    {MDCB   pmos  1      0.13 1   p_logic  33  s1i     {vdd dc_n}}
+    {MLOA   pmos  1      0.13 1   p_logic  34  s1i     {vdd lo_n}}
+    {MLOB   pmos  1      0.13 1   p_logic  35  s0i     {vdd lo_n}}
+    {MOBA   pmos  1      0.13 1   p_logic  36  en_i    {vdd ob_n}}
+    {MOBB   pmos  1      0.13 1   p_logic  37  lo_n    {vdd ob_n}}
+    {MDBA   pmos  1      0.13 1   p_logic  38  en_i    {vdd db_n}}
+    {MDBB   pmos  1      0.13 1   p_logic  39  s1i     {vdd db_n}}
+    {MDBC   pmos  1      0.13 1   p_logic  40  s0i     {vdd db_n}}
+    {ME1P   pmos  1      0.13 1   p_logic  41  e1r     {vdd e1b}}
+    {MF1P   pmos  1      0.13 1   p_logic  42  e1b     {vdd e1d}}
+    {ME0P   pmos  1      0.13 1   p_logic  43  e0r     {vdd e0b}}
+    {MF0P   pmos  1      0.13 1   p_logic  44  e0b     {vdd e0d}}
 
     {XMP    pmos_iso 2   0.3  -   p_mirror 0   vpb     {[interdigitate vpb {5 vdd vpb} {24 vdd p1} {13 vdd p3}]}}
     {MP2    pmos  16     0.3  8   p_mirror 1   vpb     {vdd p2}}
@@ -119,6 +177,8 @@ set devices {
     {RFn    rppd  1      19.0962 - r_long 7  -       {rn vbn}}
     {RS4    rppd  1      17.2452 - r_long 8  -       {s4 t4}}
     {RS4B   rppd  7      17.2452 - r_long 9  -       {sb4 tb4}}
+    {RE1    rppd  0.5    40      - r_long 10 -       {s1i e1r}}
+    {RE0    rppd  0.5    40      - r_long 11 -       {s0i e0r}}
     {RS1    rppd  4      0.884615 - r_short 0 -      {s1 vss}}
     {RS1B   rppd  28     0.884615 - r_short 1 -      {sb1 vss}}
     {RF1    rppd  1      3.71154 - r_short 2 -       {r1 vb1}}
@@ -127,19 +187,34 @@ set devices {
 
     {CDLY   cmim  25.8   25.8    - mim_right 0 -     {dly vss}}
     {CDn    cmim  36.5   36.5    - mim_right 1 -     {vbn vss}}
+    {CE1    cmim  10     10      - mim_right 2 -     {e1r vss}}
+    {CE0    cmim  10     10      - mim_right 3 -     {e0r vss}}
 }
 
 # RF region: devices placed one by one in the floorplan further down. Columns as above,
-# with the row and slot unused. MOS gates are contacted at both ends of the fingers.
+# with the slot unused. MOS gates in row rf are contacted at both ends of the fingers,
+# those of the gate-line drivers (row driver) below the channel only.
 
 set rf_devices {
     {M1     nmos  60     0.13 20  rf - gate    {in x}}
-    {M2     nmos  42     0.13 16  rf - g2      {y outd}}
+    {M2A    nmos  4.62   0.13 2   rf - g2a     {y outd}}
+    {M2B    nmos  5.14   0.13 2   rf - g2b     {y outd}}
+    {M2C    nmos  10.2   0.13 4   rf - g2c     {y outd}}
+    {M2D    nmos  22.04  0.13 8   rf - g2d     {y outd}}
+    {M2DD   nmos  22.04  0.13 8   rf - g2dd    {y vdd}}
+    {M2CD   nmos  10.2   0.13 4   rf - g2cd    {y vdd}}
+    {M2BD   nmos  5.14   0.13 2   rf - g2bd    {y vdd}}
     {M3     nmos  3.2    0.4  1   rf - g3      {in d3}}
     {M4     nmos  60     0.13 24  rf - g4r     {vdd out}}
     {M5     nmos  30     0.4  12  rf - vbn     {vss out}}
     {RG     rppd  20     0.5  -   rf - -       {gate g1}}
-    {RG2    rppd  4      1    -   rf - -       {g2 vb2}}
+    {RG2A   rppd  0.5    1.2  -   rf - -       {g2a vb2}}
+    {RG2B   rppd  0.5    1.1  -   rf - -       {g2b ob}}
+    {RG2C   rppd  1      1.1  -   rf - -       {g2c oc}}
+    {RG2D   rppd  2      1.1  -   rf - -       {g2d od}}
+    {RG2DD  rppd  2      1.1  -   rf - -       {g2dd dd}}
+    {RG2CD  rppd  1      1.1  -   rf - -       {g2cd dc}}
+    {RG2BD  rppd  0.5    1.1  -   rf - -       {g2bd db}}
     {RG4    rppd  9      1    -   rf - -       {g4r g4}}
     {RB3    rppd  0.5    62   -   rf - -       {g3 vb3}}
     {RB4    rppd  0.5    20.64 -  rf - -       {g4 vb4}}
@@ -152,14 +227,33 @@ set rf_devices {
     {CD2    cmim  31.6   31.6 -   rf - -       {vb2 vss}}
     {CD3B   cmim  25.8   25.8 -   rf - -       {vb3 vss}}
     {CD4B   cmim  25.8   25.8 -   rf - -       {vb4 vss}}
+    {COB    cmim  6      6    -   rf - -       {ob vss}}
+    {COC    cmim  8.5    8.5  -   rf - -       {oc vss}}
+    {COD    cmim  12.5   12.5 -   rf - -       {od vss}}
+    {CDD    cmim  12.5   12.5 -   rf - -       {dd vss}}
+    {CDC    cmim  8.5    8.5  -   rf - -       {dc vss}}
+    {CDB    cmim  6      6    -   rf - -       {db vss}}
+
+    {MOBN   nmos  0.5    0.13 1   driver - ob_n {vss ob}}
+    {MOBP   pmos  1      0.13 1   driver - ob_n {ob vb2}}
+    {MOCN   nmos  0.5    0.13 1   driver - oc_n {vss oc}}
+    {MOCP   pmos  2      0.13 1   driver - oc_n {oc vb2}}
+    {MODN   nmos  0.5    0.13 1   driver - od_n {vss od}}
+    {MODP   pmos  4      0.13 1   driver - od_n {od vb2}}
+    {MDDN   nmos  0.5    0.13 1   driver - dd_n {vss dd}}
+    {MDDP   pmos  4      0.13 1   driver - dd_n {dd vb2}}
+    {MDCN   nmos  0.5    0.13 1   driver - dc_n {vss dc}}
+    {MDCP   pmos  2      0.13 1   driver - dc_n {dc vb2}}
+    {MDBN   nmos  0.5    0.13 1   driver - db_n {vss db}}
+    {MDBP   pmos  1      0.13 1   driver - db_n {db vb2}}
 }
 
 # Pins of the bias region, at the bottom edge. vdd and vss come down TopMetal2 spines,
 # and the RF pins (in, g1, vb1 left, x, y, pk top, out right) are drawn with the RF region.
-set bias_pins {en iref}
+set bias_pins {en iref gs1 gs0}
 
 # Bias lines that leave the bias region at its top edge for the RF region
-set bias_exits {vb1 vb2 vb3 vb4 vbn}
+set bias_exits {vb1 vb2 vb3 vb4 vbn ob_n oc_n od_n db_n dc_n dd_n}
 
 # Layout rules in grid units of 5 nm
 set G 200
@@ -411,7 +505,7 @@ foreach entry [concat $devices $rf_devices] {
         rppd - rsil { set info [dict merge $info [res_geometry $layers]] }
         cmim { set info [dict merge $info [cap_geometry $layers]] }
     }
-    if {$row eq "rf"} { dict set rf_geometry $name $info } else { dict set geometry $name $info }
+    if {$row in {rf driver}} { dict set rf_geometry $name $info } else { dict set geometry $name $info }
 }
 
 close $device_list
@@ -1032,8 +1126,10 @@ proc place_cell {name orient x y} {
 # metal2 strap on each, and metal2-metal3 links at the sides close them into a ring. Every
 # strip carries a metal3 finger to a bus above the device (net up) or below it (the other
 # net). Each bus is stacked to metal5 or TopMetal1, and a tap ring on vss goes round the
-# whole. Anchors: NAME.up, NAME.down (buses), NAME.left, NAME.right (links), NAME.ring.
-proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70}} {
+# whole. A reach holds the links and buses at least that far from the centre, so that
+# blocks with shorter fingers line up with their neighbours. Anchors: NAME.up, NAME.down
+# (buses), NAME.left, NAME.right (links), NAME.ring.
+proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70} {reach 0}} {
     set T [place_cell $name $orient $x $y]
     set info [dict get $::rf_geometry $name]
     lassign [dict get $info strip_y] sy0 sy1
@@ -1055,8 +1151,8 @@ proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70}} {
     xrect $T metal1 [list $lx0 [expr {$by0 - $strap}] $rx1 $by1]
     xrect $T via1 [list [expr {$lx0 + 10}] [expr {$by0 - $strap + 10}] [expr {$rx1 - 10}] [expr {$by0 - 20}]]
     xrect $T metal2 [list $lx0 [expr {$by0 - $strap}] $rx1 [expr {$by0 - 10}]]
-    set gate_top [expr {$ty1 + $strap}]
-    set gate_bottom [expr {$by0 - $strap}]
+    set gate_top [expr {max($ty1 + $strap, $reach)}]
+    set gate_bottom [expr {min($by0 - $strap, -$reach)}]
     foreach {x0 x1 side} [list $lx0 $lx1 left $rx0 $rx1 right] {
         set link [list $x0 $gate_bottom $x1 $gate_top]
         foreach layer {metal2 metal3} { xrect $T $layer $link }
@@ -1093,7 +1189,8 @@ proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70}} {
         xrect $T psubdiffcont [grow $side -14]
         xrect $T metal1 $side
     }
-    foreach corner [list [list $ox0 $oy0] [list $ox1 $oy0] [list $ox0 $oy1] [list $ox1 $oy1]] {
+    foreach corner [list [list [expr {$ox0 + 30}] [expr {$oy0 + 30}]] [list [expr {$ox1 - 30}] [expr {$oy0 + 30}]] \
+            [list [expr {$ox0 + 30}] [expr {$oy1 - 30}]] [list [expr {$ox1 - 30}] [expr {$oy1 - 30}]]] {
         lassign $corner cx cy
         stack [xf $T [list [expr {$cx - 60}] [expr {$cy - 60}] [expr {$cx + 60}] [expr {$cy + 60}]]] 1 5 vss
     }
@@ -1125,6 +1222,113 @@ proc rf_cap {name x y} {
     return $T
 }
 
+# Outer edges of an RF MOS block's tap ring, relative to the origin of its cell
+proc ring_span {name} {
+    set strips [dict get $::rf_geometry $name strips]
+    return [list [expr {[lindex $strips 0 0] - 290}] [expr {[lindex $strips end 1] + 290}]]
+}
+
+# Places RF MOS block NAME of a group in a row, its ring's left edge at x, and returns
+# where the next block starts, sharing the ring. Every block of the group reaches as far
+# as its tallest one.
+proc rf_mos_next {name x up group} {
+    set reach 0
+    foreach member $group {
+        set reach [expr {max($reach, [lindex [dict get $::rf_geometry $member gate_top] 3] + 70)}]
+    }
+    lassign [ring_span $name] left right
+    rf_mos $name 0 [expr {$x - $left}] [ry $::row] $up 6 6 70 $reach
+    return [expr {$x - $left + $right - 60}]
+}
+
+# Gate resistor RES below block NAME, centred at x, its top terminal reached in metal2 from
+# the block's gate link on SIDE, under the bus and across the tap ring
+proc rf_gate {name side res x} {
+    set link [at $name.$side]
+    rf_res $res 0 $x [ry [expr {$::row - 9}]]
+    set a [at $res.a]
+    rect metal2 [x0 $link] [y0 $a] [x1 $link] [y0 $link]
+    rect metal2 [expr {min([x0 $link], [x0 $a])}] [y0 $a] [expr {max([x1 $link], [x1 $a])}] [y1 $a]
+}
+
+# Stack from the bottom terminal of gate resistor RES up to layer TOP, to start its line
+proc gate_stack {res top} {
+    set b [at $res.b]
+    set half [expr {$top == 7 ? 215 : 170}]
+    set xc [expr {([x0 $b] + [x1 $b]) / 2}]
+    set box [list [expr {$xc - $half}] [expr {[y1 $b] - 2 * $half}] [expr {$xc + $half}] [y1 $b]]
+    stack $box 2 $top line
+    return $box
+}
+
+# Gate-line driver: the NMOS and then the PMOS side by side, with their gate pads on one
+# metal1 bar. The p-tap column left of the NMOS and the NMOS source go to the vss plane,
+# the PMOS source by a stack to the vb2 rail on TopMetal2, and the n-tap to the vdd rail
+# on metal1. The output leaves by a stack to TopMetal1 above the PMOS. Anchors NAME.gate
+# (the metal2 below the bar) and NAME.out (the output stack).
+proc rf_driver {name nmos pmos x} {
+    global driver_gate driver_tap vb2_rail
+    set nt [dict get $::rf_geometry $nmos]
+    set pt [dict get $::rf_geometry $pmos]
+    set xn [expr {$x + 260}]
+    set xp [expr {$xn + 290}]
+    set yn [expr {$driver_gate - [lindex [dict get $nt gate_m1] 1]}]
+    set yp [expr {$driver_gate - [lindex [dict get $pt gate_m1] 1]}]
+    foreach device [list $nmos $pmos] cx [list $xn $xp] cy [list $yn $yp] {
+        box [um $cx] [um $cy] [um $cx] [um $cy]
+        getcell [dict get $::rf_geometry $device def] child 0 0
+        identify $device
+    }
+
+    # gate bar, and the via below its middle
+    set xg [expr {($xn + $xp) / 2}]
+    rect metal1 [expr {$xn - 26}] $driver_gate [expr {$xp + 26}] [expr {$driver_gate + 32}]
+    rect metal1 [expr {$xg - 26}] [expr {$driver_gate - 80}] [expr {$xg + 26}] [expr {$driver_gate + 10}]
+    via via1 $xg [expr {$driver_gate - 50}]
+    set gate [list [expr {$xg - 25}] [expr {$driver_gate - 100}] [expr {$xg + 25}] $driver_gate]
+    rect metal2 {*}$gate
+    dict set ::anchors $name.gate $gate
+
+    # strips: NMOS source left, drains in the middle, PMOS source right
+    lassign [dict get $nt strips] n_source n_drain
+    lassign [dict get $pt strips] p_drain p_source
+    lassign [dict get $nt diff] - ndy0 - ndy1
+    lassign [dict get $pt diff] - pdy0 - pdy1
+    rect metal2 [expr {$xn + [lindex $n_drain 1] - 40}] [expr {$yn + $ndy1 - 50}] \
+        [expr {$xp + [lindex $p_drain 0] + 40}] [expr {$yn + $ndy1}]
+
+    # vss: p-tap column and NMOS source by metal1 into a stack to the plane
+    set tap [list [expr {$x + 60}] [expr {$yn + $ndy0}] [expr {$x + 120}] [expr {$yn + $ndy1 + 120}]]
+    rect psubdiff {*}$tap
+    rect psubdiffcont [expr {[x0 $tap] + 14}] [expr {[y0 $tap] + 14}] [expr {[x1 $tap] - 14}] [expr {[y1 $tap] - 14}]
+    rect metal1 [x0 $tap] [y0 $tap] [x1 $tap] [y1 $tap]
+    rect metal1 [x0 $tap] [expr {$yn + $ndy0}] [expr {$xn + [lindex $n_source 0]}] [expr {$yn + $ndy1}]
+    stack [list $x [expr {[y1 $tap] - 120}] [expr {$x + 120}] [y1 $tap]] 1 5 vss
+    rect metal2 [expr {$xn + [lindex $n_source 0]}] [expr {$yn + $ndy0 - 40}] [expr {$xn + [lindex $n_source 1]}] [expr {$yn + $ndy1 + 80}]
+
+    # vb2: via2 on the PMOS source, metal3 to a stack onto the rail
+    set sx [expr {$xp + ([lindex $p_source 0] + [lindex $p_source 1]) / 2}]
+    via via2 $sx [expr {$yp + $pdy0 + 60}] 20
+    set vb2_box [list [expr {$xp + 160}] [lindex $vb2_rail 1] [expr {$xp + 590}] [lindex $vb2_rail 3]]
+    rect metal3 [expr {$sx - 30}] [expr {$yp + $pdy0 + 20}] [x0 $vb2_box] [expr {$yp + $pdy0 + 100}]
+    rect metal3 [x0 $vb2_box] [expr {$yp + $pdy0 + 20}] [expr {[x0 $vb2_box] + 100}] [y1 $vb2_box]
+    stack $vb2_box 3 7 vb2
+
+    # vdd: n-tap over the PMOS on the metal1 rail, in the PMOS's own n-well
+    lassign $driver_tap ty0 ty1
+    rect nsubdiff [expr {$xp - 81}] $ty0 [expr {$xp + 81}] $ty1
+    rect nsubdiffcont [expr {$xp - 67}] [expr {$ty0 + 14}] [expr {$xp + 67}] [expr {$ty1 - 14}]
+    rect nwell [expr {$xp - 143}] [expr {$yp + $pdy0 - 62}] [expr {$xp + 143}] [expr {$ty1 + 62}]
+
+    # output: via2 near the top of the PMOS drain, metal3 up to a stack to TopMetal1
+    set dx [expr {$xp + ([lindex $p_drain 0] + [lindex $p_drain 1]) / 2}]
+    via via2 $dx [expr {$yp + $pdy1 - 60}] 20
+    set out [list [expr {$dx - 164}] [expr {$ty1 + 100}] [expr {$dx + 164}] [expr {$ty1 + 380}]]
+    rect metal3 [expr {$dx - 30}] [expr {$yp + $pdy1 - 100}] [expr {$dx + 30}] [y0 $out]
+    stack $out 3 6 line
+    dict set ::anchors $name.out $out
+}
+
 # RF region
 
 set rf_y0 [expr {$cell_y1 + 600}]
@@ -1140,11 +1344,14 @@ proc y1 {box} { return [lindex $box 3] }
 proc U {ux0 uy0 ux1 uy1} { return [list [g $ux0] [ry $uy0] [g $ux1] [ry $uy1]] }
 
 # Floorplan, in um from the left edge and from the bottom of the RF region. The top band
-# holds the devices in signal order along the top edge, on the centre line `row`. CD1 fills
-# the lower left, next to the vb1 pin, and the bias decoupling of vb3 and vb4 sits at the
-# far ends of RB3 and RB4.
+# holds the devices in signal order along the top edge, on the centre line `row`: M1, then
+# M2's four groups to outd and their three dump devices to vdd, then the follower. Below
+# M2's groups lie their gate resistors, the decoupling of the six gate lines in one row of
+# MIMs and the drivers of the lines under it. CD1 fills the lower left, next to the vb1
+# pin, with CD2 and CD3B to its right, and the bias decoupling of vb4 sits at the far end
+# of RB4.
 
-set row 101
+set row 113
 set top_edge [expr {$row + 18.5}]
 
 rf_mos  M1  0   [g 8.3]   [ry $row] x 6 6 170
@@ -1152,21 +1359,50 @@ rf_res  RG  90  [g -0.3]  [ry [expr {$row + 7.5}]]
 rf_mos  M3  0   [g -1.3]  [ry [expr {$row - 8.7}]] in 6 6
 rf_cap  CD3     [g -1.5]  [ry [expr {$row - 17}]]
 rf_cap  CC3     [g 7.8]   [ry [expr {$row - 20}]]
-rf_mos  M2  0   [g 22]    [ry $row] y
-rf_res  RG2 270 [g 29.3]  [ry $row]
-rf_res  RD2 0   [g 31]    [ry [expr {$row + 9}]]
 rf_cap  CC4     [g 23.5]  [ry [expr {$row - 16.8}]]
-rf_cap  CD2     [g 50]    [ry [expr {$row - 6.9}]]
-rf_res  RG4 90  [g 68.2]  [ry $row]
-rf_mos  M4  0   [g 78]    [ry $row] vdd
-rf_mos  M5  0   [g 93.1]  [ry $row] vss 5
-rf_res  RB4 270 [g 79.2]  [ry [expr {$row - 7.5}]]
-rf_cap  CD4B    [g 104.5] [ry 77]
+rf_res  RD2 0   [g 28.5]  [ry [expr {$row + 1.5}]]
+set x [g 31]
+set groups {M2A M2B M2C M2D M2DD M2CD M2BD}
+foreach name {M2A M2B M2C M2D} { set x [rf_mos_next $name $x y $groups] }
+incr x 120
+foreach name {M2DD M2CD M2BD} { set x [rf_mos_next $name $x y $groups] }
+rf_gate M2A right RG2A [g 35.2]
+rf_gate M2B right RG2B [g 38.8]
+rf_gate M2C right RG2C [g 42.6]
+rf_gate M2D right RG2D [g 52.8]
+rf_gate M2DD right RG2DD [g 56.5]
+rf_gate M2CD right RG2CD [g 60.8]
+rf_gate M2BD right RG2BD [g 65.1]
+rf_cap  COB     [g 37.1]  [ry [expr {$row - 16.6}]]
+rf_cap  COC     [g 46.05] [ry [expr {$row - 17.85}]]
+rf_cap  COD     [g 58.25] [ry [expr {$row - 19.85}]]
+rf_cap  CDD     [g 72.45] [ry [expr {$row - 19.85}]]
+rf_cap  CDC     [g 84.65] [ry [expr {$row - 17.85}]]
+rf_cap  CDB     [g 93.6]  [ry [expr {$row - 16.6}]]
+rf_res  RG4 90  [g 71.2]  [ry $row]
+rf_mos  M4  0   [g 81]    [ry $row] vdd
+rf_mos  M5  0   [g 96.1]  [ry $row] vss 5
+rf_res  RB4 270 [g 82.2]  [ry [expr {$row - 7.5}]]
+rf_cap  CD4B    [g 111.4] [ry 77]
 rf_res  RB3 270 [g 32.2]  [ry 73.5]
 rf_res  RD3 90  [g 14]    [ry 71.3]
-rf_cap  CD3B    [g 77]    [ry 57.5]
+rf_cap  CD2     [g 79.9]  [ry 54.6]
+rf_cap  CD3B    [g 78]    [ry 21.5]
 rf_cap  CD1     [g 30]    [ry 36.5]
 
+# Drivers of the gate lines, each under its MIM, on a band with a select track a line
+# below them, the vb2 rail on TopMetal2 and the vdd rail on metal1 along their n-taps
+set driver_gate [ry [expr {$row - 34.4}]]
+set driver_tap [list [ry [expr {$row - 29.7}]] [ry [expr {$row - 29.4}]]]
+set vb2_rail [list [g 34.1] [ry [expr {$row - 33.6}]] [g 97] [ry [expr {$row - 31.45}]]]
+rf_driver DOB MOBN MOBP [g 36.6]
+rf_driver DOC MOCN MOCP [g 43]
+rf_driver DOD MODN MODP [g 53.5]
+rf_driver DDD MDDN MDDP [g 71]
+rf_driver DDC MDCN MDCP [g 81.5]
+rf_driver DDB MDBN MDBP [g 91]
+rect metal7 {*}$vb2_rail
+rect metal1 [g 35.5] [lindex $driver_tap 0] [g 95.5] [lindex $driver_tap 1]
 # M1: gate loop from the g1 pin through RG to the left link of the gate ring, source on
 # the in strap with M3, drain up to the x pin
 set link [at M1.left]
@@ -1181,7 +1417,7 @@ rect metal6 {*}$in_strap
 set x_strap [list [x0 [at M1.up]] [y0 [at M1.up]] [x1 [at M1.up]] [ry $top_edge]]
 rect metal6 {*}$x_strap
 
-# M3: gate from CC3's bottom plate, drain on CD3 and RD3
+# M3: gate from CC3's bottom plate, drain on CD3 and, by a metal4 lane, on RD3
 set link [at M3.right]
 rect metal3 [x0 $link] [ry [expr {$row - 9.2}]] [g 4.3] [ry [expr {$row - 7.2}]]
 stack [U 1.3 [expr {$row - 9.2}] 4.3 [expr {$row - 7.2}]] 3 4
@@ -1191,46 +1427,80 @@ plate_tab [U 1.3 [expr {$row - 14.6}] 4.3 [expr {$row - 12.6}]]
 set d3_strap [list [x0 [at M3.down]] [y0 [at CD3.top]] [x1 [at M3.down]] [y1 [at M3.down]]]
 rect metal6 {*}$d3_strap
 set rd3_box [list [g -3.6] [y0 [at RD3.b]] [x1 [at RD3.b]] [ry 73.1]]
-stack $rd3_box 2 6 d3
-rect metal6 [g -3.6] [y0 [at RD3.b]] [x1 [at CD3.top]] [y1 [at CD3.top]]
+stack $rd3_box 2 4 d3
+set box [list [g -3.7] [expr {[y0 [at CD3.plate]] - 380}] [g -2] [expr {[y0 [at CD3.plate]] - 80}]]
+rect metal4 [x0 $box] [y0 $rd3_box] [g -2.6] [y1 $box]
+stack $box 4 6 d3
+rect metal6 [x0 $box] [y0 $box] [x1 $box] [y1 [at CD3.top]]
 
-# RB3 from M3's gate, by a tab on CC3's bottom plate, to CD3B
+# RB3 from M3's gate, by a tab on CC3's bottom plate, to CD3B by a metal4 lane under CD2
 stack [list [expr {[x0 [at RB3.a]] - 40}] [expr {[y0 [at RB3.a]] - 20}] [x1 [at RB3.a]] [expr {[y1 [at RB3.a]] + 20}]] 2 3
 rect metal3 [x0 [at RB3.a]] [y0 [at RB3.a]] [g 2.3] [ry 74.9]
-stack [U 1.3 73.9 2.3 74.9] 3 5 g3
-plate_tab [list [g 1.3] [ry 73.9] [g 2.3] [expr {[y0 [at CC3.plate]] + 40}]]
+set box [list [g 1.3] [expr {[y0 [at CC3.plate]] - 320}] [g 2.3] [expr {[y0 [at CC3.plate]] - 120}]]
+rect metal3 [g 1.55] [ry 73.9] [g 2.05] [y1 $box]
+stack $box 3 5 g3
+plate_tab [list [x0 $box] [y0 $box] [x1 $box] [expr {[y0 [at CC3.plate]] + 40}]]
 set vb3_box [list [x0 [at RB3.b]] [ry 71.9] [expr {[x0 [at RB3.b]] + 400}] [ry 73.9]]
-stack $vb3_box 2 6 vb3
-rect metal6 [x0 $vb3_box] [expr {[y1 [at CD3B.top]] - 100}] [expr {max([x1 $vb3_box], [x0 [at CD3B.top]] + 340)}] [y0 $vb3_box]
+stack $vb3_box 2 4 vb3
+set box [list [expr {[x0 $vb3_box] + 120}] [expr {[y1 [at CD3B.plate]] + 60}] [expr {[x0 $vb3_box] + 460}] [expr {[y0 [at CD2.plate]] - 240}]]
+rect metal4 [x0 $box] [y0 $box] [expr {[x0 $box] + 200}] [y1 $vb3_box]
+stack $box 4 6 vb3
+rect metal6 [x0 $box] [expr {[y1 [at CD3B.top]] - 280}] [expr {[x0 [at CD3B.top]] + 280}] [y1 $box]
 
-# M2: gate through RG2 to vb2 and CD2, source up to the y pin, drain down onto CC4, CC3
-# and RD2
-set link [at M2.right]
-stack [list [x0 [at RG2.a]] [y0 $link] [x1 [at RG2.a]] [y1 $link]] 2 3
-rect metal2 [x0 $link] [y0 $link] [x1 [at RG2.a]] [y1 $link]
-rect metal3 [x0 $link] [y0 $link] [x1 [at RG2.a]] [y1 $link]
-set vb2_box [list [x0 [at RG2.b]] [ry [expr {$row - 1.8}]] [g 31.6] [ry [expr {$row + 1.8}]]]
-stack $vb2_box 2 6 vb2
-rect metal6 [x1 $vb2_box] [y0 $vb2_box] [x0 [at CD2.top]] [y1 $vb2_box]
-set y_strap [list [x0 [at M2.up]] [y0 [at M2.up]] [x1 [at M2.up]] [ry $top_edge]]
+# M2's groups: sources up to the y plate and pin, drains down to the outd bar, which
+# lands on CC4 and carries RD2, or to the vdd bar of the dump devices
+set y_strap [list [x0 [at M2A.up]] [y0 [at M2A.up]] [x1 [at M2BD.up]] [ry $top_edge]]
 rect metal6 {*}$y_strap
-set outd_strap [list [x0 [at M2.down]] [expr {[y1 [at CC4.top]] - 100}] [g 28] [y1 [at M2.down]]]
+set outd_bar [list [x0 [at M2A.down]] [y0 [at M2A.down]] [x1 [at M2D.down]] [y1 [at M2D.down]]]
+rect metal6 {*}$outd_bar
+set outd_strap [list [g 22] [expr {[y1 [at CC4.top]] - 100}] [expr {[x0 [at M2A.down]] + 40}] [y1 [at M2A.down]]]
 rect metal6 {*}$outd_strap
 rect metal6 [x1 [at CC3.top]] [ry [expr {$row - 25}]] [x0 [at CC4.top]] [ry [expr {$row - 20}]]
-set rd2_low [list [g 29.5] [ry [expr {$row + 3.6}]] [g 32.5] [y1 [at RD2.b]]]
-stack $rd2_low 2 7 outd
-set rd2_landing [list [g 28] [expr {[y1 [at CC4.top]] - 100}] [g 32.5] [ry [expr {$row - 4}]]]
-stack $rd2_landing 6 7 outd
-rect metal7 [g 29.5] [y0 $rd2_landing] [g 32.5] [y1 $rd2_low]
-set pk_strap [list [g 29.5] [y0 [at RD2.a]] [g 32.5] [ry $top_edge]]
+stack [list [x0 [at RD2.b]] [y0 $outd_bar] [x1 [at RD2.b]] [y1 [at RD2.b]]] 2 6 outd
+set pk_strap [list [x0 [at RD2.a]] [y0 [at RD2.a]] [x1 [at RD2.a]] [ry $top_edge]]
 stack $pk_strap 2 6 pk
+set vdd_bar [list [x0 [at M2DD.down]] [y0 [at M2DD.down]] [g 70] [y1 [at M2DD.down]]]
+rect metal6 {*}$vdd_bar
+set vdd_riser [list [g 67.8] [expr {[y0 $vdd_bar] - 300}] [g 70] [ry [expr {$row + 6.7}]]]
+rect metal6 {*}$vdd_riser
+stack [list [x0 $vdd_riser] [y0 $vdd_riser] [x1 $vdd_riser] [y0 $vdd_bar]] 4 6 vdd
 
-# Follower: g4 from CC4's top corner under CD2 to RG4 and RB4, M4 drain on vdd, the
-# sources of M4 and M5 on the out strap to the right edge
-plate_tab [list [g 31] [expr {[y1 [at CC4.plate]] - 40}] [g 33] [ry [expr {$row - 5.4}]]]
-stack [U 31 [expr {$row - 6.9}] 33 [expr {$row - 5.4}]] 3 5 g4
-rect metal3 {*}[U 31 [expr {$row - 6.9}] [expr {[x1 [at RG4.b]] / 200.0}] [expr {$row - 5.4}]]
-stack [list [x0 [at RG4.b]] [ry [expr {$row - 6.9}]] [x1 [at RG4.b]] [y1 [at RG4.b]]] 2 3
+# Gate lines. Each resistor's line starts at a stack under it: B, C and D drop on
+# TopMetal1 onto their MIMs below, the dump devices' lines cross over the MIM row on
+# TopMetal2, nested so that none crosses another, and A takes vb2 from the rail on
+# TopMetal2. The drivers reach the bottom of their MIMs on TopMetal1.
+foreach res {RG2B RG2C RG2D} cap {COB COC COD} {
+    set box [gate_stack $res 6]
+    rect metal6 [x0 $box] [expr {[y1 [at $cap.top]] - 200}] [x1 $box] [y1 $box]
+}
+set box [gate_stack RG2A 7]
+rect metal7 [x0 $box] [lindex $vb2_rail 1] [x1 $box] [y1 $box]
+foreach res {RG2DD RG2CD RG2BD} cap {CDD CDC CDB} depth {24.5 20.4 16.3} {
+    set box [gate_stack $res 7]
+    set land [list [expr {[x0 [at $cap.top]] + 140}] [ry [expr {$row - $depth}]] [expr {[x0 [at $cap.top]] + 570}] [ry [expr {$row - $depth + 2.1}]]]
+    rect metal7 [x0 $box] [y0 $land] [x1 $box] [y1 $box]
+    rect metal7 [x0 $box] [y0 $land] [x1 $land] [y1 $land]
+    stack $land 6 7 line
+}
+foreach driver {DOB DOC DOD DDD DDC DDB} cap {COB COC COD CDD CDC CDB} {
+    set out [at $driver.out]
+    rect metal6 [x0 $out] [y0 $out] [x1 $out] [expr {[y0 [at $cap.top]] + 200}]
+}
+
+# vb2 onto its rail from CD2's top plate, and vdd onto the drivers' n-tap rail from the
+# dump devices' bar
+set box [list [g 64.2] [lindex $vb2_rail 1] [g 66.4] [lindex $vb2_rail 3]]
+rect metal6 [x0 $box] [expr {[y1 [at CD2.top]] - 200}] [x1 $box] [y1 $box]
+stack $box 6 7 vb2
+rect metal4 [x0 $vdd_riser] [expr {[lindex $driver_tap 0] - 40}] [expr {[x0 $vdd_riser] + 100}] [y0 $vdd_riser]
+stack [list [x0 $vdd_riser] [expr {[lindex $driver_tap 0] - 40}] [expr {[x0 $vdd_riser] + 160}] [expr {[lindex $driver_tap 1] + 40}]] 1 4
+
+# Follower: g4 from CC4's top corner under M2's groups to RG4 and RB4, M4 drain on vdd,
+# the sources of M4 and M5 on the out strap to the right edge
+plate_tab [list [g 27] [expr {[y1 [at CC4.plate]] - 40}] [g 29] [ry [expr {$row - 5.8}]]]
+stack [U 27 [expr {$row - 7.3}] 29 [expr {$row - 5.8}]] 3 5 g4
+rect metal3 {*}[U 27 [expr {$row - 7.3}] [expr {[x1 [at RG4.b]] / 200.0}] [expr {$row - 5.8}]]
+stack [list [x0 [at RG4.b]] [ry [expr {$row - 7.3}]] [x1 [at RG4.b]] [y1 [at RG4.b]]] 2 3
 set link [at M4.left]
 stack [list [x0 [at RG4.a]] [y0 $link] [x1 [at RG4.a]] [y1 $link]] 2 3
 rect metal2 [x0 [at RG4.a]] [y0 $link] [x1 $link] [y1 $link]
@@ -1240,39 +1510,28 @@ rect metal3 [x1 [at RG4.b]] [y0 [at RB4.a]] [x1 [at RB4.a]] [y1 [at RB4.a]]
 rect metal3 [x0 [at RG4.b]] [y0 [at RB4.a]] [x1 [at RG4.b]] [ry [expr {$row - 5.9}]]
 set vb4_box [list [x0 [at RB4.b]] [expr {[y1 [at RB4.b]] - 400}] [expr {[x0 [at RB4.b]] + 400}] [y1 [at RB4.b]]]
 stack $vb4_box 2 6 vb4
-rect metal6 [x0 $vb4_box] [expr {[y1 [at CD4B.top]] - 100}] [expr {max([x1 $vb4_box], [x0 [at CD4B.top]] + 340)}] [y0 $vb4_box]
+set box [list [x0 [at CD4B.top]] [expr {[y1 [at CD4B.top]] - 100}] [expr {[x0 [at CD4B.top]] + 340}] [y1 $vb4_box]]
+rect metal6 {*}$box
+rect metal6 [x0 $vb4_box] [y0 $vb4_box] [x1 $box] [y1 $vb4_box]
 set out_strap [list [x0 [at M4.down]] [y0 [at M4.down]] [g $rf_x1_um] [y1 [at M4.down]]]
 rect metal6 {*}$out_strap
-set vdd_top [list [x0 [at M4.up]] [y0 [at M4.up]] [g 112] [ry [expr {$row + 5.5}]]]
+set vdd_top [list [x0 $vdd_riser] [y0 [at M4.up]] [g 112] [ry [expr {$row + 5.5}]]]
 rect metal6 [x0 [at M4.up]] [y0 [at M4.up]] [x1 [at M4.up]] [y1 $vdd_top]
 stack [list [x0 [at M4.up]] [y0 [at M4.up]] [x1 [at M4.up]] [y1 $vdd_top]] 6 7
-rect metal7 {*}$vdd_top
+set box [list [x0 $vdd_riser] [ry [expr {$row + 4.6}]] [x1 $vdd_riser] [y1 $vdd_riser]]
+stack $box 6 7
+rect metal7 [x0 $box] [y0 $box] [x1 [at M4.up]] [y1 $box]
+rect metal7 [x0 [at M4.up]] [y0 $vdd_top] [x1 $vdd_top] [y1 $vdd_top]
 
-# Bias lines from the top of the bias region: metal4 up, metal3 across, each onto the top
-# plate of its decoupling MIM, and vbn onto M5's gate
+# Bias lines from the top of the bias region: metal4 up, metal3 across where they must,
+# each onto the top plate of its decoupling MIM, vbn onto M5's gate and the six selects
+# onto their drivers
 
 proc exit_x {net} { return [lindex [lsearch -inline -index 0 $::columns $net] 1] }
 proc riser {net y_top} {
     lassign [lsearch -inline -index 0 $::columns $net] - x - - width
     rect metal4 [expr {$x - $width / 2}] $::cell_y1 [expr {$x + $width / 2}] $y_top
 }
-
-riser vb3 [ry 43.4]
-set box [list [expr {[exit_x vb3] - 300}] [ry 41.4] [expr {[exit_x vb3] + 100}] [ry 43.4]]
-stack $box 4 6 vb3
-rect metal6 [x0 $box] [y0 $box] [x1 $box] [expr {[y0 [at CD3B.top]] + 100}]
-
-riser vb4 [ry 62.9]
-set box [list [expr {[exit_x vb4] - 50}] [ry 60.9] [expr {[exit_x vb4] + 350}] [ry 62.9]]
-stack $box 4 6 vb4
-rect metal6 [x0 $box] [y0 $box] [expr {max([x1 $box], [x0 [at CD4B.top]] + 340)}] [expr {[y0 [at CD4B.top]] + 100}]
-
-riser vb2 [ry 78]
-rect metal4 [g 67] [ry 76.5] [expr {[exit_x vb2] + 150}] [ry 78]
-set box [U 66.9 76.5 68.9 78.5]
-stack $box 4 6 vb2
-rect metal6 [g 64] [ry 76.5] [x1 $box] [y1 $box]
-rect metal6 [g 64] [ry 76.5] [g 66] [expr {[y0 [at CD2.top]] + 100}]
 
 riser vb1 [ry 1.9]
 stack [list [expr {[exit_x vb1] - 150}] [ry 0.4] [expr {[exit_x vb1] + 150}] [ry 1.9]] 3 4
@@ -1283,13 +1542,37 @@ set box [U 63.4 4.5 65.4 6.5]
 stack $box 4 6 vb1
 rect metal6 [expr {[x1 [at CD1.top]] - 200}] [y0 $box] [x1 $box] [y1 $box]
 
-riser vbn [ry 3.3]
-stack [list [expr {[exit_x vbn] - 30}] [ry 2.3] [expr {[exit_x vbn] + 70}] [ry 3.3]] 3 4
-rect metal3 [expr {[exit_x vbn] - 30}] [ry 2.3] [g 100.9] [ry 3.3]
-stack [U 100.1 2.3 100.9 3.3] 3 4
-rect metal4 {*}[U 100.1 2.3 100.9 [expr {$row + 1}]]
-stack [U 100.1 [expr {$row - 1}] 100.9 [expr {$row + 1}]] 3 4
-rect metal3 [x0 [at M5.right]] [ry [expr {$row - 1}]] [g 100.9] [ry [expr {$row + 1}]]
+riser vb2 [ry 46]
+set box [list [expr {[exit_x vb2] - 240}] [ry 44] [expr {[exit_x vb2] + 150}] [ry 46]]
+stack $box 4 6 vb2
+rect metal6 [expr {[x1 [at CD2.top]] - 400}] [y0 $box] [x1 $box] [y1 $box]
+
+riser vb3 [ry 5.5]
+stack [list [expr {[exit_x vb3] - 30}] [ry 4.3] [expr {[exit_x vb3] + 30}] [ry 5.5]] 3 4
+set box [U 91.8 3.9 93.6 5.6]
+rect metal3 [x0 $box] [ry 4.3] [expr {[exit_x vb3] + 30}] [ry 5.5]
+stack $box 3 6 vb3
+rect metal6 [expr {[x1 [at CD3B.top]] - 400}] [y0 $box] [x1 $box] [expr {[y0 [at CD3B.top]] + 400}]
+
+riser vb4 [ry 62]
+set box [list [expr {[exit_x vb4] - 380}] [ry 60] [expr {[exit_x vb4] + 30}] [ry 62]]
+stack $box 4 6 vb4
+rect metal6 [x0 $box] [y0 $box] [x1 $box] [expr {[y0 [at CD4B.top]] + 100}]
+
+riser vbn [expr {[ry $row] + 200}]
+stack [list [expr {[exit_x vbn] - 30}] [ry [expr {$row - 1}]] [expr {[exit_x vbn] + 30}] [ry [expr {$row + 1}]]] 3 4
+rect metal3 [x0 [at M5.right]] [ry [expr {$row - 1}]] [expr {[exit_x vbn] + 30}] [ry [expr {$row + 1}]]
+
+foreach net {ob_n oc_n od_n dd_n dc_n db_n} driver {DOB DOC DOD DDD DDC DDB} track {0 1 2 3 4 5} {
+    set gate [at $driver.gate]
+    set xg [expr {([x0 $gate] + [x1 $gate]) / 2}]
+    set ty [expr {$driver_gate - 180 - $track * $track_pitch}]
+    riser $net [expr {$ty + 30}]
+    via via3 [exit_x $net] $ty
+    rect metal3 [expr {min($xg, [exit_x $net]) - 30}] [expr {$ty - 30}] [expr {max($xg, [exit_x $net]) + 30}] [expr {$ty + 30}]
+    via via2 $xg $ty
+    rect metal2 [expr {$xg - 25}] [expr {$ty - 30}] [expr {$xg + 25}] [y1 $gate]
+}
 
 # vdd: RD3 and M4 by TopMetal2 straps onto the
 # TopMetal2 spine that runs down to the vdd pin over the bias region's vdd column
@@ -1315,7 +1598,7 @@ lassign [lindex $columns_vss end] - cx cy0 cy1 cw
 rect metal6 [expr {$cx - $cw / 2}] $cy1 [expr {$cx + $cw / 2}] [ry 1.9]
 stack [list [expr {$cx - $cw / 2}] [ry 0.1] [expr {$cx + $cw / 2}] [ry 1.9]] 5 6 vss
 
-foreach strap [list $in_strap $outd_strap $g1_strap $d3_strap] {
+foreach strap [list $in_strap $outd_strap $outd_bar $g1_strap $d3_strap] {
     lappend plane_holes [grow $strap 120]
 }
 foreach strap [list $x_strap $y_strap $out_strap $pk_strap] {
