@@ -1127,9 +1127,11 @@ proc place_cell {name orient x y} {
 # strip carries a metal3 finger to a bus above the device (net up) or below it (the other
 # net). Each bus is stacked to metal5 or TopMetal1, and a tap ring on vss goes round the
 # whole. A reach holds the links and buses at least that far from the centre, so that
-# blocks with shorter fingers line up with their neighbours. Anchors: NAME.up, NAME.down
-# (buses), NAME.left, NAME.right (links), NAME.ring.
-proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70} {reach 0}} {
+# blocks with shorter fingers line up with their neighbours. A block in a row can keep a
+# single link and tie its ring to the plane on its outer sides only, and its fingers can
+# cover only the half of each strip toward their bus. Anchors: NAME.up, NAME.down (buses),
+# NAME.left, NAME.right (links), NAME.ring.
+proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70} {reach 0} {links {left right}} {ties {left right}} {half 0}} {
     set T [place_cell $name $orient $x $y]
     set info [dict get $::rf_geometry $name]
     lassign [dict get $info strip_y] sy0 sy1
@@ -1154,6 +1156,7 @@ proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70} {reach 0}} {
     set gate_top [expr {max($ty1 + $strap, $reach)}]
     set gate_bottom [expr {min($by0 - $strap, -$reach)}]
     foreach {x0 x1 side} [list $lx0 $lx1 left $rx0 $rx1 right] {
+        if {$side ni $links} continue
         set link [list $x0 $gate_bottom $x1 $gate_top]
         foreach layer {metal2 metal3} { xrect $T $layer $link }
         xrect $T via2 [list [expr {$x0 + 20}] [expr {$gate_bottom + 50}] [expr {$x1 - 20}] [expr {$gate_top - 50}]]
@@ -1163,13 +1166,17 @@ proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70} {reach 0}} {
     # fingers and buses
     set up_bus [list $lx0 [expr {$gate_top + 50}] $rx1 [expr {$gate_top + 50 + $bus}]]
     set down_bus [list $lx0 [expr {$gate_bottom - 50 - $bus}] $rx1 [expr {$gate_bottom - 50}]]
+    set mid [expr {($sy0 + $sy1) / 2}]
     foreach strip $strips net [dict get $info nets] {
         lassign $strip x0 x1
-        xrect $T via2 [list $x0 [expr {$sy0 + 50}] $x1 [expr {$sy1 - 50}]]
         if {$net eq $up} {
-            xrect $T metal3 [list $x0 $sy0 $x1 [expr {[lindex $up_bus 1] + 10}]]
+            set from [expr {$half ? $mid : $sy0}]
+            xrect $T via2 [list $x0 [expr {$from + 50}] $x1 [expr {$sy1 - 50}]]
+            xrect $T metal3 [list $x0 $from $x1 [expr {[lindex $up_bus 1] + 10}]]
         } else {
-            xrect $T metal3 [list $x0 [expr {[lindex $down_bus 3] - 10}] $x1 $sy1]
+            set to [expr {$half ? $mid : $sy1}]
+            xrect $T via2 [list $x0 [expr {$sy0 + 50}] $x1 [expr {$to - 50}]]
+            xrect $T metal3 [list $x0 [expr {[lindex $down_bus 3] - 10}] $x1 $to]
             set down $net
         }
     }
@@ -1178,7 +1185,7 @@ proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70} {reach 0}} {
     dict set ::anchors $name.up [xf $T $up_bus]
     dict set ::anchors $name.down [xf $T $down_bus]
 
-    # tap ring with a stack to the vss plane at each corner
+    # tap ring with a stack to the vss plane at each corner of a tied side
     set inner [grow [list $lx0 [lindex $down_bus 1] $rx1 [lindex $up_bus 3]] 100]
     set outer [grow $inner 60]
     lassign $inner ix0 iy0 ix1 iy1
@@ -1189,10 +1196,11 @@ proc rf_mos {name orient x y up {up_top 6} {down_top 6} {strap 70} {reach 0}} {
         xrect $T psubdiffcont [grow $side -14]
         xrect $T metal1 $side
     }
-    foreach corner [list [list [expr {$ox0 + 30}] [expr {$oy0 + 30}]] [list [expr {$ox1 - 30}] [expr {$oy0 + 30}]] \
-            [list [expr {$ox0 + 30}] [expr {$oy1 - 30}]] [list [expr {$ox1 - 30}] [expr {$oy1 - 30}]]] {
-        lassign $corner cx cy
-        stack [xf $T [list [expr {$cx - 60}] [expr {$cy - 60}] [expr {$cx + 60}] [expr {$cy + 60}]]] 1 5 vss
+    foreach {cx side} [list [expr {$ox0 + 30}] left [expr {$ox1 - 30}] right] {
+        if {$side ni $ties} continue
+        foreach cy [list [expr {$oy0 + 30}] [expr {$oy1 - 30}]] {
+            stack [xf $T [list [expr {$cx - 60}] [expr {$cy - 60}] [expr {$cx + 60}] [expr {$cy + 60}]]] 1 5 vss
+        }
     }
     dict set ::anchors $name.ring [xf $T $outer]
     return $T
@@ -1230,14 +1238,14 @@ proc ring_span {name} {
 
 # Places RF MOS block NAME of a group in a row, its ring's left edge at x, and returns
 # where the next block starts, sharing the ring. Every block of the group reaches as far
-# as its tallest one.
-proc rf_mos_next {name x up group} {
+# as its tallest one, keeps its right link only and ties the sides in TIES to the plane.
+proc rf_mos_next {name x up group ties {half 0}} {
     set reach 0
     foreach member $group {
         set reach [expr {max($reach, [lindex [dict get $::rf_geometry $member gate_top] 3] + 70)}]
     }
     lassign [ring_span $name] left right
-    rf_mos $name 0 [expr {$x - $left}] [ry $::row] $up 6 6 70 $reach
+    rf_mos $name 0 [expr {$x - $left}] [ry $::row] $up 6 6 70 $reach right $ties $half
     return [expr {$x - $left + $right - 60}]
 }
 
@@ -1363,9 +1371,9 @@ rf_cap  CC4     [g 23.5]  [ry [expr {$row - 16.8}]]
 rf_res  RD2 0   [g 28.5]  [ry [expr {$row + 1.5}]]
 set x [g 31]
 set groups {M2A M2B M2C M2D M2DD M2CD M2BD}
-foreach name {M2A M2B M2C M2D} { set x [rf_mos_next $name $x y $groups] }
+foreach name {M2A M2B M2C M2D} ties {left {} {} right} { set x [rf_mos_next $name $x y $groups $ties] }
 incr x 120
-foreach name {M2DD M2CD M2BD} { set x [rf_mos_next $name $x y $groups] }
+foreach name {M2DD M2CD M2BD} ties {left {} right} { set x [rf_mos_next $name $x y $groups $ties 1] }
 rf_gate M2A right RG2A [g 35.2]
 rf_gate M2B right RG2B [g 38.8]
 rf_gate M2C right RG2C [g 42.6]
@@ -1449,7 +1457,10 @@ rect metal6 [x0 $box] [expr {[y1 [at CD3B.top]] - 280}] [expr {[x0 [at CD3B.top]
 
 # M2's groups: sources up to the y plate and pin, drains down to the outd bar, which
 # lands on CC4 and carries RD2, or to the vdd bar of the dump devices
-set y_strap [list [x0 [at M2A.up]] [y0 [at M2A.up]] [x1 [at M2BD.up]] [ry $top_edge]]
+set y_bar [list [x0 [at M2A.up]] [y0 [at M2A.up]] [x1 [at M2BD.up]] [expr {[y1 [at M2A.up]] + 200}]]
+rect metal6 {*}$y_bar
+set centre [expr {([x0 $y_bar] + [x1 $y_bar]) / 2}]
+set y_strap [list [expr {$centre - 1000}] [y0 $y_bar] [expr {$centre + 1000}] [ry $top_edge]]
 rect metal6 {*}$y_strap
 set outd_bar [list [x0 [at M2A.down]] [y0 [at M2A.down]] [x1 [at M2D.down]] [y1 [at M2D.down]]]
 rect metal6 {*}$outd_bar
@@ -1601,7 +1612,7 @@ stack [list [expr {$cx - $cw / 2}] [ry 0.1] [expr {$cx + $cw / 2}] [ry 1.9]] 5 6
 foreach strap [list $in_strap $outd_strap $outd_bar $g1_strap $d3_strap] {
     lappend plane_holes [grow $strap 120]
 }
-foreach strap [list $x_strap $y_strap $out_strap $pk_strap] {
+foreach strap [list $x_strap $y_bar $y_strap $out_strap $pk_strap] {
     lappend plane_holes [grow $strap 400]
 }
 set rf_box [list $cell_x0 $rf_y0 $cell_x1 [ry $top_edge]]
