@@ -1,36 +1,40 @@
 # Layout of lna_core
 
-The core is drawn by one Magic script, `layout/lna_core.tcl`, from the kit's own device generators. It holds every device of the five leaf netlists in `build/xschem/`. The coils and the transformer stay outside, and each of their ends has a pin on the edge that faces it. The cell is 171.6 x 449.1 um, in two regions: the RF region along the top, 119.5 um tall, and the bias region below it.
+The core is drawn by one Magic script, `layout/lna_core.tcl`, from the kit's own device generators. It holds every device of the five leaf netlists in `build/xschem/`. The coils and the transformer stay outside, and each of their ends has a pin on the edge that faces it. The cell is 179.6 x 501.5 um, in two regions: the RF region along the top, 131.5 um tall, and the bias region below it.
 
 ![lna_core](lna_core_layout.png)
 
 | Edge | Pins | On layer |
 |---|---|---|
 | left | `in`, `g1`, `vb1` | TopMetal1 |
-| top | `x`, `y`, `pk` | TopMetal1 |
+| top | `x`, `pk`, `y` | TopMetal1 |
 | right | `out` | TopMetal1 |
-| bottom | `en`, `iref` | metal4 |
+| bottom | `en`, `iref`, `gs1`, `gs0` | metal4 |
 | bottom | `vdd`, `vss` | TopMetal2 |
 
 ## RF region
 
-The RF devices are placed one by one, in the order the signal flows, and the floorplan in the script reads that way: a line for each device with its place, then its straps. Along the top edge lie RG, M1, M2 with RG2 and RD2, CD2, RG4, M4 and M5. Under M1 and M2 lie M3 with CD3, and the coupling capacitors CC3 and CC4. RB3 and RD3 run across below them, and CD1 fills the lower left next to the `vb1` pin. CD3B and CD4B sit at the far ends of RB3 and RB4, so every bias node that closes a gate loop has its decoupling at the RF end of its line.
+The RF devices are placed one by one, in the order the signal flows, and the floorplan in the script reads that way: a line for each device with its place, then its straps. Along the top edge lie RG, M1, RD2, the groups of M2, RG4, M4 and M5. Under M1 lie M3 with CD3 and the coupling capacitors CC3 and CC4, and under M2's groups their gate resistors, the MIMs of the six gate lines and the drivers of the lines. RB3 and RD3 run across below them, and CD1 fills the lower left next to the `vb1` pin, with CD2 and CD3B to its right. CD2 lies just under the drivers that take vb2 from it, CD3B is reached from the far end of RB3 by a metal4 lane under CD2, and CD4B sits at the far end of RB4, so every bias node that closes a gate loop has its decoupling at the RF end of its line.
 
 Each MOS is drawn as a block by `rf_mos`:
 
-- The gate pads at both ends of the fingers are joined by metal1 bars, each strapped by metal2 through a row of via1. Metal2-metal3 links at the two sides close the bars into a ring. M1's straps are 0.8 um wide, the others 0.3 um.
+- The gate pads at both ends of the fingers are joined by metal1 bars, each strapped by metal2 through a row of via1. Metal2-metal3 links at the two sides close the bars into a ring, or a single link on one side for the small blocks of M2's groups. M1's straps are 0.8 um wide, the others 0.3 um.
 - Every source and drain strip carries a metal3 finger through a column of via2. The fingers of one net run up past the gate bar to a bus above the device, those of the other down to a bus below it. Each bus is 2 um tall and stacked through via3, via4 and TopVia1 to a TopMetal1 strap.
-- A tap ring on vss goes round the block, with a stack to metal5 at each corner.
+- A tap ring on vss goes round the block, with a stack to metal5 at each corner. Blocks in a row share the ring between them, and only the row's outer corners have stacks.
 
-The gate loop of M1 runs from the `g1` pin on TopMetal1 onto RG's far pad, through RG (20 um by 0.5 um, 10 ohm) and in metal2 and metal3 onto the left link of M1's gate ring. RG stands on end beside M1, and its near pad is strapped up to metal4 along its whole width. `in` is a TopMetal1 strap from the pin across M1's source bus and M3's source bus. M1's drain bus rises straight to the `x` pin and M2's source bus to the `y` pin. M2's drain bus is joined on TopMetal1 to the top plate of CC4, which is bridged to CC3, and RD2 above RG2 reaches that strap by a short TopMetal2 drop. The sources of M4 and M5 share the `out` strap to the right edge. The bottom plates of CC3 and CC4 (`g3`, `g4`) leave the MIMs by metal5 tabs, with via4 kept 0.81 um from the MIM (MIM.i). `g4` runs under CD2 on metal3 to RG4 and RB4.
+The gate loop of M1 runs from the `g1` pin on TopMetal1 onto RG's far pad, through RG (20 um by 0.5 um, 10 ohm) and in metal2 and metal3 onto the left link of M1's gate ring. RG stands on end beside M1, and its near pad is strapped up to metal4 along its whole width. `in` is a TopMetal1 strap from the pin across M1's source bus and M3's source bus. M1's drain bus rises straight to the `x` pin. The sources of M4 and M5 share the `out` strap to the right edge. The bottom plates of CC3 and CC4 (`g3`, `g4`) leave the MIMs by metal5 tabs, with via4 kept 0.81 um from the MIM (MIM.i). `g4` runs on metal3 under the tap rings of M2's groups to RG4 and RB4.
 
-vss is a metal5 plane under the whole RF region. It joins the bottom plates of CD1, CD2, CD3, CD3B and CD4B and the corners of every tap ring. Every other net that reaches metal5 cuts a hole 0.6 um wider than itself, and so do the signal straps on TopMetal1, so that `in`, `x`, `y`, `outd`, `out`, `g1`, `pk` and d3 have no plane just under them. Square slots every 16 um keep the plane under the 30 um that the kit allows without slits (Slt.c). The plane is fed from the `vss` pin by a TopMetal2 spine up the left edge and by the right vss column of the bias region. vdd reaches M4's drain bus and RD3 by TopMetal2 straps from a spine above the bias region's right vdd column.
+M2 is drawn as its four groups to `outd` (M2A to M2D) and the three dump devices to vdd (M2DD, M2CD, M2BD), seven blocks side by side in one row. Each block takes its place from its drawn size and reaches as far as the tallest one, so the buses and rings line up and a group can be trimmed up to 20 % wider with no change to the floorplan. The sources rise to a TopMetal1 bar over the blocks, with a 10 um strap to the `y` pin. The drains of the groups meet in an `outd` bar, which lands on the top plate of CC4, bridged to CC3, and carries RD2 on its left end, with the `pk` pin above it. The drains of the dump devices meet in a vdd bar that rises beside the row to the TopMetal2 strap of M4's drain. The dump devices carry no current in the full setting, so their metal3 fingers cover only the half of each strip toward their bus, which takes about 5 fF off `y`.
+
+Each block's gate link feeds a metal2 drop under the drain bus and across the tap ring to its gate resistor below the block. The six MIMs of the gate lines lie in one row under the resistors, and the six drivers on a band under the MIMs, each an NMOS and a PMOS side by side with their gate pads on one bar and a p-tap beside them. The lines of M2B, M2C and M2D drop from their resistors onto their MIMs on TopMetal1. Those of the dump devices reach MIMs further right, so they cross over the row on TopMetal2, nested so that none crosses another. Each driver's output rises to the bottom of its MIM on TopMetal1. The drivers take vb2 from a TopMetal2 rail fed from CD2's top plate, which also feeds RG2A, and vdd for their n-wells from a metal1 rail along their n-taps, tied to the dump devices' vdd bar.
+
+vss is a metal5 plane under the whole RF region. It joins the bottom plates of every decoupling MIM, those of the gate lines included, the drivers' p-taps and the tied corners of the tap rings. Every other net that reaches metal5 cuts a hole 0.6 um wider than itself, and so do the signal straps on TopMetal1, so that `in`, `x`, `y`, `outd`, `out`, `g1`, `pk` and d3 have no plane just under them. Square slots every 16 um keep the plane under the 30 um that the kit allows without slits (Slt.c). The plane is fed from the `vss` pin by a TopMetal2 spine up the left edge and by the right vss column of the bias region. vdd reaches M4's drain bus, the dump devices' bar and RD3 by TopMetal2 straps from a spine above the bias region's right vdd column.
 
 ## Bias region
 
-The bias cell keeps its rows with a channel of horizontal metal3 tracks between them, one for each net, and metal4 columns where a net needs tracks in more than one channel. Its devices are listed row by row in the device table, from the bottom up: the one-shot and enable logic, the PMOS mirror, four rows of PMOS boost legs, the NMOS mirror, the replicas and two rows of bias resistors. Each MOS row has a tap row below and above it, and each PMOS row its own n-well. vdd and vss rise in TopMetal1 columns 4 um wide at both ends of the rows. vss, vdd, vb1 and vb2 have 1.5 um tracks. The one-shot's CDLY and the vbn decoupling CDn stand in a MIM column on the right, each with its own pair of metal4 lanes.
+The bias cell keeps its rows with a channel of horizontal metal3 tracks between them, one for each net, and metal4 columns where a net needs tracks in more than one channel. Its devices are listed row by row in the device table, from the bottom up: the one-shot and enable logic with the gain step's decoder and change detector, the PMOS mirror, four rows of PMOS boost legs, the NMOS mirror, the replicas and two rows of bias resistors. Each MOS row has a tap row below and above it, and each PMOS row its own n-well. vdd and vss rise in TopMetal1 columns 4 um wide at both ends of the rows. vss, vdd, vb1 and vb2 have 1.5 um tracks. The one-shot's CDLY, the vbn decoupling CDn and the change detector's CE1 and CE0 stand in a MIM column on the right, each with its own pair of metal4 lanes.
 
-vb1, vb2, vb3, vb4 and vbn leave the top of the bias region in metal4 columns. In the RF region each rises on metal4, crosses on metal3 where it must, and lands on the top plate of its decoupling MIM through a stack, or on M5's gate link for vbn. These lines carry DC only. The MIMs they pass under have no via4 near them.
+vb1, vb2, vb3, vb4 and vbn leave the top of the bias region in metal4 columns, and so do the six select lines of the gate-line drivers (`ob_n` to `dd_n`). In the RF region each rises on metal4, crosses on metal3 where it must, and lands on the top plate of its decoupling MIM through a stack, on M5's gate link for vbn, or on its driver's gate bar for a select line. The select lines rise under CD3B and CD2 and run along the bottom of the drivers' band on metal3 tracks. These lines carry DC only. The MIMs they pass under have no via4 near them.
 
 ## Matching
 
@@ -49,7 +53,7 @@ A size is one line of a device table: `devices` for the bias rows and `rf_device
 
     {M1     nmos  96     0.13 36  rf - gate    {in x}}
 
-For a MOS, `w` is the total width as in the netlist and `nf` the finger count. For a matched cell, the finger counts are the first numbers of the `interdigitate` arguments. Fingers are rounded to 10 nm, because a finger of an odd number of 5 nm steps grows by 5 nm in the generator, which is over 1 % at 0.66 um. In the bias region the placement follows from the widths that the generator draws. In the RF region a device that grows may need its neighbours moved in the floorplan, and Magic's DRC in the script says where.
+For a MOS, `w` is the total width as in the netlist and `nf` the finger count. For a matched cell, the finger counts are the first numbers of the `interdigitate` arguments. Fingers are rounded to 10 nm, because a finger of an odd number of 5 nm steps grows by 5 nm in the generator, which is over 1 % at 0.66 um. In the bias region the placement follows from the widths that the generator draws. In the RF region a device that grows may need its neighbours moved in the floorplan, and Magic's DRC in the script says where. M2's groups are the exception, since they are placed from their drawn sizes and have room to grow by 20 %.
 
 The generator names its cells by a hash of the parameter values, and that hash collides (a 3 um finger and a five-finger 4 um device once got one name, and the second was drawn into the first cell). The script adds the device name as an extra parameter and stops if two devices still share a cell. It also lists every device with its parameters in `build/layout/devices.tsv`, which the wiring table reads.
 
@@ -59,11 +63,11 @@ The generator names its cells by a hash of the parameter values, and that hash c
 
 Magic's default DRC style reads zero inside the script, and the kit's KLayout deck reads zero in `signoff run signoff/lna_core.toml`. Magic's full style adds findings that the deck does not make, for the TopMetal1 of MIMs wider than 30 um (Slt.c, since the generator stops at 30 um a side and the script lifts that limit) and for TopMetal1 tabs leaving a MIM (MIM.e, because Magic checks the tab apart from the MIM's own cell). The vss plane is built in a cell of its own, `rf_plane`, so that its holes and slots can be cut without touching anything else, and the slivers that two close holes leave are erased where Magic's width rule finds them.
 
-Two layout faults are planted in `signoff/lna_core.toml`. `tests/faults/layout_mirror.patch` wires one finger of MP1 to the drain of the MP3 finger next to it, and LVS reports MP1 at 46 um and MP3 at 28 um. `tests/faults/vb1_lane.patch` draws the `vb1` pin on a 0.2 um metal2 lane along the bottom of the RF region to the bias line's landing at CD1, in place of the TopMetal1 tab onto CD1's top plate. LVS still matches, and the `nf_core` row fails at ff_hot (4.93 dB against 4.5 in `signoff sim signoff/lna_core.toml noise` on a patched copy).
+Two layout faults are planted in `signoff/lna_core.toml`. `tests/faults/layout_mirror.patch` wires one finger of MP1 to the drain of the MP3 finger next to it, and LVS reports MP1 at 46 um and MP3 at 28 um. `tests/faults/vb1_lane.patch` draws the `vb1` pin on a 0.2 um metal2 lane along the bottom of the RF region to the bias line's landing at CD1, in place of the TopMetal1 tab onto CD1's top plate. LVS still matches, and the `nf_core` row fails at ff_hot (5.14 dB against 4.5 in a noise run on a patched copy).
 
 ## Results
 
-`signoff run signoff/lna_core.toml` on this drawing (commit fc35df4) gives SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match, both layout faults caught, and the specification's rows on the core extracted with its wire resistance (`parasitics = "rc"`, about 5,400 wire resistors) and the lumped coils outside it:
+`signoff run signoff/lna_core.toml` on the drawing before the gain step (commit fc35df4) gives SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match, both layout faults caught, and the specification's rows on the core extracted with its wire resistance (`parasitics = "rc"`, about 5,400 wire resistors) and the lumped coils outside it:
 
 | Corner | Gain, least (dB) | S11, greatest (dB) | NF, greatest (dB) | mu, least |
 |---|---|---|---|---|
@@ -81,7 +85,7 @@ signoff extracts one rc netlist for every corner, with the kit's typical sheet a
 
 The high-resistance style raises the rows' wire resistance by 17 to 81 % (vias 1 to 4 go from 9 to 20 ohm a cut there), and costs 1.3 dB of gain and 0.19 dB of NF, which leaves NF at ff_hot 0.39 dB under its 4.5 dB row. Note that Magic counts the contact rows in the heads of the rppd resistors as wiring, although the kit's rppd model includes them, so every rc netlist reads the gate loops a little worse than they are.
 
-The cell is 171.6 x 449.1 um (77,079 um2 by signoff's figure). The whole amplifier's figures, with capacitance only and on the schematic, are in the README's results table.
+That cell was 171.6 x 449.1 um (77,079 um2 by signoff's figure), and the drawing with the gain step is 179.6 x 501.5 um (90,069 um2). The whole amplifier's figures, with capacitance only and on the schematic, are in the README's results table.
 
 <!-- wiring table: generated by design/wiring_table.py -->
 
