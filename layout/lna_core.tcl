@@ -1239,6 +1239,7 @@ proc ring_span {name} {
 # Places RF MOS block NAME of a group in a row, its ring's left edge at x, and returns
 # where the next block starts, sharing the ring. Every block of the group reaches as far
 # as its tallest one, keeps its right link only and ties the sides in TIES to the plane.
+# HALF gives it fingers over half of each strip.
 proc rf_mos_next {name x up group ties {half 0}} {
     set reach 0
     foreach member $group {
@@ -1259,7 +1260,8 @@ proc rf_gate {name side res x} {
     rect metal2 [expr {min([x0 $link], [x0 $a])}] [y0 $a] [expr {max([x1 $link], [x1 $a])}] [y1 $a]
 }
 
-# Stack from the bottom terminal of gate resistor RES up to layer TOP, to start its line
+# Stack from the bottom terminal of gate resistor RES up to layer TOP, to start its line.
+# A stack to TopMetal2 is 2.15 um wide for TopVia2, one to TopMetal1 1.7 um for its width.
 proc gate_stack {res top} {
     set b [at $res.b]
     set half [expr {$top == 7 ? 215 : 170}]
@@ -1372,6 +1374,8 @@ rf_res  RD2 0   [g 28.5]  [ry [expr {$row + 1.5}]]
 set x [g 31]
 set groups {M2A M2B M2C M2D M2DD M2CD M2BD}
 foreach name {M2A M2B M2C M2D} ties {left {} {} right} { set x [rf_mos_next $name $x y $groups $ties] }
+# M2D's outd bus and M2DD's vdd bus need TopMetal1's 1.64 um between them, so their rings
+# stand 0.3 um apart instead of sharing a side.
 incr x 120
 foreach name {M2DD M2CD M2BD} ties {left {} right} { set x [rf_mos_next $name $x y $groups $ties 1] }
 rf_gate M2A right RG2A [g 35.2]
@@ -1398,8 +1402,8 @@ rf_cap  CD2     [g 79.9]  [ry 54.6]
 rf_cap  CD3B    [g 78]    [ry 21.5]
 rf_cap  CD1     [g 30]    [ry 36.5]
 
-# Drivers of the gate lines, each under its MIM, on a band with a select track a line
-# below them, the vb2 rail on TopMetal2 and the vdd rail on metal1 along their n-taps
+# Drivers of the gate lines, each under its MIM, with their select tracks below them, the
+# vb2 rail over them on TopMetal2 and the vdd rail on metal1 along their n-taps
 set driver_gate [ry [expr {$row - 34.4}]]
 set driver_tap [list [ry [expr {$row - 29.7}]] [ry [expr {$row - 29.4}]]]
 set vb2_rail [list [g 34.1] [ry [expr {$row - 33.6}]] [g 97] [ry [expr {$row - 31.45}]]]
@@ -1411,6 +1415,7 @@ rf_driver DDC MDCN MDCP [g 81.5]
 rf_driver DDB MDBN MDBP [g 91]
 rect metal7 {*}$vb2_rail
 rect metal1 [g 35.5] [lindex $driver_tap 0] [g 95.5] [lindex $driver_tap 1]
+
 # M1: gate loop from the g1 pin through RG to the left link of the gate ring, source on
 # the in strap with M3, drain up to the x pin
 set link [at M1.left]
@@ -1526,13 +1531,13 @@ rect metal6 {*}$box
 rect metal6 [x0 $vb4_box] [y0 $vb4_box] [x1 $box] [y1 $vb4_box]
 set out_strap [list [x0 [at M4.down]] [y0 [at M4.down]] [g $rf_x1_um] [y1 [at M4.down]]]
 rect metal6 {*}$out_strap
-set vdd_top [list [x0 $vdd_riser] [y0 [at M4.up]] [g 112] [ry [expr {$row + 5.5}]]]
+set vdd_top [list [x0 [at M4.up]] [y0 [at M4.up]] [g 112] [ry [expr {$row + 5.5}]]]
 rect metal6 [x0 [at M4.up]] [y0 [at M4.up]] [x1 [at M4.up]] [y1 $vdd_top]
 stack [list [x0 [at M4.up]] [y0 [at M4.up]] [x1 [at M4.up]] [y1 $vdd_top]] 6 7
+rect metal7 {*}$vdd_top
 set box [list [x0 $vdd_riser] [ry [expr {$row + 4.6}]] [x1 $vdd_riser] [y1 $vdd_riser]]
 stack $box 6 7
 rect metal7 [x0 $box] [y0 $box] [x1 [at M4.up]] [y1 $box]
-rect metal7 [x0 [at M4.up]] [y0 $vdd_top] [x1 $vdd_top] [y1 $vdd_top]
 
 # Bias lines from the top of the bias region: metal4 up, metal3 across where they must,
 # each onto the top plate of its decoupling MIM, vbn onto M5's gate and the six selects
