@@ -15,35 +15,35 @@ set rows {n_logic p_logic p_mirror p_boost1 p_boost2 p_boost3 p_boost4 n_mirror 
     r_long r_short}
 
 set devices {
-    {MEN1N  nmos  0.5    0.13 1   n_logic  0   en      {vss en_b}}
-    {MEN2N  nmos  2      0.13 1   n_logic  1   en_b    {vss en_i}}
-    {MDLYR  nmos  2      0.13 1   n_logic  2   en_b    {vss dly}}
-    {MDL1N  nmos  0.5    0.13 1   n_logic  3   dly     {vss dly_b}}
-    {MDL2N  nmos  0.5    0.13 1   n_logic  4   dly_b   {vss dly_i}}
-    {MNR1N  nmos  0.5    0.13 1   n_logic  5   en_b    {vss bst0}}
-    {MNR2N  nmos  0.5    0.13 1   n_logic  6   dly_i   {vss bst0}}
-    {MBS1N  nmos  3      0.13 1   n_logic  7   bst0    {vss bst_b}}
-    {MBS2N  nmos  8      0.13 2   n_logic  8   bst_b   {vss bst}}
-    {MBS3N  nmos  1      0.5  1   n_logic  9   bst     {vss bdl_b}}
-    {MBS4N  nmos  6      0.13 2   n_logic  10  bdl_b   {vss bstd}}
-    {MBS5N  nmos  3      0.13 1   n_logic  11  bstd    {vss bstd_b}}
-    {MGBN   nmos  2      0.13 1   n_logic  12  bst     {gn1b iref}}
-    {MGBD   nmos  1      0.13 1   n_logic  13  bstd_b  {vss gn1b}}
-    {MTBN   nmos  4      0.13 1   n_logic  14  bst     {vpbb vpb}}
-    {MSN0   nmos  4      0.13 1   n_logic  15  en_i    {vss ns0}}
-    {MSN1   nmos  2      0.13 1   n_logic  16  en_i    {vss ns1}}
-    {MN1C   nmos  1      0.13 1   n_logic  17  en_i    {nc1 vpb}}
-    {MS2    nmos  2      0.13 1   n_logic  18  en_i    {vss t2}}
-    {MS4    nmos  2      0.13 1   n_logic  19  en_i    {vss t4}}
-    {MPD1   nmos  2      0.13 1   n_logic  20  en_b    {vss vb1}}
-    {MPD2   nmos  2      0.13 1   n_logic  21  en_b    {vss vb2}}
-    {MPD3   nmos  2      0.13 1   n_logic  22  en_b    {vss vb3}}
-    {MPD4   nmos  2      0.13 1   n_logic  23  en_b    {vss vb4}}
-    {MPDn   nmos  2      0.13 1   n_logic  24  en_b    {vss vbn}}
-    {MI1N   nmos  0.5    0.13 1   n_logic  25  gs1     {vss s1b}}
-    {MB1N   nmos  0.5    0.13 1   n_logic  26  s1b     {vss s1i}}
-    {MI0N   nmos  0.5    0.13 1   n_logic  27  gs0     {vss s0b}}
-    {MB0N   nmos  0.5    0.13 1   n_logic  28  s0b     {vss s0i}}
+    {MI1N   nmos  0.5    0.13 1   n_logic  0   gs1     {vss s1b}}
+    {MB1N   nmos  0.5    0.13 1   n_logic  1   s1b     {vss s1i}}
+    {MI0N   nmos  0.5    0.13 1   n_logic  2   gs0     {vss s0b}}
+    {MB0N   nmos  0.5    0.13 1   n_logic  3   s0b     {vss s0i}}
+    {MEN1N  nmos  0.5    0.13 1   n_logic  4   en      {vss en_b}}
+    {MEN2N  nmos  2      0.13 1   n_logic  5   en_b    {vss en_i}}
+    {MDLYR  nmos  2      0.13 1   n_logic  6   en_b    {vss dly}}
+    {MDL1N  nmos  0.5    0.13 1   n_logic  7   dly     {vss dly_b}}
+    {MDL2N  nmos  0.5    0.13 1   n_logic  8   dly_b   {vss dly_i}}
+    {MNR1N  nmos  0.5    0.13 1   n_logic  9   en_b    {vss bst0}}
+    {MNR2N  nmos  0.5    0.13 1   n_logic  10  dly_i   {vss bst0}}
+    {MBS1N  nmos  3      0.13 1   n_logic  11  bst0    {vss bst_b}}
+    {MBS2N  nmos  8      0.13 2   n_logic  12  bst_b   {vss bst}}
+    {MBS3N  nmos  1      0.5  1   n_logic  13  bst     {vss bdl_b}}
+    {MBS4N  nmos  6      0.13 2   n_logic  14  bdl_b   {vss bstd}}
+    {MBS5N  nmos  3      0.13 1   n_logic  15  bstd    {vss bstd_b}}
+    {MGBN   nmos  2      0.13 1   n_logic  16  bst     {gn1b iref}}
+    {MGBD   nmos  1      0.13 1   n_logic  17  bstd_b  {vss gn1b}}
+    {MTBN   nmos  4      0.13 1   n_logic  18  bst     {vpbb vpb}}
+    {MSN0   nmos  4      0.13 1   n_logic  19  en_i    {vss ns0}}
+    {MSN1   nmos  2      0.13 1   n_logic  20  en_i    {vss ns1}}
+    {MN1C   nmos  1      0.13 1   n_logic  21  en_i    {nc1 vpb}}
+    {MS2    nmos  2      0.13 1   n_logic  22  en_i    {vss t2}}
+    {MS4    nmos  2      0.13 1   n_logic  23  en_i    {vss t4}}
+    {MPD1   nmos  2      0.13 1   n_logic  24  en_b    {vss vb1}}
+    {MPD2   nmos  2      0.13 1   n_logic  25  en_b    {vss vb2}}
+    {MPD3   nmos  2      0.13 1   n_logic  26  en_b    {vss vb3}}
+    {MPD4   nmos  2      0.13 1   n_logic  27  en_b    {vss vb4}}
+    {MPDn   nmos  2      0.13 1   n_logic  28  en_b    {vss vbn}}
     {MODF   nmos  1      0.13 1   n_logic  29  s0b     {vss od2}}
     {MODE   nmos  1      0.13 1   n_logic  30  s1b     {od2 od1}}
     {MODD   nmos  1      0.13 1   n_logic  31  en_i    {od1 od_n}}
@@ -74,30 +74,30 @@ set devices {
     {MK0D   nmos  2      0.13 1   n_logic  56  e0d     {vss k0c}}
     {MK0C   nmos  2      0.13 1   n_logic  57  s0b     {k0c dly}}
 
-    {MEN1P  pmos  1      0.13 1   p_logic  0   en      {vdd en_b}}
-    {MEN2P  pmos  4      0.2  1   p_logic  1   en_b    {vdd en_i}}
-    {MDL1P  pmos  1.5    0.13 1   p_logic  2   dly     {vdd dly_b}}
-    {MDL2P  pmos  1      0.13 1   p_logic  3   dly_b   {vdd dly_i}}
-    {MNR1P  pmos  2      0.13 1   p_logic  4   en_b    {vdd nor_m}}
-    {MNR2P  pmos  2      0.13 1   p_logic  5   dly_i   {nor_m bst0}}
-    {MBS1P  pmos  6      0.13 2   p_logic  6   bst0    {vdd bst_b}}
-    {MBS2P  pmos  16     0.2  4   p_logic  7   bst_b   {vdd bst}}
-    {MBS3P  pmos  2      0.5  1   p_logic  8   bst     {vdd bdl_b}}
-    {MBS4P  pmos  12     0.2  3   p_logic  9   bdl_b   {vdd bstd}}
-    {MBS5P  pmos  12     0.13 3   p_logic  10  bstd    {vdd bstd_b}}
-    {MGBP   pmos  4      0.13 1   p_logic  11  bst_b   {gn1b iref}}
-    {MPUP   pmos  1      0.13 1   p_logic  12  en_i    {vdd vpb}}
-    {MPUB   pmos  2      0.13 1   p_logic  13  bstd    {vdd vpbb}}
-    {MTBP   pmos  8      0.13 2   p_logic  14  bst_b   {vpbb vpb}}
-    {MD1    pmos  4      0.13 2   p_logic  15  en_b    {p1 r1}}
-    {MD2    pmos  4      0.13 2   p_logic  16  en_b    {p2 r2}}
-    {MD3    pmos  2      0.13 1   p_logic  17  en_b    {p3 vb3}}
-    {MD4    pmos  4      0.13 2   p_logic  18  en_b    {p4 vb4}}
-    {MDn    pmos  2      0.13 1   p_logic  19  en_b    {pn rn}}
-    {MI1P   pmos  1      0.13 1   p_logic  20  gs1     {vdd s1b}}
-    {MB1P   pmos  1      0.13 1   p_logic  21  s1b     {vdd s1i}}
-    {MI0P   pmos  1      0.13 1   p_logic  22  gs0     {vdd s0b}}
-    {MB0P   pmos  1      0.13 1   p_logic  23  s0b     {vdd s0i}}
+    {MI1P   pmos  1      0.13 1   p_logic  0   gs1     {vdd s1b}}
+    {MB1P   pmos  1      0.13 1   p_logic  1   s1b     {vdd s1i}}
+    {MI0P   pmos  1      0.13 1   p_logic  2   gs0     {vdd s0b}}
+    {MB0P   pmos  1      0.13 1   p_logic  3   s0b     {vdd s0i}}
+    {MEN1P  pmos  1      0.13 1   p_logic  4   en      {vdd en_b}}
+    {MEN2P  pmos  4      0.2  1   p_logic  5   en_b    {vdd en_i}}
+    {MDL1P  pmos  1.5    0.13 1   p_logic  6   dly     {vdd dly_b}}
+    {MDL2P  pmos  1      0.13 1   p_logic  7   dly_b   {vdd dly_i}}
+    {MNR1P  pmos  2      0.13 1   p_logic  8   en_b    {vdd nor_m}}
+    {MNR2P  pmos  2      0.13 1   p_logic  9   dly_i   {nor_m bst0}}
+    {MBS1P  pmos  6      0.13 2   p_logic  10  bst0    {vdd bst_b}}
+    {MBS2P  pmos  16     0.2  4   p_logic  11  bst_b   {vdd bst}}
+    {MBS3P  pmos  2      0.5  1   p_logic  12  bst     {vdd bdl_b}}
+    {MBS4P  pmos  12     0.2  3   p_logic  13  bdl_b   {vdd bstd}}
+    {MBS5P  pmos  12     0.13 3   p_logic  14  bstd    {vdd bstd_b}}
+    {MGBP   pmos  4      0.13 1   p_logic  15  bst_b   {gn1b iref}}
+    {MPUP   pmos  1      0.13 1   p_logic  16  en_i    {vdd vpb}}
+    {MPUB   pmos  2      0.13 1   p_logic  17  bstd    {vdd vpbb}}
+    {MTBP   pmos  8      0.13 2   p_logic  18  bst_b   {vpbb vpb}}
+    {MD1    pmos  4      0.13 2   p_logic  19  en_b    {p1 r1}}
+    {MD2    pmos  4      0.13 2   p_logic  20  en_b    {p2 r2}}
+    {MD3    pmos  2      0.13 1   p_logic  21  en_b    {p3 vb3}}
+    {MD4    pmos  4      0.13 2   p_logic  22  en_b    {p4 vb4}}
+    {MDn    pmos  2      0.13 1   p_logic  23  en_b    {pn rn}}
     {MODA   pmos  1      0.13 1   p_logic  24  en_i    {vdd od_n}}
     {MODB   pmos  1      0.13 1   p_logic  25  s1b     {vdd od_n}}
     {MODC   pmos  1      0.13 1   p_logic  26  s0b     {vdd od_n}}
