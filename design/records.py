@@ -23,15 +23,56 @@ DOC = ROOT / "doc" / "records.md"
 PLOT = ROOT / "doc" / "records" / "twotone.png"
 WORKERS = 3
 
-P1DB_TONE = 5e9
-P1DB_LEVELS = (-40, -34, -28, -24, -22, -20, -18, -16, -14, -12, -10)
+P1DB_TONE = 5.2e9
 P1DB_CORNERS = ("tt", "ss_cold", "ff_hot")
 P1DB_WINDOW = 5e-9
 P1DB_SETTLED_DB = 0.1
 SMALL_SIGNAL_DB = 0.1
 
 TWOTONE_TONES = (5.15e9, 5.25e9)
-TWOTONE_LEVELS = (-45, -40, -35, -30, -25, -20, -15, -10)
+
+# Half the spacing of the nominal steps. A setting whose gain under full lies
+# further than this from its own step is nearer another setting's, so the code
+# on gs1 and gs0 did not take effect as set.
+STEP_TOLERANCE_DB = 3.0
+
+
+@dataclass(frozen=True)
+class Setting:
+    name: str
+    gs1: int
+    gs0: int
+    nominal_db: float
+    p1db_levels: tuple
+    twotone_levels: tuple
+
+    @property
+    def code(self):
+        return f"{self.gs1}{self.gs0}"
+
+
+# In smoke runs on the schematic at tt, the full setting compressed at the
+# output (P1dB near -23 dBm) and every lower setting at the input device, near
+# -16.5 dBm, so the lower settings run 2 dB further up than full. A level from
+# -18 dBm up costs 3 to 13 times a small-signal one, because ngspice shortens
+# its step under the large swing, so the grids stop a few dB over the point.
+# IM3 of the lower settings comes mostly from the input device too and falls
+# with the step less than the fundamental does, so at -40 dBm it still stood
+# about 80 dB over the floor there.
+SETTINGS = (
+    Setting("full", 0, 0, 0.0,
+            (-40, -30, -24, -22, -20, -18, -16, -14, -12),
+            (-45, -40, -35, -30, -25, -20)),
+    Setting("step 1", 0, 1, -6.0,
+            (-40, -30, -24, -22, -20, -18, -16, -14, -12, -10),
+            (-40, -35, -30, -25, -20, -15)),
+    Setting("step 2", 1, 0, -12.0,
+            (-40, -30, -24, -22, -20, -18, -16, -14, -12, -10),
+            (-40, -35, -30, -25, -20, -15)),
+    Setting("step 3", 1, 1, -18.0,
+            (-40, -30, -24, -22, -20, -18, -16, -14, -12, -10),
+            (-40, -35, -30, -25, -20, -15)),
+)
 
 WIDE_CORNERS = ("tt", "ss_cold", "ff_hot")
 WIDE_SPAN = (0.1e9, 20e9)
@@ -93,12 +134,18 @@ def tone_gain(trace, pin, f0=P1DB_TONE, window=P1DB_WINDOW):
 
 @dataclass
 class Compression:
+    """p1db_dbm is None when the gain stays within 1 dB up to the highest level."""
+
     pins: list
     gains: list
     small_signal_db: float
     p1db_dbm: float
     below: float
     above: float
+
+    @property
+    def reached(self):
+        return self.p1db_dbm is not None
 
 
 def compression_point(pins, gains):
@@ -123,14 +170,20 @@ def compression_point(pins, gains):
     target = small - 1
     under = np.flatnonzero(gains < target)
     if not len(under):
-        raise MeasureError(
-            f"gain falls by at most {small - gains.min():.2f} dB up to {pins[-1]:g} dBm, "
-            "so the sweep does not reach the 1 dB compression point")
+        return Compression(pins.tolist(), gains.tolist(), float(small), None, float(pins[-1]), None)
     index = int(under[0])
     fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
     p1db = pins[index - 1] + fraction * (pins[index] - pins[index - 1])
     return Compression(pins.tolist(), gains.tolist(), float(small), float(p1db),
                        float(pins[index - 1]), float(pins[index]))
+
+
+def check_step(step_db, setting):
+    """Fail when a setting's gain under full is not near its nominal step."""
+    if abs(step_db - setting.nominal_db) > STEP_TOLERANCE_DB:
+        raise MeasureError(
+            f"the gain in {setting.name} (gs1 gs0 = {setting.code}) is {step_db:+.2f} dB from full, "
+            f"nominal {setting.nominal_db:+g} dB, so the setting did not take effect")
 
 
 # two tones
@@ -187,6 +240,12 @@ def two_tone_sweep(pins, fund_db, im3_db):
     iip3 = measure.intercept_point(pins[:held], fund_db[:held], im3_db[:held])
     return Sweep(pins.tolist(), fund_db.tolist(), im3_db.tolist(), fund_slopes.tolist(),
                  im3_slopes.tolist(), held, iip3)
+
+
+def fundamental_offset(sweep):
+    """Mean of the fundamental (dBV) less the input level (dBm) over the fitted levels."""
+    held = slice(0, sweep.held)
+    return float(np.mean(np.asarray(sweep.fund_db)[held] - np.asarray(sweep.pins)[held]))
 
 
 # wideband
@@ -285,26 +344,35 @@ def level_list(levels):
 
 
 def commands(section, build):
+    """Each signoff run as (name, command), where name is its folder under build."""
     folder = build.relative_to(ROOT) if build.is_relative_to(ROOT) else build
     base = ["signoff", "sim", CONFIG]
     tail = ["--samples", "0", "-j", str(WORKERS)]
-    if section == "linearity":
-        return [
-            base + ["records_p1db", "--corner", ",".join(P1DB_CORNERS), *tail,
-                    "--at", f"pin={level_list(P1DB_LEVELS)}", "--out", str(folder / "p1db")],
-            base + ["records_twotone", "--corner", "tt", *tail,
-                    "--at", f"pin={level_list(TWOTONE_LEVELS)}", "--out", str(folder / "twotone")],
-        ]
-    return [base + ["records_wide_ac", "records_wide_noise", "--corner", ",".join(WIDE_CORNERS),
-                    *tail, "--out", str(folder / "wideband")]]
+    if section == "wideband":
+        return [("wideband", base + ["records_wide_ac", "records_wide_noise", "--corner", ",".join(WIDE_CORNERS),
+                                     *tail, "--out", str(folder / "wideband")])]
+
+    # One command a setting, so that each setting has its own levels and folder.
+    runs = []
+    for bench, corners, levels in (("p1db", P1DB_CORNERS, "p1db_levels"), ("twotone", ("tt",), "twotone_levels")):
+        for setting in SETTINGS:
+            name = f"{bench}_{setting.code}"
+            runs.append((name, base + [f"records_{bench}", "--corner", ",".join(corners), *tail,
+                                       "--at", f"gs1_level={setting.gs1}", "--at", f"gs0_level={setting.gs0}",
+                                       "--at", f"pin={level_list(getattr(setting, levels))}",
+                                       "--out", str(folder / name)]))
+    return runs
 
 
 def run(section, build):
-    """Run the section's signoff commands and keep what was run in build/SECTION.json."""
+    """Run the section's signoff commands and keep what was run in build/SECTION.json.
+
+    A command that fails does not stop the others, since each setting stands alone.
+    """
     build.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     record = {"commands": [], "state": design_state(), "signoff": signoff_version(), "error": None}
-    for command in commands(section, build):
+    for name, command in commands(section, build):
         print(" ".join(command), flush=True)
         begin = time.monotonic()
         try:
@@ -312,14 +380,10 @@ def run(section, build):
         except OSError as exc:
             record["error"] = f"`{' '.join(command)}` did not start ({exc})"
             break
-        name = Path(command[command.index("--out") + 1]).name
-        (build / f"{name}.log").write_text(done.stdout + done.stderr + f"exit {done.returncode}\n")
-        record["commands"].append({"command": " ".join(command), "seconds": time.monotonic() - begin,
-                                   "exit": done.returncode})
-        if done.returncode != 0:
-            tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-            record["error"] = f"`{' '.join(command)}` exited {done.returncode}: " + " / ".join(tail)
-            break
+        output = done.stdout + done.stderr
+        (build / f"{name}.log").write_text(output + f"exit {done.returncode}\n")
+        record["commands"].append({"name": name, "command": " ".join(command), "seconds": time.monotonic() - begin,
+                                   "exit": done.returncode, "tail": " / ".join(output.strip().splitlines()[-3:])})
     record["seconds"] = time.monotonic() - started
     (build / f"{section}.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
@@ -336,19 +400,40 @@ def load_record(section, build):
     missing = [key for key in ("commands", "seconds", "state", "signoff") if key not in record]
     if missing:
         raise MeasureError(f"{path}: run record lacks {', '.join(missing)}")
+    for item in record["commands"]:
+        if not isinstance(item, dict) or any(key not in item for key in ("name", "command", "seconds", "exit")):
+            raise MeasureError(f"{path}: unreadable command entry {item!r}")
     return record
 
 
-def run_folders(folder, corner, levels):
-    """The run folder of each level at a corner, as signoff names them for --at pin=..."""
+def command_failure(record, name):
+    """Why the run of that name gives no figures, or None when it ran to the end."""
+    entries = [item for item in record["commands"] if item["name"] == name]
+    if not entries:
+        return f"the run {name} was not made" + (f" ({record['error']})" if record.get("error") else "")
+    entry = entries[-1]
+    if entry["exit"] != 0:
+        return f"`{entry['command']}` exited {entry['exit']}: {entry.get('tail', '')}"
+    return None
+
+
+def run_folders(folder, corner, setting, levels):
+    """The run folder of each level at a corner, as signoff names them for --at gs1_level, gs0_level and pin."""
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such folder")
+    pattern = rf"{re.escape(corner)}_gs0_level_([0-9.]+)_gs1_level_([0-9.]+)_pin_(-?[0-9.]+)"
     found = {}
-    for path in folder.glob(f"{corner}_pin_*"):
-        match = re.fullmatch(rf"{re.escape(corner)}_pin_(-?[0-9.]+)", path.name)
-        if match:
-            found[float(match[1])] = path
+    for path in folder.iterdir():
+        match = re.fullmatch(pattern, path.name)
+        if not match:
+            continue
+        if (float(match[2]), float(match[1])) != (setting.gs1, setting.gs0):
+            raise MeasureError(f"{path}: a run in gs1 gs0 = {float(match[2]):g}{float(match[1]):g}, "
+                               f"among the runs of {setting.name} ({setting.code})")
+        found[float(match[3])] = path
     missing = [level for level in levels if float(level) not in found]
     if missing:
-        raise MeasureError(f"{folder}: no run at {corner} for {level_list(missing)} dBm")
+        raise MeasureError(f"{folder}: no run of {setting.name} at {corner} for {level_list(missing)} dBm")
     return [found[float(level)] for level in levels]
 
 
@@ -372,53 +457,136 @@ def run_lines(record):
     return lines
 
 
-def measure_linearity(build):
-    p1db = {}
+@dataclass
+class Failed:
+    reason: str
+
+
+def measure_p1db(build, record, setting):
+    """The compression of one setting at each corner, or why it failed there."""
+    name = f"p1db_{setting.code}"
+    failure = command_failure(record, name)
+    results = {}
     for corner in P1DB_CORNERS:
-        gains, notes = [], []
-        for level, folder in zip(P1DB_LEVELS, run_folders(build / "p1db" / "spec" / "records_p1db", corner, P1DB_LEVELS)):
+        if failure:
+            results[corner] = Failed(failure)
+            continue
+        try:
+            folders = run_folders(build / name / "spec" / "records_p1db", corner, setting, setting.p1db_levels)
+            gains, notes = [], []
+            for level, folder in zip(setting.p1db_levels, folders):
+                check_extracted(folder)
+                gain, out, drift = tone_gain(measure.read_wrdata(folder / "p1db.dat", "time"), level)
+                gains.append(gain)
+                notes.append((level, gain, out, drift))
+            results[corner] = (compression_point(setting.p1db_levels, gains), notes)
+        except MeasureError as exc:
+            results[corner] = Failed(str(exc))
+    return results
+
+
+def measure_twotone(build, record, setting):
+    """The two-tone sweep of one setting at tt and the floor of each level, or why it failed."""
+    name = f"twotone_{setting.code}"
+    failure = command_failure(record, name)
+    if failure:
+        return Failed(failure)
+    try:
+        folders = run_folders(build / name / "spec" / "records_twotone", "tt", setting, setting.twotone_levels)
+        levels = []
+        for folder in folders:
             check_extracted(folder)
-            gain, out, drift = tone_gain(measure.read_wrdata(folder / "p1db.dat", "time"), level)
-            gains.append(gain)
-            notes.append((level, gain, out, drift))
-        p1db[corner] = (compression_point(P1DB_LEVELS, gains), notes)
-
-    levels = []
-    for level, folder in zip(TWOTONE_LEVELS, run_folders(build / "twotone" / "spec" / "records_twotone", "tt", TWOTONE_LEVELS)):
-        check_extracted(folder)
-        levels.append(two_tone_levels(measure.read_wrdata(folder / "twotone.dat", "time")))
-    fund, im3, floors = zip(*levels)
-    sweep = two_tone_sweep(TWOTONE_LEVELS, fund, im3)
-    return p1db, sweep, floors
+            levels.append(two_tone_levels(measure.read_wrdata(folder / "twotone.dat", "time")))
+        fund, im3, floors = zip(*levels)
+        order = np.argsort(setting.twotone_levels)
+        return two_tone_sweep(setting.twotone_levels, fund, im3), [floors[index] for index in order]
+    except MeasureError as exc:
+        return Failed(str(exc))
 
 
-def plot_sweep(sweep, path, state):
+def check_steps(p1db, twotone):
+    """Fail each result of a lower setting whose step from full, at the same corner, is off nominal."""
+    full = SETTINGS[0]
+
+    def checked(result, reference, step, where):
+        if isinstance(result, Failed):
+            return result
+        if isinstance(reference, Failed):
+            return Failed(f"the full setting failed {where}, so the step of {setting.name} cannot be checked")
+        try:
+            check_step(step(result) - step(reference), setting)
+        except MeasureError as exc:
+            return Failed(str(exc))
+        return result
+
+    for setting in SETTINGS[1:]:
+        for corner in P1DB_CORNERS:
+            p1db[setting.code][corner] = checked(p1db[setting.code][corner], p1db[full.code][corner],
+                                                 lambda result: result[0].small_signal_db, f"at {corner}")
+        twotone[setting.code] = checked(twotone[setting.code], twotone[full.code],
+                                        lambda result: fundamental_offset(result[0]), "in the two-tone sweep")
+
+
+def measure_linearity(build, record):
+    p1db = {setting.code: measure_p1db(build, record, setting) for setting in SETTINGS}
+    twotone = {setting.code: measure_twotone(build, record, setting) for setting in SETTINGS}
+    check_steps(p1db, twotone)
+    return p1db, twotone
+
+
+def linearity_failures(p1db, twotone):
+    failures = []
+    for setting in SETTINGS:
+        for corner, result in p1db[setting.code].items():
+            if isinstance(result, Failed):
+                failures.append(f"P1dB of {setting_label(setting)} at {corner}: {result.reason}")
+        if isinstance(twotone[setting.code], Failed):
+            failures.append(f"two tones in {setting_label(setting)}: {twotone[setting.code].reason}")
+    return failures
+
+
+def setting_label(setting):
+    return f"{setting.name} ({setting.code})"
+
+
+def plot_sweeps(sweeps, path, state):
+    """Fundamental, IM3 and their fitted lines of every setting that gave a sweep, on one plot."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
 
-    pins = np.asarray(sweep.pins)
-    held = slice(0, sweep.held)
-    fund_offset = np.mean(np.asarray(sweep.fund_db)[held] - pins[held])
-    im3_offset = np.mean(np.asarray(sweep.im3_db)[held] - 3 * pins[held])
-    line = np.linspace(pins[0], max(sweep.iip3_dbm, pins[-1]) + 2, 50)
+    colors = dict(zip([setting.code for setting in SETTINGS], ("tab:blue", "tab:orange", "tab:green", "tab:red")))
+    figure, axes = plt.subplots(figsize=(6.4, 4.6), dpi=100)
+    lowest, highest = np.inf, -np.inf
+    for setting, sweep in sweeps.items():
+        color = colors[setting.code]
+        pins, fund, im3 = (np.asarray(values) for values in (sweep.pins, sweep.fund_db, sweep.im3_db))
+        held = slice(0, sweep.held)
+        fund_offset = np.mean(fund[held] - pins[held])
+        im3_offset = np.mean(im3[held] - 3 * pins[held])
+        line = np.linspace(pins[0], max(sweep.iip3_dbm, pins[-1]) + 2, 50)
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
-    fund, im3 = np.asarray(sweep.fund_db), np.asarray(sweep.im3_db)
-    axes.plot(pins[held], fund[held], "o", color="tab:blue", label="fundamental")
-    axes.plot(pins[held], im3[held], "s", color="tab:red", label="IM3")
-    axes.plot(pins[sweep.held:], fund[sweep.held:], "o", mfc="none", color="tab:blue")
-    axes.plot(pins[sweep.held:], im3[sweep.held:], "s", mfc="none", color="tab:red", label="not fitted")
-    axes.plot(line, line + fund_offset, "--", color="tab:blue", lw=0.8, label="slope 1 fit")
-    axes.plot(line, 3 * line + im3_offset, "--", color="tab:red", lw=0.8, label="slope 3 fit")
-    axes.plot([sweep.iip3_dbm], [sweep.iip3_dbm + fund_offset], "k+", ms=10)
-    axes.annotate(f"IIP3 {sweep.iip3_dbm:.2f} dBm", (sweep.iip3_dbm, sweep.iip3_dbm + fund_offset),
-                  textcoords="offset points", xytext=(-100, -4), fontsize=8)
+        axes.plot(pins[held], fund[held], "o", color=color, ms=4)
+        axes.plot(pins[held], im3[held], "s", color=color, ms=4)
+        axes.plot(pins[sweep.held:], fund[sweep.held:], "o", mfc="none", color=color, ms=4)
+        axes.plot(pins[sweep.held:], im3[sweep.held:], "s", mfc="none", color=color, ms=4)
+        axes.plot(line, line + fund_offset, "--", color=color, lw=0.8,
+                  label=f"{setting.name}, IIP3 {sweep.iip3_dbm:.2f} dBm")
+        axes.plot(line, 3 * line + im3_offset, "--", color=color, lw=0.8)
+        axes.plot([sweep.iip3_dbm], [sweep.iip3_dbm + fund_offset], "+", color=color, ms=10)
+        lowest = min(lowest, im3.min())
+        highest = max(highest, fund.max(), sweep.iip3_dbm + fund_offset)
+
+    markers = [Line2D([], [], marker="o", ls="none", color="k", ms=4, label="fundamental"),
+               Line2D([], [], marker="s", ls="none", color="k", ms=4, label="IM3"),
+               Line2D([], [], marker="o", ls="none", mfc="none", color="k", ms=4, label="not fitted")]
+    handles, _ = axes.get_legend_handles_labels()
+    axes.legend(handles=handles + markers, fontsize=7, loc="lower right")
     axes.set_xlabel("input power per tone (dBm, available)")
     axes.set_ylabel("amplitude at out (dBV)")
-    axes.set_ylim(min(sweep.im3_db) - 10, max(max(sweep.fund_db), sweep.iip3_dbm + fund_offset) + 12)
+    axes.set_ylim(lowest - 10, highest + 12)
     axes.grid(True, lw=0.3)
-    axes.legend(fontsize=8, loc="lower right")
     axes.set_title(f"Two tones at 5.15 and 5.25 GHz, tt, extracted core, {state}", fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -426,65 +594,129 @@ def plot_sweep(sweep, path, state):
     plt.close(figure)
 
 
-def linearity_text(record, p1db, sweep, floors, plot):
+def _corner_list(corners):
+    return ", ".join(corners[:-1]) + f" and {corners[-1]}" if len(corners) > 1 else corners[0]
+
+
+def p1db_text(p1db):
+    full = SETTINGS[0]
+    highest = {setting.code: max(setting.p1db_levels) for setting in SETTINGS}
+    lines = ["### Compression at 5.2 GHz", "",
+             f"One tone at {P1DB_TONE / 1e9:g} GHz is swept in 20 ns runs (`design/records_p1db.sp`), at "
+             f"{_corner_list(P1DB_CORNERS)}, in every setting. The gain is 20 log10 of 2 |out| over the open-circuit "
+             f"source amplitude, taken from the {P1DB_TONE / 1e9:g} GHz component of the last {P1DB_WINDOW * 1e9:g} ns "
+             f"({P1DB_TONE * P1DB_WINDOW:.0f} cycles), and the drift column compares that window with the one before it "
+             "in whole cycles. The compression point is interpolated between the two levels around 1 dB of "
+             "compression, against the gain at the lowest level. Where the gain stays within 1 dB up to the highest "
+             "level of a setting, no compression point is given. The step is the small-signal gain less that of the "
+             f"full setting at the same corner, and a step more than {STEP_TOLERANCE_DB:g} dB from nominal fails the "
+             "record, because the setting then did not take effect.", "",
+             "| Setting | Corner | Small-signal gain (dB) | Step from full (dB) | Input P1dB (dBm) | "
+             "Compression at the highest level |",
+             "|---|---|---|---|---|---|"]
+    failures = []
+    for setting in SETTINGS:
+        for corner in P1DB_CORNERS:
+            result = p1db[setting.code][corner]
+            if isinstance(result, Failed):
+                lines.append(f"| {setting_label(setting)} | {corner} | failed | | | |")
+                failures.append(f"- {setting_label(setting)} at {corner}: FAILED: {result.reason}")
+                continue
+            compression = result[0]
+            reference = p1db[full.code][corner]
+            step = "" if isinstance(reference, Failed) else f"{compression.small_signal_db - reference[0].small_signal_db:+.2f}"
+            if compression.reached:
+                point = f"**{compression.p1db_dbm:.2f}**, between {compression.below:g} and {compression.above:g}"
+            else:
+                point = f"beyond the highest level, {highest[setting.code]:g} dBm"
+            lines.append(f"| {setting_label(setting)} | {corner} | {compression.small_signal_db:.2f} | {step} | {point} | "
+                         f"{compression.small_signal_db - compression.gains[-1]:.2f} dB at {compression.pins[-1]:g} dBm |")
+    if failures:
+        lines += ["", "Records that failed:", "", *failures]
+    lines.append("")
+
+    for setting in SETTINGS:
+        for corner in P1DB_CORNERS:
+            result = p1db[setting.code][corner]
+            if isinstance(result, Failed):
+                continue
+            compression, notes = result
+            lines += [f"#### {setting_label(setting)}, {corner}", "",
+                      f"| Input (dBm) | Gain (dB) | Compression (dB) | Output at {P1DB_TONE / 1e9:g} GHz (mV) | Drift (dB) |",
+                      "|---|---|---|---|---|"]
+            for level, gain, out, drift in notes:
+                lines.append(f"| {level:g} | {gain:.2f} | {gain - compression.small_signal_db:+.2f} | "
+                             f"{out * 1e3:.1f} | {drift:+.3f} |")
+            lines.append("")
+    return lines
+
+
+def twotone_text(twotone, plot):
+    full = SETTINGS[0]
+    lines = ["### Two-tone sweep", "",
+             "Two tones at 5.15 and 5.25 GHz, with the time window, step and IM3 floor checks of the `iip3` bench "
+             "(`design/records_twotone.sp`, 30 ns runs, the last 20 ns measured), at tt in every setting. The "
+             "fundamental and IM3 are the means of the two tones and of the products at 5.05 and 5.35 GHz, in dBV "
+             "at `out`. The IIP3 comes from the lines of slope 1 and 3 through the lowest levels up to where a slope "
+             f"between neighbours leaves 1 by more than {measure.FUND_SLOPE_TOLERANCE:g} dB/dB (fundamental) or 3 by "
+             f"more than {measure.IM3_SLOPE_TOLERANCE:g} dB/dB (IM3), the bounds of `scripts/measure.py`. Every level "
+             f"must hold IM3 at least {measure.IM3_MARGIN_DB:g} dB over the numerical floor, so the lower settings, "
+             "whose fundamental falls with the step, start at higher levels. The step is the fundamental less the "
+             "input level over the fitted levels, against the full setting.", "",
+             "| Setting | Step from full (dB) | IIP3 at tt (dBm) | Levels fitted (dBm) | Slopes depart |",
+             "|---|---|---|---|---|"]
+    failures = []
+    for setting in SETTINGS:
+        result = twotone[setting.code]
+        if isinstance(result, Failed):
+            lines.append(f"| {setting_label(setting)} | failed | | | |")
+            failures.append(f"- {setting_label(setting)}: FAILED: {result.reason}")
+            continue
+        sweep = result[0]
+        reference = twotone[full.code]
+        step = "" if isinstance(reference, Failed) else f"{fundamental_offset(sweep) - fundamental_offset(reference[0]):+.2f}"
+        if sweep.held < len(sweep.pins):
+            index = sweep.held - 1
+            departs = (f"between {sweep.pins[index]:g} and {sweep.pins[index + 1]:g} dBm, at "
+                       f"{sweep.fund_slopes[index]:.3f} and {sweep.im3_slopes[index]:.3f} dB/dB")
+        else:
+            departs = f"not up to {sweep.pins[-1]:g} dBm"
+        lines.append(f"| {setting_label(setting)} | {step} | **{sweep.iip3_dbm:.2f}** | "
+                     f"{', '.join(f'{pin:g}' for pin in sweep.pins[:sweep.held])} | {departs} |")
+    if failures:
+        lines += ["", "Records that failed:", "", *failures]
+    lines.append("")
+
+    for setting in SETTINGS:
+        result = twotone[setting.code]
+        if isinstance(result, Failed):
+            continue
+        sweep, floors = result
+        lines += [f"#### {setting_label(setting)}", "",
+                  "| Input per tone (dBm) | Fundamental (dBV) | IM3 (dBV) | IM3 (dBc) | Floor (dBV) | "
+                  "Intercept from this level (dBm) | Slopes to the next level (dB/dB) |",
+                  "|---|---|---|---|---|---|---|"]
+        for index, (pin, fund, im3, floor) in enumerate(zip(sweep.pins, sweep.fund_db, sweep.im3_db, floors)):
+            slopes = ""
+            if index < len(sweep.fund_slopes):
+                slopes = f"{sweep.fund_slopes[index]:.3f} and {sweep.im3_slopes[index]:.3f}"
+            lines.append(f"| {pin:g} | {fund:.2f} | {im3:.2f} | {im3 - fund:.2f} | {floor:.1f} | "
+                         f"{pin + (fund - im3) / 2:.2f} | {slopes} |")
+        lines.append("")
+    if plot:
+        lines += [f"![Fundamental and IM3 against input level, every setting]({plot})", ""]
+    return lines
+
+
+def linearity_text(record, p1db, twotone, plot):
     lines = ["## Linearity", ""]
     lines += run_lines(record)
     lines += ["", "The Verilog-A model of the amplifier is linear, so these records come from the transistors "
               "alone. Each input level is its own run of one amplifier, fed through 50 ohm and the 80 fF pad "
-              "and loaded with 150 fF."]
-    if len(P1DB_CORNERS) > 1:
-        corners = "at " + ", ".join(P1DB_CORNERS[:-1]) + f" and {P1DB_CORNERS[-1]}"
-    else:
-        corners = (f"at {P1DB_CORNERS[0]} only, because every level of the sweep is a transistor "
-                   "transient of several minutes")
-    lines += ["", "### Compression at 5 GHz", "",
-              f"One tone at 5 GHz is swept in 20 ns runs (`design/records_p1db.sp`), {corners}. The gain "
-              f"is 20 log10 of 2 |out| over the open-circuit source amplitude, taken from the 5 GHz component "
-              f"of the last {P1DB_WINDOW * 1e9:g} ns, and the drift column compares that window with the one "
-              "before it in whole cycles. The compression point is interpolated between the two levels around "
-              "1 dB of compression, against the gain at the lowest level.", "",
-              "| Corner | Small-signal gain (dB) | Input P1dB (dBm) | Between (dBm) |", "|---|---|---|---|"]
-    for corner, (result, _) in p1db.items():
-        lines.append(f"| {corner} | {result.small_signal_db:.2f} | **{result.p1db_dbm:.2f}** | "
-                     f"{result.below:g} and {result.above:g} |")
-    lines.append("")
-    for corner, (result, notes) in p1db.items():
-        lines += [f"#### {corner}", "",
-                  "| Input (dBm) | Gain (dB) | Compression (dB) | Output at 5 GHz (mV) | Drift (dB) |",
-                  "|---|---|---|---|---|"]
-        for level, gain, out, drift in notes:
-            lines.append(f"| {level:g} | {gain:.2f} | {gain - result.small_signal_db:+.2f} | "
-                         f"{out * 1e3:.1f} | {drift:+.3f} |")
-        lines.append("")
-
-    held = sweep.pins[:sweep.held]
-    lines += ["### Two-tone sweep", "",
-              "Two tones at 5.15 and 5.25 GHz, with the time window, step and IM3 floor checks of the "
-              "`iip3` bench (`design/records_twotone.sp`, 30 ns runs, the last 20 ns measured). The "
-              "fundamental and IM3 are the means of the two tones and of the products at 5.05 and "
-              "5.35 GHz, in dBV at `out`.", "",
-              f"IIP3 at tt: **{sweep.iip3_dbm:.2f} dBm**, from the lines of slope 1 and 3 through the levels "
-              f"{', '.join(f'{pin:g}' for pin in held)} dBm, where every slope between neighbours stays within "
-              f"{measure.FUND_SLOPE_TOLERANCE:g} dB/dB of 1 (fundamental) and {measure.IM3_SLOPE_TOLERANCE:g} "
-              "dB/dB of 3 (IM3), the bounds of `scripts/measure.py`."]
-    if sweep.held < len(sweep.pins):
-        index = sweep.held - 1
-        lines[-1] += (f" The slopes depart between {sweep.pins[index]:g} and {sweep.pins[index + 1]:g} dBm, where "
-                      f"the fundamental grows {sweep.fund_slopes[index]:.3f} dB/dB and IM3 "
-                      f"{sweep.im3_slopes[index]:.3f} dB/dB.")
-    else:
-        lines[-1] += f" The slopes hold over the whole sweep, up to {sweep.pins[-1]:g} dBm."
-    lines += ["", "| Input per tone (dBm) | Fundamental (dBV) | IM3 (dBV) | IM3 (dBc) | Floor (dBV) | "
-              "Intercept from this level (dBm) | Slopes to the next level (dB/dB) |",
-              "|---|---|---|---|---|---|---|"]
-    for index, (pin, fund, im3, floor) in enumerate(zip(sweep.pins, sweep.fund_db, sweep.im3_db, floors)):
-        slopes = ""
-        if index < len(sweep.fund_slopes):
-            slopes = f"{sweep.fund_slopes[index]:.3f} and {sweep.im3_slopes[index]:.3f}"
-        lines.append(f"| {pin:g} | {fund:.2f} | {im3:.2f} | {im3 - fund:.2f} | {floor:.1f} | "
-                     f"{pin + (fund - im3) / 2:.2f} | {slopes} |")
-    lines += ["", f"![Fundamental and IM3 against input level]({plot})", ""]
-    return lines
+              "and loaded with 150 fF. Every sweep is made in each of the four gain settings, which the runs "
+              "select through the bench's `gs1_level` and `gs0_level` (`--at`), each setting with its own levels "
+              "and run folder.", ""]
+    return lines + p1db_text(p1db) + twotone_text(twotone, plot)
 
 
 def measure_wideband(build):
@@ -582,15 +814,26 @@ def main(argv=None):
     plot = args.doc.parent / "records" / PLOT.name
 
     record = None
+    failures = []
     try:
         record = load_record(args.section, build) if args.measure_only else run(args.section, build)
         if record.get("error"):
             raise MeasureError(record["error"])
         if args.section == "linearity":
-            p1db, sweep, floors = measure_linearity(build)
-            plot_sweep(sweep, plot, record["state"].split(",")[0])
-            lines = linearity_text(record, p1db, sweep, floors, plot.relative_to(args.doc.parent).as_posix())
+            p1db, twotone = measure_linearity(build, record)
+            failures = linearity_failures(p1db, twotone)
+            sweeps = {setting: twotone[setting.code][0] for setting in SETTINGS
+                      if not isinstance(twotone[setting.code], Failed)}
+            if sweeps:
+                plot_sweeps(sweeps, plot, record["state"].split(",")[0])
+            else:
+                plot.unlink(missing_ok=True)
+            lines = linearity_text(record, p1db, twotone,
+                                   plot.relative_to(args.doc.parent).as_posix() if sweeps else None)
         else:
+            failure = command_failure(record, "wideband")
+            if failure:
+                raise MeasureError(failure)
             lines = wideband_text(record, measure_wideband(build))
     except MeasureError as exc:
         write_section(args.doc, args.section, failed_text(args.section, record, exc))
@@ -598,9 +841,13 @@ def main(argv=None):
         return 1
 
     write_section(args.doc, args.section, lines)
+    if failures:
+        for failure in failures:
+            print(f"records.py {args.section}: FAILED: {failure}", file=sys.stderr)
+        print(f"records.py {args.section}: wrote {args.doc}, with {len(failures)} failed records")
+        return 1
     print(f"records.py {args.section}: wrote {args.doc}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())
