@@ -127,8 +127,9 @@ datasheet: netlists venv layout model doc/lna_core_layout.png
 	@test -f build/frame/frame.json || $(MAKE) frame
 	$(PYTHON) scripts/datasheet.py --run build/signoff/lna --frame build/frame/frame.json --out doc/datasheet.md --png doc/datasheet
 
-# Linearity sweeps and the wideband response on the extracted core, outside
-# CI. Each writes its own section of doc/records.md.
+# Linearity sweeps in every gain setting and the wideband response on the
+# extracted core, outside CI. Each writes its own section of doc/records.md.
+# The linearity sweeps are 141 transients and take hours on three workers.
 records-linearity: netlists venv layout
 	$(PYTHON) design/records.py linearity
 

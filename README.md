@@ -76,7 +76,7 @@ One result is not met and is listed in `signoff/pending` under a key of the proj
 
 - **Match at the fast cold crossing.** `make crossings` runs the shortest benches at seven crossings of the specification's ranges, the small-signal ones on the rc netlist (`doc/crossings.md`). Every row holds there except S11 at ff, -40 C, 1.32 V with bcs passives, -6.42 dB. The values that closed the noise and gain rows at ss, 85 C, 1.08 V (11.61 dB, 4.48 dB) moved it there, and three recorded attempts did not bring both back (`doc/failures.md`).
 
-The linearity records of `doc/records.md` (input P1dB and the two-tone sweep) were run on commit 3fe49f1, before the present values of Lc, LD2, RD2, RG and the transformer, and have not been run again. The wideband records were.
+The linearity records of `doc/records.md` (input P1dB and the two-tone sweep) were run on commit 3fe49f1, before the present values of Lc, LD2, RD2, RG and the transformer, and have not been run again. The wideband records were. `make records-linearity` now sweeps each of the four gain settings, with the P1dB tone at 5.2 GHz, and waits for the drawn core with the gain step.
 
 `make` prints the tt figures of every bench.
 
@@ -94,7 +94,7 @@ make crossings  # ac, noise, sparam, wake, pd and power at the crossings, into d
 make model      # the Verilog-A model, compiled by OpenVAF into build/model/lna_model.osdi
 make frame      # the model fitted at tt, over radar frames at 1, 10 and 50 % duty
 make frame-fault  # the same on a copy of the tree with the IREF-switch fault patched in
-make records-linearity  # P1dB and the two-tone sweep on the extracted core, into doc/records.md
+make records-linearity  # P1dB and the two-tone sweep in every gain setting on the extracted core, into doc/records.md
 make records-wideband   # gain, S11 and NF from 0.1 to 21 GHz on the extracted core, into doc/records.md
 make datasheet  # doc/datasheet.md from the sign-off run and the frame run (each made when missing)
 ```
