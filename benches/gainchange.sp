@@ -1,4 +1,4 @@
-* gainchange: wake in the lowest setting, then full and back while enabled
+* gainchange: full to the lowest setting and back while enabled
 .include ../spice/lna_top.spice
 .include fixture.spice
 
@@ -7,13 +7,13 @@ vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
 xref iref vdd vddref 0 bench_reference
 
-* The operating point is a long sleep in setting 11. EN rises at 5 ns, the
-* setting goes to 00 at 75 ns and back to 11 at 145 ns. Each segment lasts
-* 70 ns, past the 60 ns limit and the 5 ns final window.
-ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd})
+* Enabled from the operating point in setting 00. The setting goes to 11 at
+* 5 ns and back to 00 at 70 ns, and each segment lasts 65 ns, past the 60 ns
+* limit and the 5 ns final window.
+ven en_drive 0 {vdd}
 xenbuf en en_drive vdd 0 sg13g2_buf_1
-vgs1 gs1_drive 0 pwl(0 {vdd} 75n {vdd} 75.1n 0 145n 0 145.1n {vdd})
-vgs0 gs0_drive 0 pwl(0 {vdd} 75n {vdd} 75.1n 0 145n 0 145.1n {vdd})
+vgs1 gs1_drive 0 pwl(0 0 5n 0 5.1n {vdd} 70n {vdd} 70.1n 0)
+vgs0 gs0_drive 0 pwl(0 0 5n 0 5.1n {vdd} 70n {vdd} 70.1n 0)
 xgs1buf gs1 gs1_drive vdd 0 sg13g2_buf_1
 xgs0buf gs0 gs0_drive vdd 0 sg13g2_buf_1
 
@@ -31,7 +31,7 @@ cmix out 0 150f
 set wr_singlescale
 set wr_vecnames
 save v(out) v(en) v(gs1) v(gs0)
-tran 2p 215n 0 12p
+tran 2p 135n 0 12p
 wrdata gainchange.dat v(out) v(en) v(gs1) v(gs0)
 .endc
 .end

@@ -26,28 +26,40 @@ set wr_singlescale
 set wr_vecnames
 ac lin 59 3.1e9 6e9
 wrdata gainstep0.dat v(src) v(rfin) v(out)
+* .noise runs only on Sparse 1.3, which starts from KLU's operating point
+op
+option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise1
 wrdata gainstep_noise0.dat inoise_spectrum
 alterparam gs0_level=1
+option klu
 reset
 ac lin 59 3.1e9 6e9
 wrdata gainstep1.dat v(src) v(rfin) v(out)
+op
+option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise3
 wrdata gainstep_noise1.dat inoise_spectrum
 alterparam gs1_level=1
 alterparam gs0_level=0
+option klu
 reset
 ac lin 59 3.1e9 6e9
 wrdata gainstep2.dat v(src) v(rfin) v(out)
+op
+option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise5
 wrdata gainstep_noise2.dat inoise_spectrum
 alterparam gs0_level=1
+option klu
 reset
 ac lin 59 3.1e9 6e9
 wrdata gainstep3.dat v(src) v(rfin) v(out)
+op
+option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise7
 wrdata gainstep_noise3.dat inoise_spectrum

@@ -21,6 +21,9 @@ cmix out 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
+* .noise runs only on Sparse 1.3, which starts from KLU's operating point
+op
+option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise1
 wrdata noise.dat inoise_spectrum

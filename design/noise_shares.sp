@@ -19,6 +19,9 @@ xdut rfin out en iref gs1 gs0 vdd 0 lna_top
 cmix out 0 150f
 
 .control
+* .noise runs only on Sparse 1.3, which starts from KLU's operating point
+op
+option sparse
 noise v(out) vs lin 1 3.1e9 3.1e9 1
 setplot noise1
 echo band edge 3.1 GHz

@@ -21,6 +21,7 @@ CONFIG = "design/records.toml"
 BUILD = ROOT / "build" / "records"
 DOC = ROOT / "doc" / "records.md"
 PLOT = ROOT / "doc" / "records" / "twotone.png"
+SUMMARY = "linearity.json"
 WORKERS = 3
 
 P1DB_TONE = 5.2e9
@@ -545,6 +546,19 @@ def linearity_failures(p1db, twotone):
     return failures
 
 
+def p1db_summary(p1db, state):
+    """The input P1dB of each setting and corner for the datasheet, None where it failed or was not reached."""
+    table = {}
+    for setting in SETTINGS:
+        table[setting.code] = {}
+        for corner in P1DB_CORNERS:
+            result = p1db[setting.code][corner]
+            reached = not isinstance(result, Failed) and result[0].reached
+            table[setting.code][corner] = round(float(result[0].p1db_dbm), 2) if reached else None
+    return {"generator": "design/records.py linearity", "state": state,
+            "tone_ghz": P1DB_TONE / 1e9, "p1db_dbm": table}
+
+
 def setting_label(setting):
     return f"{setting.name} ({setting.code})"
 
@@ -830,6 +844,9 @@ def main(argv=None):
                 plot.unlink(missing_ok=True)
             lines = linearity_text(record, p1db, twotone,
                                    plot.relative_to(args.doc.parent).as_posix() if sweeps else None)
+            summary = plot.parent / SUMMARY
+            summary.parent.mkdir(parents=True, exist_ok=True)
+            summary.write_text(json.dumps(p1db_summary(p1db, record["state"]), indent=1) + "\n")
         else:
             failure = command_failure(record, "wideband")
             if failure:

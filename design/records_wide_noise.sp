@@ -23,6 +23,9 @@ cmix out 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
+* .noise runs only on Sparse 1.3, which starts from KLU's operating point
+op
+option sparse
 noise v(out) vs dec 50 0.1e9 21e9
 setplot noise1
 wrdata wide_noise.dat inoise_spectrum

@@ -683,23 +683,33 @@ def measure_wake(trace, f0=5e9):
 
 
 def measure_gainchange(trace, f0=5e9, pins=("v(gs1)", "v(gs0)")):
-    """Wake time and settling after each change of setting while enabled.
+    """Wake time and settling after each change of setting.
 
-    The first segment runs from the one rising edge of v(en) to the first
-    change of setting, and each change (an edge of any pin, edges within
-    1 ns counted as one) starts a segment that runs to the next change.
-    t_settle_ns is the slowest change.
+    v(en) either rises once and stays high, or is high throughout. A rising
+    EN starts a wake segment that runs to the first change of setting or to
+    the end, and gives t_ready_ns. Each change (an edge of any pin, edges
+    within 1 ns counted as one) starts a segment that runs to the next
+    change, and t_settle_ns is the slowest of them.
     """
     if not f0 > 0:
         raise MeasureError(f"f0 must be positive, got {f0}")
-    rising, falling = _switching(trace, "v(en)")
-    if len(rising) != 1 or len(falling):
-        raise MeasureError(
-            f"{trace.path}: v(en) must rise once and stay high, "
-            f"it has {len(rising)} rising and {len(falling)} falling edges")
+    en = trace.real("v(en)")
+    if float(en.max() - en.min()) <= 1e-6 * max(abs(float(en.max())), 1.0):
+        if float(en.min()) < 0.5:
+            raise MeasureError(f"{trace.path}: v(en) stays low")
+        rising = []
+    else:
+        rising, falling = _switching(trace, "v(en)")
+        if len(rising) != 1 or len(falling):
+            raise MeasureError(
+                f"{trace.path}: v(en) must rise once and stay high, "
+                f"it has {len(rising)} rising and {len(falling)} falling edges")
 
     changes = []
     for pin in pins:
+        values = trace.real(pin)
+        if float(values.max() - values.min()) <= 1e-6 * max(abs(float(values.max())), 1.0):
+            continue
         up, down = _switching(trace, pin)
         changes.extend(up)
         changes.extend(down)
@@ -707,13 +717,20 @@ def measure_gainchange(trace, f0=5e9, pins=("v(gs1)", "v(gs0)")):
     for change in sorted(changes):
         if not merged or change - merged[-1] > GAIN_CHANGE_MERGE:
             merged.append(change)
-    if merged[0] <= rising[0]:
+    if not rising and not merged:
+        raise MeasureError(f"{trace.path}: neither EN nor the setting changes")
+    if rising and merged and merged[0] <= rising[0]:
         raise MeasureError(f"{trace.path}: the setting changes before EN rises")
 
-    wake, notes = _segments_ready(trace, rising, merged, f0)
-    settle, settle_notes = _segments_ready(trace, merged, merged, f0)
-    notes.extend(note.replace("segment ", "change ", 1) for note in settle_notes)
-    return Result({"t_ready_ns": float(wake[0] * 1e9), "t_settle_ns": float(max(settle) * 1e9)}, notes)
+    figures, notes = {}, []
+    if rising:
+        wake, notes = _segments_ready(trace, rising, merged, f0)
+        figures["t_ready_ns"] = float(wake[0] * 1e9)
+    if merged:
+        settle, settle_notes = _segments_ready(trace, merged, merged, f0)
+        notes.extend(note.replace("segment ", "change ", 1) for note in settle_notes)
+        figures["t_settle_ns"] = float(max(settle) * 1e9)
+    return Result(figures, notes)
 
 
 # step response
@@ -822,7 +839,7 @@ def _build_parser():
     wake.set_defaults(run=lambda args: measure_wake(read_wrdata(args.file, "time"), args.f0))
 
     gainchange = kinds.add_parser(
-        "gainchange", help="t_ready_ns and t_settle_ns from a transient with v(out), v(en), v(gs1) and v(gs0)")
+        "gainchange", help="t_ready_ns after EN rises and t_settle_ns after each change of setting, from a transient with v(out), v(en), v(gs1) and v(gs0)")
     gainchange.add_argument("file")
     gainchange.add_argument("--f0", type=float, default=5e9)
     gainchange.set_defaults(run=lambda args: measure_gainchange(read_wrdata(args.file, "time"), args.f0))

@@ -895,12 +895,15 @@ def down_up_envelope(high, low, wake_tau, down_tau, up_tau):
     return envelope
 
 
-def gainchange_file(path, envelope, stop=215e-9, enable=((5e-9, None),), pins=("v(gs1)", "v(gs0)")):
+def gainchange_file(path, envelope, stop=215e-9, enable=((5e-9, None),), pins=("v(gs1)", "v(gs0)"),
+                    changes=CHANGES, en_level=0.0):
     time = jittered_time(stop, 4e-12)
-    en = np.zeros_like(time)
+    en = np.full_like(time, en_level)
     for rise, fall in enable:
         en += ramp(time, rise, 50e-12) - (0 if fall is None else ramp(time, fall, 50e-12))
-    setting = 1 - ramp(time, CHANGES[0], 50e-12) + ramp(time, CHANGES[1], 50e-12)
+    setting = np.ones_like(time)
+    for number, change in enumerate(changes):
+        setting += (-1 if number % 2 == 0 else 1) * ramp(time, change, 50e-12)
     vectors = {"v(out)": 0.3 + envelope(time) * np.sin(2 * np.pi * F0 * time + 0.2), "v(en)": 1.2 * en}
     for pin in pins:
         vectors[pin] = 1.2 * setting
@@ -948,6 +951,39 @@ def test_gainchange_of_a_change_that_never_settles(tmp_path):
 def test_gainchange_failures(tmp_path, enable, pins, reason):
     envelope = down_up_envelope(0.08, 0.01, 1e-9, 1e-9, 1e-9)
     path = gainchange_file(tmp_path / "c.txt", envelope, enable=enable, pins=pins)
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.measure_gainchange(measure.read_wrdata(path))
+
+
+def test_gainchange_of_a_wake_alone(tmp_path):
+    envelope = down_up_envelope(0.01, 0.01, 3e-9, 1e-9, 1e-9)
+    path = gainchange_file(tmp_path / "w.txt", envelope, stop=75e-9, changes=())
+    result = measure.measure_gainchange(measure.read_wrdata(path))
+    assert set(result.figures) == {"t_ready_ns"}
+    assert result.figures["t_ready_ns"] == pytest.approx(3 * SETTLE_TO_1DB, abs=0.25)
+
+
+@pytest.mark.parametrize("down_tau, up_tau", [(4e-9, 1e-9), (1e-9, 4e-9)])
+def test_gainchange_while_enabled_throughout(tmp_path, down_tau, up_tau):
+    settled = down_up_envelope(0.08, 0.01, 1e-9, down_tau, up_tau)
+
+    def envelope(time):
+        return np.where(time < CHANGES[0], 0.08, settled(time))
+
+    path = gainchange_file(tmp_path / "c.txt", envelope, enable=(), en_level=1.2)
+    result = measure.measure_gainchange(measure.read_wrdata(path))
+    assert set(result.figures) == {"t_settle_ns"}
+    expected = max(settle_down(8, down_tau), settle_up(8, up_tau)) * 1e9
+    assert result.figures["t_settle_ns"] == pytest.approx(expected, abs=0.25)
+
+
+@pytest.mark.parametrize("en_level, changes, reason", [
+    (0.0, CHANGES, "stays low"),
+    (1.2, (), "neither EN nor the setting"),
+])
+def test_gainchange_with_nothing_to_time_fails(tmp_path, en_level, changes, reason):
+    envelope = down_up_envelope(0.08, 0.08, 1e-9, 1e-9, 1e-9)
+    path = gainchange_file(tmp_path / "c.txt", envelope, enable=(), en_level=en_level, changes=changes)
     with pytest.raises(measure.MeasureError, match=reason):
         measure.measure_gainchange(measure.read_wrdata(path))
 

@@ -380,6 +380,30 @@ def test_linearity_document_of_known_runs(linearity_runs, tmp_path):
     assert (tmp_path / "records" / "twotone.png").stat().st_size > 10000
 
 
+def test_linearity_summary_for_the_datasheet(linearity_runs, tmp_path):
+    status, _ = run_linearity(linearity_runs, tmp_path / "records.md")
+    assert status == 0
+    summary = json.loads((tmp_path / "records" / "linearity.json").read_text())
+    assert summary["state"] == "commit 0000000"
+    assert summary["tone_ghz"] == pytest.approx(5.2)
+    table = summary["p1db_dbm"]
+    assert table["00"]["tt"] == pytest.approx(-17.60, abs=0.005)
+    assert table["00"]["ss_cold"] == pytest.approx(-16.84, abs=0.005)
+    assert table["10"]["ss_cold"] == pytest.approx(-14.26, abs=0.005)
+    assert table["11"] == {"tt": None, "ss_cold": None, "ff_hot": None}
+
+
+def test_a_failed_corner_is_null_in_the_summary(runs, tmp_path):
+    setting = records.SETTINGS[2]
+    folder = runs / "p1db_10" / "spec" / "records_p1db" / run_folder_name("ss_cold", setting, -14)
+    (folder / "p1db.dat").unlink()
+    status, _ = run_linearity(runs, tmp_path / "records.md")
+    assert status == 1
+    table = json.loads((tmp_path / "records" / "linearity.json").read_text())["p1db_dbm"]
+    assert table["10"]["ss_cold"] is None
+    assert table["10"]["tt"] is not None
+
+
 def test_setting_that_did_not_take_effect_fails(tmp_path):
     build = tmp_path / "build"
     make_linearity_runs(build, steps={"00": 0.0, "01": 0.0, "10": -12.0, "11": -18.0})

@@ -159,3 +159,25 @@ One wake transient at tt on the rc netlist took 1,753 s (`signoff sim` of `wake`
 ## Follower bias at the slow cold corner
 
 The budget asks for vb4 at least 0.2 V under vdd at ss_cold, so that the PMOS mirror leg that feeds vb4 stays saturated. The drawn core has vb4 0.097 V under vdd there, and MP4 has 65 mV across it against a Vdsat of 131 mV (operating point of the `power` deck at ss_cold, capacitance only, found while the crossings were run). vb4 then follows the supply and MP4's current more than the mirror. No row fails on it (gain, wake and ringing hold at ss_cold and at ss, -40 C with bcs passives), and it is not mended yet.
+
+## Gain steps short of nominal
+
+With the first widths of M2's groups (a 4.62u, b 5.14u, c 10.2u, d 22.04u, close to the finger counts of equal units) the steps at 5 GHz on the core extracted with capacitance only read -5.90, -11.88 and -17.70 dB at tt, and the lowest setting -17.13 dB at ff_hot, 0.13 dB from the edge of its row (`signoff sim signoff/lna.toml gainstep` at tt, ss_cold and ff_hot). The off groups and the dump twins still load `y`, so a group's share of the current is a little more than its share of the width, and more so at ff_hot. Fix: each step was centred between ss_cold and ff_hot by the width of the group it turns on or off: a 4.44u, c and its twin 10.04u, d and its twin 22.4u, the total still 42u. The steps now read -6.05 / -12.04 / -18.01 dB at tt, -6.43 / -12.47 / -18.45 dB at ss_cold and -5.57 / -11.51 / -17.43 dB at ff_hot (same runs, capacitance-only extraction, Lc 5.5 nH).
+
+## Dump twins on the RF card
+
+With the dump twins M2BD to M2DD on the kit's RF card (rfmode=1, as the signal groups), ngspice's operating point of the extracted core at ss_cold spent about 19 minutes in gmin stepping, and a transient there stalled on steps of about 40 fs. The twins carry no signal in the full setting, where noise and gain are judged, and in the lower settings they only sink current into vdd. Fix: the twins take the plain card (rfmode=0), and the ac run at ss_cold on the rc netlist then took 56 s.
+
+## Operating point of the rc netlist at ss_cold
+
+With the gain step drawn, ngspice's default solver (Sparse 1.3) found no operating point for the core extracted with its wire resistance at ss_cold: dynamic gmin, true gmin and source stepping all failed, and the transient operating point that follows did not end within 20 minutes. More iterations (itl1 1000), more gmin steps and shunts on the floating metal pieces did not help; a shunt of 1 Tohm on every node (rshunt) did, after 134 s of gmin stepping. The KLU solver finds the same point (y at 0.2465 V) in 6 s. Fix: every configuration chooses KLU, which also ran a 20 ns transient of the extracted core in 78 s against 176 s. ngspice does not run `.noise` with KLU, so the decks that run it go back to Sparse with rshunt at 1 Tohm; NF at tt read 3.547 dB with and without the shunt (`signoff sim signoff/lna.toml noise --corner tt`).
+
+## Noise of the full setting with the dump twins
+
+The twins double the device capacitance on `y`. With Lc at 5.5 nH the full setting on the rc netlist read gain 12.51 / 11.95 dB and NF 3.77 / 4.19 dB at tt / ff_hot, against 13.93 / 13.40 dB and 3.50 / 3.92 dB without the gain step (`signoff run signoff/lna_core.toml` on commit fc35df4, the core without it). The aim is the gain within 0.3 dB and NF within 0.1 dB of those. Three attempts, each on the rc netlist at tt and ff_hot (`signoff sim signoff/lna_core.toml ac noise` on copies of the tree):
+
+1. Lc from 4.5 to 8.5 nH. The gain comes back (13.68 / 13.08 dB at 6.5 nH, 14.20 / 13.57 dB at 7.0 nH, 14.67 / 14.03 dB at 7.5 nH), but NF only to 3.70 / 4.12 dB at 7.0 nH and 3.68 / 4.10 dB at 7.5 nH, 0.18 to 0.20 dB over.
+2. Less wiring on `y` in the drawing: each group keeps only the gate link that carries its drop and ties its ring to the plane on the outer sides of the row only, `y` becomes a bar over the source buses with a 10 um strap to the pin, and the twins' fingers cover only the half of each strip toward their bus. NF at Lc 5.5 nH went from 3.83 / 4.26 dB on the first drawing to 3.77 / 4.19 dB, measured together with the width trim above.
+3. Every group and twin at 0.85 of its width, to take a sixth of the capacitance off `y`: at Lc 7.0 nH gain 14.42 / 14.13 dB and NF 3.68 / 4.08 dB, 0.02 to 0.04 dB better than at full width, for 0.3 dB of headroom at `x` at ss_cold.
+
+The design keeps full width and Lc 7.0 nH: gain 14.20 / 13.33 / 13.57 dB and NF 3.70 / 4.12 dB at ff_hot and tt, within the rows of `signoff/lna_core.toml` (NF at ff_hot at most 4.45 dB) but 0.2 dB over the noise aim. The item stays in `signoff/pending`. A twin that shares its source strip with its group, or a group switched at its gate alone with its current taken by a separate bleed, would take the second capacitance off `y`.
