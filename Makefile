@@ -8,7 +8,7 @@ PYTHON := .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lna_cg lna_cascode lna_feedback lna_follower lna_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := ac noise sparam step iip3 wake power pd
+BENCHES := ac noise sparam step iip3 wake power pd gainstep gainstep_sp wakestep gainchange
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/lna_core.gds
 CONFIGS := $(wildcard signoff/*.toml)

@@ -335,6 +335,19 @@ the gain step and are not built yet.
        once on Magic's high-resistance style at ff_hot (``make wiring-hr``,
        figures in ``doc/layout.md``).
      - ``nf_core`` in ``signoff/lna_core.toml`` (rc), ``make wiring-hr``
+   * - 28
+     - A change of setting while enabled drags vb2 down, because the gate
+       lines that switch on bring their uncharged decoupling onto it, and
+       vb2 recovers only through its filter (28 ns at ss_cold). A trial
+       from full to the lowest setting left vb2 150 mV low after 60 ns.
+     - serious
+     - The setting change detector in ``lna_bias`` fires the one-shot on
+       every edge of ``gs1`` or ``gs0`` while EN is high, as on EN's rising
+       edge, so the boosted mirror and the shorted filters recharge vb2.
+       The gate lines' decoupling is 0.80 pF in all.
+     - ``setting_change`` (``gainchange`` bench, 00 to 11 and back while
+       enabled, at ss_cold) and ``wake_step`` (``wakestep`` bench, wake in
+       setting 11, at every corner) in ``signoff run signoff/lna.toml``
    * - 29
      - The capacitance budgets of the wiring table were below what the
        devices' own strips give (M2 13.5 fF from ``outd`` to ``y``, M4 and
@@ -357,3 +370,15 @@ the gain step and are not built yet.
        the table's nets shorted at once give back only about 0.6 dB of gain
        and 0.2 dB of NF.
      - the wiring table in ``doc/layout.md``
+   * - 31
+     - Equal units do not give equal steps: the off groups and the dump
+       twins still load ``y``, so the lowest setting read 1.18 dB short of
+       -18 dB at 5 GHz in a trial.
+     - moderate
+     - The group widths are trimmed (a 4.3 um, b 5.0 um, c 9.92 um, d
+       22.8 um, each twin as its group) to centre each step between
+       ss_cold and ff_hot; the steps at 3.1 and 6 GHz are printed beside
+       the rows, and the model is fitted in each setting.
+     - ``step_6db``, ``step_12db``, ``step_18db``, ``s11_settings`` and
+       ``mu_settings`` (``gainstep`` and ``gainstep_sp`` benches, every
+       corner) in ``signoff run signoff/lna.toml``, the ``model`` bench

@@ -197,13 +197,13 @@ set devices {
 
 set rf_devices {
     {M1     nmos  60     0.13 20  rf - gate    {in x}}
-    {M2A    nmos  4.44   0.13 2   rf - g2a     {y outd}}
-    {M2B    nmos  5.14   0.13 2   rf - g2b     {y outd}}
-    {M2C    nmos  10.04  0.13 4   rf - g2c     {y outd}}
-    {M2D    nmos  22.4   0.13 8   rf - g2d     {y outd}}
-    {M2DD   nmos  22.4   0.13 8   rf - g2dd    {y vdd}}
-    {M2CD   nmos  10.04  0.13 4   rf - g2cd    {y vdd}}
-    {M2BD   nmos  5.14   0.13 2   rf - g2bd    {y vdd}}
+    {M2A    nmos  4.3    0.13 2   rf - g2a     {y outd}}
+    {M2B    nmos  5.0    0.13 2   rf - g2b     {y outd}}
+    {M2C    nmos  9.92   0.13 4   rf - g2c     {y outd}}
+    {M2D    nmos  22.8   0.13 8   rf - g2d     {y outd}}
+    {M2DD   nmos  22.8   0.13 8   rf - g2dd    {y vdd}}
+    {M2CD   nmos  9.92   0.13 4   rf - g2cd    {y vdd}}
+    {M2BD   nmos  5.0    0.13 2   rf - g2bd    {y vdd}}
     {M3     nmos  3.2    0.4  1   rf - g3      {in d3}}
     {M4     nmos  60     0.13 24  rf - g4r     {vdd out}}
     {M5     nmos  30     0.4  12  rf - vbn     {vss out}}

@@ -52,6 +52,8 @@ WAKE_EDGE_GUARD = 0.5e-9
 # Pin edges closer than GAIN_CHANGE_MERGE are one change of setting.
 GAIN_STEP_FREQUENCY = 5e9
 GAIN_CHANGE_MERGE = 1e-9
+# A logic pin that moves less than this (coupling, supply droop) holds its level.
+LOGIC_SWING = 0.5
 
 STEP_PEAK_WINDOW = 1e-9
 STEP_RING_WINDOW = (3e-9, 5e-9)
@@ -694,8 +696,8 @@ def measure_gainchange(trace, f0=5e9, pins=("v(gs1)", "v(gs0)")):
     if not f0 > 0:
         raise MeasureError(f"f0 must be positive, got {f0}")
     en = trace.real("v(en)")
-    if float(en.max() - en.min()) <= 1e-6 * max(abs(float(en.max())), 1.0):
-        if float(en.min()) < 0.5:
+    if float(en.max() - en.min()) < LOGIC_SWING:
+        if float(en.min()) < LOGIC_SWING:
             raise MeasureError(f"{trace.path}: v(en) stays low")
         rising = []
     else:
@@ -708,7 +710,7 @@ def measure_gainchange(trace, f0=5e9, pins=("v(gs1)", "v(gs0)")):
     changes = []
     for pin in pins:
         values = trace.real(pin)
-        if float(values.max() - values.min()) <= 1e-6 * max(abs(float(values.max())), 1.0):
+        if float(values.max() - values.min()) < LOGIC_SWING:
             continue
         up, down = _switching(trace, pin)
         changes.extend(up)

@@ -977,6 +977,20 @@ def test_gainchange_while_enabled_throughout(tmp_path, down_tau, up_tau):
     assert result.figures["t_settle_ns"] == pytest.approx(expected, abs=0.25)
 
 
+def test_gainchange_reads_small_ripple_on_a_held_pin_as_held(tmp_path):
+    settled = down_up_envelope(0.08, 0.01, 1e-9, 2e-9, 1e-9)
+    path = gainchange_file(tmp_path / "c.txt", lambda time: np.where(time < CHANGES[0], 0.08, settled(time)),
+                           enable=(), en_level=1.2)
+    trace = measure.read_wrdata(path)
+    ripple = 0.05 * np.sin(2 * np.pi * 1e8 * trace.scale)
+    vectors = {name: trace.real(name) for name in ("v(out)", "v(gs1)", "v(gs0)")}
+    vectors["v(en)"] = trace.real("v(en)") + 2 * ripple
+    path = write(tmp_path / "ripple.txt", "time", trace.scale, vectors)
+    result = measure.measure_gainchange(measure.read_wrdata(path))
+    assert set(result.figures) == {"t_settle_ns"}
+    assert result.figures["t_settle_ns"] == pytest.approx(settle_down(8, 2e-9) * 1e9, abs=0.25)
+
+
 @pytest.mark.parametrize("en_level, changes, reason", [
     (0.0, CHANGES, "stays low"),
     (1.2, (), "neither EN nor the setting"),

@@ -21,16 +21,17 @@ T {M2 is split into four groups, 42u and 16 fingers in all. Group a always drive
 hand their current to a dump twin into vdd as the gain is stepped down, so y always sees 42u of
 conducting device and the input match holds. The 42u keep the swing at x, and with it the Miller load
 on M1's gate, small toward 6 GHz. The group widths set the steps at 5 GHz: equal units gave too
-little attenuation (the off groups still load y), so a is 4.44u, c 10.04u and d 22.4u, which put
-the steps at -6.05, -12.04 and -18.01 dB at tt and within 0.6 dB of nominal at ss_cold and ff_hot
-(extracted core). Each twin must keep the width of its group. The twins take the kit's plain card
-(rfmode=0): with the RF card, ngspice's operating point at ss_cold stalled in gmin stepping, and
-the twins carry no signal in the full setting, where noise is judged.} 100 -380 0 0 0.2 0.2 {}
+little attenuation (the off groups still load y), so a is 4.3u, b 5u, c 9.92u and d 22.8u, which
+put the steps at about -6.1, -12.1 and -18.1 dB at tt and within 0.6 dB of nominal at ss_cold
+and ff_hot (extracted core, Lc 7 nH). Each twin must keep the width of its group. Groups b to d
+and the twins take the kit's plain card (rfmode=0). On the RF card an off device whose source
+moves held ngspice's transient to steps of a few ps, and the twins stalled its operating point at
+ss_cold. In the full setting the plain card moves NF by 0.01 dB and each step by about 0.1 dB.} 100 -380 0 0 0.2 0.2 {}
 T {group a} 150 -200 0 0 0.3 0.3 {}
 T {group b} 570 -200 0 0 0.3 0.3 {}
 T {group c} 1410 -200 0 0 0.3 0.3 {}
 T {group d} 2250 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M2A l=0.13u w=4.44u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M2A l=0.13u w=4.3u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 0 1 0 {name=RG2A w=0.5e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 330 0 380 0 {lab=g2a}
 C {lab_wire.sym} 360 0 0 0 {name=l1 lab=g2a}
@@ -39,7 +40,7 @@ N 420 0 460 0 {lab=vss}
 C {lab_pin.sym} 460 0 0 1 {name=l2 lab=vss}
 N 420 -30 420 -120 {lab=outd}
 N 420 30 420 140 {lab=y}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 820 0 0 0 {name=M2B l=0.13u w=5.14u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 820 0 0 0 {name=M2B l=0.13u w=5u ng=2 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 720 0 1 0 {name=RG2B w=0.5e-6 l=1.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 750 0 800 0 {lab=g2b}
 C {lab_wire.sym} 780 0 0 0 {name=l3 lab=g2b}
@@ -54,7 +55,7 @@ N 840 0 880 0 {lab=vss}
 C {lab_pin.sym} 880 0 0 1 {name=l6 lab=vss}
 N 840 -30 840 -120 {lab=outd}
 N 840 30 840 140 {lab=y}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1240 0 0 0 {name=M2BD l=0.13u w=5.14u ng=2 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1240 0 0 0 {name=M2BD l=0.13u w=5u ng=2 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1140 0 1 0 {name=RG2BD w=0.5e-6 l=1.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1170 0 1220 0 {lab=g2bd}
 C {lab_wire.sym} 1200 0 0 0 {name=l7 lab=g2bd}
@@ -69,7 +70,7 @@ N 1260 0 1300 0 {lab=vss}
 C {lab_pin.sym} 1300 0 0 1 {name=l10 lab=vss}
 N 1260 -30 1260 -70 {lab=vdd}
 N 1260 30 1260 140 {lab=y}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1660 0 0 0 {name=M2C l=0.13u w=10.04u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1660 0 0 0 {name=M2C l=0.13u w=9.92u ng=4 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1560 0 1 0 {name=RG2C w=1e-6 l=1.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1590 0 1640 0 {lab=g2c}
 C {lab_wire.sym} 1620 0 0 0 {name=l11 lab=g2c}
@@ -84,7 +85,7 @@ N 1680 0 1720 0 {lab=vss}
 C {lab_pin.sym} 1720 0 0 1 {name=l14 lab=vss}
 N 1680 -30 1680 -120 {lab=outd}
 N 1680 30 1680 140 {lab=y}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2080 0 0 0 {name=M2CD l=0.13u w=10.04u ng=4 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2080 0 0 0 {name=M2CD l=0.13u w=9.92u ng=4 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1980 0 1 0 {name=RG2CD w=1e-6 l=1.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2010 0 2060 0 {lab=g2cd}
 C {lab_wire.sym} 2040 0 0 0 {name=l15 lab=g2cd}
@@ -100,7 +101,7 @@ C {lab_pin.sym} 2140 0 0 1 {name=l18 lab=vss}
 N 2100 -30 2100 -70 {lab=vdd}
 C {lab_pin.sym} 2100 -70 1 0 {name=l19 lab=vdd}
 N 2100 30 2100 140 {lab=y}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2500 0 0 0 {name=M2D l=0.13u w=22.4u ng=8 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2500 0 0 0 {name=M2D l=0.13u w=22.8u ng=8 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2400 0 1 0 {name=RG2D w=2e-6 l=1.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2430 0 2480 0 {lab=g2d}
 C {lab_wire.sym} 2460 0 0 0 {name=l20 lab=g2d}
@@ -115,7 +116,7 @@ N 2520 0 2560 0 {lab=vss}
 C {lab_pin.sym} 2560 0 0 1 {name=l23 lab=vss}
 N 2520 -30 2520 -120 {lab=outd}
 N 2520 30 2520 140 {lab=y}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2920 0 0 0 {name=M2DD l=0.13u w=22.4u ng=8 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2920 0 0 0 {name=M2DD l=0.13u w=22.8u ng=8 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2820 0 1 0 {name=RG2DD w=2e-6 l=1.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2850 0 2900 0 {lab=g2dd}
 C {lab_wire.sym} 2880 0 0 0 {name=l24 lab=g2dd}

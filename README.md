@@ -13,21 +13,22 @@ The input is a cascode common-gate stage whose transconductance is raised past t
         |    |            |            |        | pk
    primary   M1 source    M3 source    |       RD2 330 ohm
    2.9 nH    |            |            |        |
-             M1 -- x -- Lc 5.5 nH -- y -- M2 ---+-- outd --+-- CC3 --> M3 gate (RB3 to vb3), RD3 8 kohm with CD3
-   secondary |gate (RG 10 ohm to g1)   gate: RG2 82 ohm to vb2  +-- CC4 --> RG4 37 ohm --> M4 gate (RB4 to vb4)
-   k = 0.7   |                                                            M4 source -- out -- 150 fF mixer
-   vb1 ------+                                                            M5 sink (vbn)
- iref, en --> lna_bias: mirror, power-down switches, one-shot recharge --> vb1 vb2 vb3 vb4 vbn
+             M1 -- x -- Lc 7.0 nH -- y -+- M2A..M2D --+-- outd --+-- CC3 --> M3 gate (RB3 to vb3), RD3 8 kohm with CD3
+   secondary |gate (RG 10 ohm to g1)    |             |          +-- CC4 --> RG4 37 ohm --> M4 gate (RB4 to vb4)
+   k = 0.7   |                          +- M2BD..M2DD -> VDD                 M4 source -- out -- 150 fF mixer
+   vb1 ------+                          gate lines: vb2 or vss per group     M5 sink (vbn)
+ iref, en, gs1, gs0 --> lna_bias: mirror, power-down switches, gain setting decoder,
+                        one-shot recharge on EN and on every setting change --> vb1 vb2 vb3 vb4 vbn, gate lines
 ```
 
 | Cell | Kind | Contents |
 |---|---|---|
 | `lna_cg` | xschem | M1 (five RF devices of 12 um / 0.13 um, four fingers each) and the gate damping resistor RG (10 ohm, rppd) |
-| `lna_cascode` | xschem | cascode M2 (42 um / 0.13 um, 16 fingers) with its gate resistor RG2 (82 ohm), and the load resistor RD2 (330 ohm) |
+| `lna_cascode` | xschem | cascode M2 in four groups (4.3, 5.0, 9.92 and 22.8 um / 0.13 um, 16 fingers in all) with their gate resistors, dump twins of groups b to d into vdd, the gate-line switches with 0.80 pF of line decoupling, and the load resistor RD2 (330 ohm) |
 | `lna_feedback` | xschem | feedback device M3 (3.2 um / 0.4 um, about 85 uA), RD3 (8 kohm), CD3, CC3 (0.15 pF), RB3 (32 kohm) |
 | `lna_follower` | xschem | follower M4 (60 um / 0.13 um, 24 fingers, 2.6 mA) with its gate resistor RG4 (37 ohm), sink M5 (30 um / 0.4 um), CC4, RB4 |
-| `lna_bias` | xschem | reference mirror, replica bias, power-down switches, one-shot and boosted recharge |
-| `lna_core` | SPICE and layout | the five leaves; drawn by `layout/lna_core.tcl` (171.6 x 449.1 um, `doc/layout.md`) |
+| `lna_bias` | xschem | reference mirror, replica bias, power-down switches, gain setting decoder, setting change detector, one-shot and boosted recharge |
+| `lna_core` | SPICE and layout | the five leaves; drawn by `layout/lna_core.tcl` (179.6 x 501.5 um, `doc/layout.md`) |
 | `lna_coils` | SPICE | lumped coil and transformer models, Q of 10 at 5 GHz, stated DC resistance and winding capacitance |
 | `lna_top` | SPICE | `lna_core`, the transformer, Lc and LD2 |
 
@@ -37,6 +38,7 @@ The input is a cascode common-gate stage whose transconductance is raised past t
 | `out` | output | drives the mixer (150 fF), DC near 0.33 V |
 | `en` | input | 1.2 V CMOS, high enables, asynchronous |
 | `iref` | input | 50 uA sunk from a PMOS mirror output on vdd; the path opens in power-down |
+| `gs1`, `gs0` | input | 1.2 V CMOS gain setting: 00 full, 01 -6 dB, 10 -12 dB, 11 -18 dB at 5 GHz; a change while EN is high fires the one-shot |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
 ![lna_core layout](doc/lna_core_layout.png)

@@ -162,11 +162,11 @@ The budget asks for vb4 at least 0.2 V under vdd at ss_cold, so that the PMOS mi
 
 ## Gain steps short of nominal
 
-With the first widths of M2's groups (a 4.62u, b 5.14u, c 10.2u, d 22.04u, close to the finger counts of equal units) the steps at 5 GHz on the core extracted with capacitance only read -5.90, -11.88 and -17.70 dB at tt, and the lowest setting -17.13 dB at ff_hot, 0.13 dB from the edge of its row (`signoff sim signoff/lna.toml gainstep` at tt, ss_cold and ff_hot). The off groups and the dump twins still load `y`, so a group's share of the current is a little more than its share of the width, and more so at ff_hot. Fix: each step was centred between ss_cold and ff_hot by the width of the group it turns on or off: a 4.44u, c and its twin 10.04u, d and its twin 22.4u, the total still 42u. The steps now read -6.05 / -12.04 / -18.01 dB at tt, -6.43 / -12.47 / -18.45 dB at ss_cold and -5.57 / -11.51 / -17.43 dB at ff_hot (same runs, capacitance-only extraction, Lc 5.5 nH).
+With the first widths of M2's groups (a 4.62u, b 5.14u, c 10.2u, d 22.04u, close to the finger counts of equal units) the steps at 5 GHz on the core extracted with capacitance only read -5.90, -11.88 and -17.70 dB at tt, and the lowest setting -17.13 dB at ff_hot, 0.13 dB from the edge of its row (`signoff sim signoff/lna.toml gainstep` at tt, ss_cold and ff_hot, Lc 5.5 nH). The off groups and the dump twins still load `y`, so a group's share of the current is a little more than its share of the width, and more so at ff_hot. Fix: each step is centred between ss_cold and ff_hot by the width of the group that it turns on or off, with the total held at 42u. A first trim (a 4.44u, c 10.04u, d 22.4u) centred them at Lc 5.5 nH, and Lc at 7.0 nH (next notes) then gave about 0.2 dB back, so they were trimmed again to a 4.3u, b 5.0u, c 9.92u and d 22.8u, each twin as its group. With groups b to d on the plain device card (next note) the steps read -6.12 / -12.14 / -18.16 dB at tt, -6.41 / -12.47 / -18.51 dB at ss_cold and -5.72 / -11.69 / -17.67 dB at ff_hot (same runs, Lc 7.0 nH).
 
-## Dump twins on the RF card
+## Switched devices on the RF card
 
-With the dump twins M2BD to M2DD on the kit's RF card (rfmode=1, as the signal groups), ngspice's operating point of the extracted core at ss_cold spent about 19 minutes in gmin stepping, and a transient there stalled on steps of about 40 fs. The twins carry no signal in the full setting, where noise and gain are judged, and in the lower settings they only sink current into vdd. Fix: the twins take the plain card (rfmode=0), and the ac run at ss_cold on the rc netlist then took 56 s.
+With the dump twins M2BD to M2DD on the kit's RF card (rfmode=1, as the signal groups), ngspice's operating point of the extracted core at ss_cold spent about 19 minutes in gmin stepping, and a transient there stalled on steps of about 40 fs. With the twins on the plain card, the wake in setting 11 at ss_cold still stalled: after about 25 ns its steps fell to 1 to 2 ps, where the off groups b to d sit on the RF card while their source `y` moves. A 45 ns run with those groups on the plain card ended in 137 s with 3,941 time points, when the same run on the RF card had reached 29.9 ns. Fix: groups b to d and the twins take the plain card (rfmode=0), and group a, which is always on, keeps the RF card. In the full setting at tt this moved NF from 3.549 dB to 3.541 dB and each step by 0.07 to 0.12 dB (`signoff sim signoff/lna.toml gainstep --corner tt`, capacitance-only extraction).
 
 ## Operating point of the rc netlist at ss_cold
 
