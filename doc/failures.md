@@ -170,7 +170,7 @@ With the dump twins M2BD to M2DD on the kit's RF card (rfmode=1, as the signal g
 
 ## Operating point of the rc netlist at ss_cold
 
-With the gain step drawn, ngspice's default solver (Sparse 1.3) found no operating point for the core extracted with its wire resistance at ss_cold: dynamic gmin, true gmin and source stepping all failed, and the transient operating point that follows did not end within 20 minutes. More iterations (itl1 1000), more gmin steps and shunts on the floating metal pieces did not help; a shunt of 1 Tohm on every node (rshunt) did, after 134 s of gmin stepping. The KLU solver finds the same point (y at 0.2465 V) in 6 s. Fix: every configuration chooses KLU, which also ran a 20 ns transient of the extracted core in 78 s against 176 s. ngspice does not run `.noise` with KLU, so the decks that run it go back to Sparse with rshunt at 1 Tohm; NF at tt read 3.547 dB with and without the shunt (`signoff sim signoff/lna.toml noise --corner tt`). On the rc netlist Sparse still stalled in gmin stepping, so the `noise` bench of `signoff/lna_core.toml` runs `scripts/noise_bench.py`, which finds the operating point with KLU first and gives its 2,548 node voltages to the noise deck as nodesets for Sparse, which then converges at once: NF 3.698 / 3.271 / 4.122 dB at tt / ss_cold / ff_hot, 39 s of wall time for the three corners on three workers (`signoff sim signoff/lna_core.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j 3`).
+With the gain step drawn, ngspice's default solver (Sparse 1.3) found no operating point for the core extracted with its wire resistance at ss_cold: dynamic gmin, true gmin and source stepping all failed, and the transient operating point that follows did not end within 20 minutes. More iterations (itl1 1000), more gmin steps and shunts on the floating metal pieces did not help; a shunt of 1 Tohm on every node (rshunt) did, after 134 s of gmin stepping. The KLU solver finds the same point (y at 0.2465 V) in 6 s. Fix: every configuration chooses KLU, which also ran a 20 ns transient of the extracted core in 78 s against 176 s (both while other runs shared the machine). ngspice does not run `.noise` with KLU, so the decks that run it switch to Sparse (`option sparse`) before `noise`, and on the capacitance-only netlist Sparse finds its own operating point there. On the rc netlist it still stalled in gmin stepping, so the `noise` bench of `signoff/lna_core.toml` runs `scripts/noise_bench.py`, which finds the operating point with KLU first and gives its 2,548 node voltages to the noise deck as nodesets for Sparse, which then converges at once: NF 3.698 / 3.271 / 4.122 dB at tt / ss_cold / ff_hot, 39 s of wall time for the three corners on three workers (`signoff sim signoff/lna_core.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j 3`).
 
 ## Noise of the full setting with the dump twins
 
