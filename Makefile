@@ -139,8 +139,17 @@ records-wideband: netlists venv layout
 pytest: netlists venv model
 	$(PYTHON) -m pytest -q tests
 
+# The rc sign-off of the core runs beside the main one on two more cores,
+# because the main run's length is set by a few long transients and not by
+# its cores. Each run's output is printed once both have ended.
 signoff: netlists venv layout model
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@test "$(sort $(CONFIGS))" = "signoff/lna.toml signoff/lna_core.toml" || { echo "signoff: unexpected configurations $(CONFIGS)"; exit 1; }
+	@mkdir -p build/signoff
+	@signoff run signoff/lna_core.toml -j 2 > build/signoff/lna_core.out 2>&1 & core=$$!; \
+	  signoff run signoff/lna.toml > build/signoff/lna.out 2>&1; main=$$?; \
+	  wait $$core; rest=$$?; \
+	  cat build/signoff/lna.out build/signoff/lna_core.out; \
+	  test $$main -eq 0 -a $$rest -eq 0
 	@echo "Open items (signoff/pending):"
 	@grep -v -e '^#' -e '^$$' signoff/pending
 

@@ -37,16 +37,16 @@ xdut35 rf35 out35 en iref35 gs1 gs0 vdd 0 lna_top
 cmix35 out35 0 150f
 
 * IM3 at -45 dBm is about 2 uV on a node near 0.3 V. At the configuration's
-* reltol=1e-4 and a 2 ps step it still stands about 90 dB over the floor of
-* the windowed spectrum, which the measurement checks, and the intercept
-* moved by 0.02 dB against reltol=1e-5 and a 1 ps step, which took twice as
-* long on the extracted core.
+* reltol=1e-4 and a 3 ps step it still stands about 90 dB over the floor of
+* the windowed spectrum, which the measurement checks. The intercept moved by
+* less than 0.03 dB from a 2 ps step to 3 ps (about -11.0 dBm at tt, extracted),
+* and a 2 ps step made this the longest run of the sign-off.
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out45) v(out40) v(out35)
-tran 2p 30n 0 2p
+tran 2p 30n 0 3p
 let out = v(out45)
 wrdata iip3_45.dat out
 let out = v(out40)

@@ -426,8 +426,16 @@ def read_settings(run, corners):
     return settings, kinds
 
 
-def read_linearity(path, corners):
-    """Input P1dB of every setting and corner from the linearity records, None where not reached."""
+LINEARITY_PENDING = "lna_records_linearity"
+
+
+def read_linearity(path, corners, pending):
+    """Input P1dB of every setting and corner from the linearity records, None where not reached.
+
+    Records that were not run stand in signoff/pending, and their reason goes on the sheet.
+    """
+    if not Path(path).exists() and LINEARITY_PENDING in pending:
+        return {"path": Path(path), "missing": pending[LINEARITY_PENDING]}
     data = read_json(path)
     table = data.get("p1db_dbm") if isinstance(data, dict) else None
     if not isinstance(table, dict) or not isinstance(data.get("state"), str):
@@ -640,8 +648,10 @@ def gain_step_lines(sheet, markdown, pngs, names):
         "",
         f"Each setting at each corner, from the gainstep bench of {run_text}, {words}. The step is the gain "
         "against the full setting at the same frequency, S11 and NF are the greatest over 3.1 to 6 GHz, and "
-        f"the input P1dB at {linearity['tone_ghz']:g} GHz comes from the linearity records "
-        f"(`{shown(linearity['path'])}`, {linearity['state']}).",
+        + (f"the input P1dB is not given, because the linearity records were not run on this drawing "
+           f"(`{LINEARITY_PENDING}` in `signoff/pending`)." if "missing" in linearity else
+           f"the input P1dB at {linearity['tone_ghz']:g} GHz comes from the linearity records "
+           f"(`{shown(linearity['path'])}`, {linearity['state']})."),
         "",
         "| Setting | Corner | Step at 3.1 GHz (dB) | Step at 5 GHz (dB) | Step at 6 GHz (dB) | S11 (dB) | NF (dB) "
         "| Input P1dB (dBm) |",
@@ -652,8 +662,9 @@ def gain_step_lines(sheet, markdown, pngs, names):
             row = sheet["settings"][corner][number]
             steps = ("| | |" if not number else
                      f"| {row['step_low_db']:.2f} | {row['step_db']:.2f} | {row['step_high_db']:.2f} |")
-            p1db = linearity["p1db"][code, corner]
-            p1db_text = "beyond the levels run" if p1db is None else f"{p1db:.1f}"
+            p1db = None if "missing" in linearity else linearity["p1db"][code, corner]
+            p1db_text = ("not run" if "missing" in linearity else
+                         "beyond the levels run" if p1db is None else f"{p1db:.1f}")
             lines.append(f"| {code} ({label}) | {corner} {steps} {row['s11_db']:.2f} | {row['nf_db']:.2f} "
                          f"| {p1db_text} |")
     lines += [
@@ -852,7 +863,7 @@ def collect(args):
     own_lines = [line for line in lines if line.spec["name"] in own_names]
     lines = [line for line in lines if line.spec["name"] not in own_names]
     settings, setting_kinds = read_settings(run, corners)
-    linearity = read_linearity(args.linearity, corners)
+    linearity = read_linearity(args.linearity, corners, pending)
 
     names = [corner["name"] for corner in corners]
     models = [read_model(args.model, name) for name in names]

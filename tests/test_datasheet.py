@@ -257,6 +257,21 @@ def test_linearity_without_a_corner_fails(run, tmp_path, capsys):
             "P1dB of setting 01 at ff_hot is missing")
 
 
+def test_linearity_records_listed_as_pending_read_not_run(run, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text((CASES / "pending").read_text()
+                       + "lna_records_linearity  the sweeps have not been run on this drawing\n")
+    argv = arguments(run, tmp_path, linearity=tmp_path / "absent.json", pending=pending)
+    assert datasheet.main(argv) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "| 00 (full) | tt | | | -9.00 | 3.00 | not run |" in text
+    assert "`lna_records_linearity` in `signoff/pending`" in text
+
+
+def test_missing_linearity_records_fail_unless_pending(run, tmp_path, capsys):
+    refused(capsys, arguments(run, tmp_path, linearity=tmp_path / "absent.json"), "absent.json: no such file")
+
+
 def test_missing_setting_file_fails(run, tmp_path, capsys):
     (run / "spec" / "gainstep" / "ff_hot" / "gainstep_noise2.dat").unlink()
     refused(capsys, arguments(run, tmp_path), "gainstep/ff_hot/gainstep_noise2.dat: no such file")
