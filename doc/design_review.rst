@@ -344,7 +344,11 @@ the gain step and are not built yet.
      - The setting change detector in ``lna_bias`` fires the one-shot on
        every edge of ``gs1`` or ``gs0`` while EN is high, as on EN's rising
        edge, so the boosted mirror and the shorted filters recharge vb2.
-       The gate lines' decoupling is 0.80 pF in all.
+       The gate lines' decoupling is 0.80 pF in all. At ss_cold the gain
+       settles within 1 dB in 35.2 ns after 00 to 11 and 36.0 ns back
+       (``signoff sim signoff/lna.toml gainchange`` on e2d545d, extracted
+       with capacitance only), and the wake in setting 11 takes 22.4 /
+       29.8 / 18.6 ns at tt / ss_cold / ff_hot (``.ci/run`` on f94ac73).
      - ``setting_change`` (``gainchange`` bench, 00 to 11 and back while
        enabled, at ss_cold) and ``wake_step`` (``wakestep`` bench, wake in
        setting 11, at every corner) in ``signoff run signoff/lna.toml``
@@ -378,7 +382,11 @@ the gain step and are not built yet.
      - The group widths are trimmed (a 4.3 um, b 5.0 um, c 9.92 um, d
        22.8 um, each twin as its group) to centre each step between
        ss_cold and ff_hot; the steps at 3.1 and 6 GHz are printed beside
-       the rows, and the model is fitted in each setting.
+       the rows, and the model is fitted in each setting. The steps read
+       -6.12 / -12.14 / -18.16 dB at tt, -6.41 / -12.47 / -18.51 dB at
+       ss_cold and -5.72 / -11.69 / -17.67 dB at ff_hot
+       (``signoff sim signoff/lna.toml gainstep`` on e2d545d, extracted
+       with capacitance only).
      - ``step_6db``, ``step_12db``, ``step_18db``, ``s11_settings`` and
        ``mu_settings`` (``gainstep`` and ``gainstep_sp`` benches, every
        corner) in ``signoff run signoff/lna.toml``, the ``model`` bench

@@ -45,6 +45,30 @@ The input is a cascode common-gate stage whose transconductance is raised past t
 
 ## Results
 
+### With the gain step
+
+These figures are from runs on the drawing with the gain step (Lc 7.0 nH), each named. The table further down is from the sign-off before the gain step and has not been made again, because `.ci/run` on this drawing does not end SIGNOFF PASS yet (see below and `signoff/pending`).
+
+| Figure | Limit | tt / ss_cold / ff_hot | Run |
+|---|---|---|---|
+| Step of setting 01 at 5 GHz (dB) | -7 to -5 | -6.12 / -6.41 / -5.72 | `signoff sim signoff/lna.toml gainstep` on e2d545d, extracted (c) |
+| Step of setting 10 at 5 GHz (dB) | -13 to -11 | -12.14 / -12.47 / -11.69 | same |
+| Step of setting 11 at 5 GHz (dB) | -19 to -17 | -18.16 / -18.51 / -17.67 | same |
+| S11 in every setting, greatest over the band (dB) | at most -7 | -8.86 / -9.63 / -8.56 | same |
+| NF of the full setting (dB) | at most 4.5 | 3.54 / 3.12 / 3.94 | same |
+| Wake in setting 11 (ns) | at most 60 | 22.4 / 29.8 / 18.6 | `.ci/run` on f94ac73, extracted (c) |
+| Settling after 00 to 11 and back while enabled (ns) | at most 60 | 36.0 at ss_cold | `signoff sim signoff/lna.toml gainchange` on e2d545d, extracted (c) |
+| Gain of the full setting, least over the band (dB) | at least 11 | 13.98 / not measured / 13.47 | `.ci/run` on 80662f0, extracted (rc) |
+| S11 of the full setting (dB) | at most -7 | -8.65 / not measured / -8.22 | same |
+| NF of the full setting (dB) | at most 4.5 | 3.70 / 3.27 / 4.12 | same |
+| mu, least over 0.1 to 20 GHz | at least 1 | 1.545 / not measured / 1.547 | same |
+
+The steps at 3.1 and 6 GHz are printed by the gainstep bench beside each row. The planted fault `dump_to_outd` (group d's twin drained into `outd`) reads the step of setting 01 as +0.03 dB at tt (`signoff sim` on a patched copy). On the rc netlist ngspice finds no operating point at ss_cold on some extractions, with either solver, so gain, S11 and mu are open there. The noise bench reaches it through `scripts/noise_bench.py`, which takes KLU's operating point as nodesets for the Sparse noise run (`doc/failures.md`).
+
+`.ci/run` on a fresh clone of 80662f0 with an empty HOME took 31 min 14 s of wall time and 139 CPU-minutes (8 cores). It ended SIGNOFF FAIL on the rc rows at ss_cold and on `model_gain`, whose model bench took a warning of KLU's for a failed run (its transistor runs now use Sparse, commit 277e54f). Before the gain step's transients were added, CI took 25 min 56 s and 78 CPU-minutes (commit d6ed424). The longest runs are the two-tone bench (about 17 minutes, at 3 ps steps) and the wake at ss_cold (about 16 minutes), so CI is over its 30 minutes by about a minute. The CPU time stays under 180 minutes.
+
+### Before the gain step
+
 Four sets of figures, all on the same circuit and drawing (commit 5b15c91 and the layout of fc35df4, which differ in no source of the runs):
 
 - **Extracted with wire resistance (rc)**: `signoff run signoff/lna_core.toml` (signoff 1.6c) on the sources of commit fc35df4. `lna_core` is extracted by Magic from the GDS of `layout/lna_core.tcl` with `parasitics = "rc"`, finger by finger with the resistance and capacitance of its wiring, and the lumped coils outside it. These are the specification's rows on the extracted core, `gain_core`, `s11_core`, `nf_core` and `mu_core`.

@@ -181,3 +181,11 @@ The twins double the device capacitance on `y`. With Lc at 5.5 nH the full setti
 3. Every group and twin at 0.85 of its width, to take a sixth of the capacitance off `y`: at Lc 7.0 nH gain 14.42 / 14.13 dB and NF 3.68 / 4.08 dB, 0.02 to 0.04 dB better than at full width, for 0.3 dB of headroom at `x` at ss_cold.
 
 The design keeps full width and Lc 7.0 nH: gain 14.20 / 13.33 / 13.57 dB and NF 3.70 / 4.12 dB at ff_hot and tt, within the rows of `signoff/lna_core.toml` (NF at ff_hot at most 4.45 dB) but 0.2 dB over the noise aim. The item stays in `signoff/pending`. A twin that shares its source strip with its group, or a group switched at its gate alone with its current taken by a separate bleed, would take the second capacitance off `y`.
+
+## Operating point of the rc netlist at ss_cold, again
+
+On the extraction of commit 80662f0 KLU found no operating point of the rc netlist at ss_cold either, for the ac and sparam decks (dynamic and true gmin, source stepping and the transient operating point all failed), while the first pass of the noise bench, the same circuit, converged. KLU with a 1 Tohm shunt on every node converged at ss_cold and ff_hot in 62 s and 22 s and failed in gmin stepping at tt. The operating point of this netlist depends on the order in which Magic writes its devices, and the vss plane's mesh carries resistors from 2 mohm to 1e14 ohm, which is the likely cause. gain_core, s11_core and mu_core at ss_cold are open in `signoff/pending`. The next step is to run the ac and sparam decks through the two passes of `scripts/noise_bench.py` as well, with the shunt as a fallback for the first pass.
+
+## CI past its 30 minutes with the gain step
+
+`.ci/run` on 80662f0 took 31 min 14 s (139 CPU-minutes), against 25 min 56 s before the gain step. The main sign-off's length is set by a few long transients: the two-tone bench (three amplifiers in one 30 ns run, 1,043 s at 2 ps steps) and the wake at ss_cold (720 to 985 s), then the one-shot fault's wakes, which signoff ran two corners at a time. The settling run was cut from 215 ns to a 75 ns wake in setting 11 and a 135 ns change run started enabled (266 s for both at ss_cold), the two-tone bench went to 3 ps steps (the intercept moved by less than 0.03 dB), and the rc sign-off now runs beside the main one on two more cores. The extra load made the long transients slower, so the run still ends about a minute past 30 minutes. Splitting the two-tone bench into three one-amplifier runs is the next step.

@@ -77,7 +77,7 @@ Figures of the `model` bench on the sources of commit c1f41fd, from `signoff sim
 | ff_hot | step2 | -10.08 / -9.97 | 0.09 | 0.22 |
 | ff_hot | step3 | -15.73 / -15.64 | 0.10 | 0.22 |
 
-`gain_error_step_db` is therefore the full setting's transient error, 0.22 dB at tt and 0.25 dB at ff_hot. In the steps the input fit is looser (at tt up to 6.2 % against 4.2 % in full, where the fit refuses 8 %), and the noise fit follows F - 1 within about 6 %, which gives the 0.2 to 0.25 dB of NF above. The transistors' NF in band is 6.0 to 9.9 dB in step1 and 13.4 to 18.2 dB in step3 at tt, so that error is small against it. There is no ss_cold figure yet. On the reference netlists the transistors' enabled transients take steps of about 40 fs at ss_cold, and the bench does not end in reasonable time. It comes from the three dump devices, which are off in the full setting and have `rfmode=1`. With `rfmode=0` on them the steps are as at tt.
+`gain_error_step_db` is therefore the full setting's transient error, 0.22 dB at tt and 0.25 dB at ff_hot. In the steps the input fit is looser (at tt up to 6.2 % against 4.2 % in full, where the fit refuses 8 %), and the noise fit follows F - 1 within about 6 %, which gives the 0.2 to 0.25 dB of NF above. The transistors' NF in band is 6.0 to 9.9 dB in step1 and 13.4 to 18.2 dB in step3 at tt, so that error is small against it. There was no ss_cold figure on the reference netlists, where the transistors' enabled transients took steps of about 40 fs at ss_cold. It came from the dump devices on the RF card (`rfmode=1`), which are off in the full setting. The drawn core has groups b to d and their twins on the plain card, and the `model` bench of the sign-off runs at tt, ss_cold and ff_hot on it. Its figures on the drawn core, with Lc at 7.0 nH, are not yet written here.
 
 ## Radar frames
 
