@@ -184,7 +184,7 @@ The design keeps full width and Lc 7.0 nH: gain 14.20 / 13.33 / 13.57 dB and NF 
 
 ## Operating point of the rc netlist at ss_cold, again
 
-On the extraction of commit 80662f0 KLU found no operating point of the rc netlist at ss_cold either, for the ac and sparam decks (dynamic and true gmin, source stepping and the transient operating point all failed), while the first pass of the noise bench, the same circuit, converged. KLU with a 1 Tohm shunt on every node converged at ss_cold and ff_hot in 62 s and 22 s and failed in gmin stepping at tt. The operating point of this netlist depends on the order in which Magic writes its devices, and the vss plane's mesh carries resistors from 2 mohm to 1e14 ohm, which is the likely cause. gain_core, s11_core and mu_core at ss_cold are open in `signoff/pending`. The next step is to run the ac and sparam decks through the two passes of `scripts/noise_bench.py` as well, with the shunt as a fallback for the first pass.
+On the extraction of commit 80662f0 KLU found no operating point of the rc netlist at ss_cold either, for the ac and sparam decks (dynamic and true gmin, source stepping and the transient operating point all failed), while the first pass of the noise bench, the same circuit, converged. KLU with a 1 Tohm shunt on every node converged at ss_cold and ff_hot in 62 s and 22 s and failed in gmin stepping at tt. The operating point of this netlist depends on the order in which Magic writes its devices, and the vss plane's mesh carries resistors from 2 mohm to 1e14 ohm, which is the likely cause. On the next run (commit 277e54f, the same drawing) the noise bench's first pass failed there too, so the outcome changes from run to run. gain_core, s11_core, nf_core and mu_core at ss_cold are open in `signoff/pending`. The next step is to run the ac and sparam decks through the two passes of `scripts/noise_bench.py` as well, with the shunt as a fallback for the first pass.
 
 ## CI past its 30 minutes with the gain step
 
