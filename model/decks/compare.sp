@@ -1,5 +1,8 @@
 * model check: the fitted model beside the transistors, -40 dBm at 5 GHz
 .include header.spice
+* Sparse 1.3 in place of KLU, which reports a singular matrix at the one-shot's
+* nodes and which this bench takes for a failed run
+.option sparse
 .include cells.spice
 .include lna_top.spice
 .include fixture.spice
