@@ -1,5 +1,7 @@
 * model check: the fitted model, input-referred noise at 290 K in every gain setting
 .include header.spice
+* .noise runs only on Sparse 1.3, not on the KLU solver of the header
+.option sparse
 .include fixture.spice
 .include sg13g2_stdcell.spice
 .include lna_model.card
@@ -21,37 +23,25 @@ cmix out 0 150f
 pre_osdi lna_model.osdi
 set wr_singlescale
 set wr_vecnames
-* .noise runs only on Sparse 1.3, which starts from KLU's operating point
-op
-option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise1
 wrdata model_noise_full.dat inoise_spectrum
 
 alterparam gs0_level=1
-option klu
 reset
-op
-option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise3
 wrdata model_noise_step1.dat inoise_spectrum
 
 alterparam gs1_level=1
 alterparam gs0_level=0
-option klu
 reset
-op
-option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise5
 wrdata model_noise_step2.dat inoise_spectrum
 
 alterparam gs0_level=1
-option klu
 reset
-op
-option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise7
 wrdata model_noise_step3.dat inoise_spectrum

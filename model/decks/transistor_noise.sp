@@ -25,37 +25,25 @@ cmix out 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-* .noise runs only on Sparse 1.3, which starts from KLU's operating point
-op
-option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise1
 wrdata noise_full.dat inoise_spectrum
 
 alterparam gs0_level=1
-option klu
 reset
-op
-option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise3
 wrdata noise_step1.dat inoise_spectrum
 
 alterparam gs1_level=1
 alterparam gs0_level=0
-option klu
 reset
-op
-option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise5
 wrdata noise_step2.dat inoise_spectrum
 
 alterparam gs0_level=1
-option klu
 reset
-op
-option sparse
 noise v(out) vs lin 30 3.1e9 6e9
 setplot noise7
 wrdata noise_step3.dat inoise_spectrum
