@@ -659,6 +659,12 @@ def _switching(trace, name):
     return _edges(trace.scale, values, (low + high) / 2)
 
 
+def _held(trace, name):
+    """True for a logic vector whose swing stays under LOGIC_SWING."""
+    values = trace.real(name)
+    return float(values.max() - values.min()) < LOGIC_SWING
+
+
 def _segments_ready(trace, edges, stops, f0):
     spline = _interpolant(trace, "v(out)")
     ready, notes = [], []
@@ -695,9 +701,8 @@ def measure_gainchange(trace, f0=5e9, pins=("v(gs1)", "v(gs0)")):
     """
     if not f0 > 0:
         raise MeasureError(f"f0 must be positive, got {f0}")
-    en = trace.real("v(en)")
-    if float(en.max() - en.min()) < LOGIC_SWING:
-        if float(en.min()) < LOGIC_SWING:
+    if _held(trace, "v(en)"):
+        if float(trace.real("v(en)").min()) < LOGIC_SWING:
             raise MeasureError(f"{trace.path}: v(en) stays low")
         rising = []
     else:
@@ -709,8 +714,7 @@ def measure_gainchange(trace, f0=5e9, pins=("v(gs1)", "v(gs0)")):
 
     changes = []
     for pin in pins:
-        values = trace.real(pin)
-        if float(values.max() - values.min()) < LOGIC_SWING:
+        if _held(trace, pin):
             continue
         up, down = _switching(trace, pin)
         changes.extend(up)
