@@ -393,17 +393,6 @@ def test_linearity_summary_for_the_datasheet(linearity_runs, tmp_path):
     assert table["11"] == {"tt": None, "ss_cold": None, "ff_hot": None}
 
 
-def test_a_failed_corner_is_null_in_the_summary(runs, tmp_path):
-    setting = records.SETTINGS[2]
-    folder = runs / "p1db_10" / "spec" / "records_p1db" / run_folder_name("ss_cold", setting, -14)
-    (folder / "p1db.dat").unlink()
-    status, _ = run_linearity(runs, tmp_path / "records.md")
-    assert status == 1
-    table = json.loads((tmp_path / "records" / "linearity.json").read_text())["p1db_dbm"]
-    assert table["10"]["ss_cold"] is None
-    assert table["10"]["tt"] is not None
-
-
 def test_setting_that_did_not_take_effect_fails(tmp_path):
     build = tmp_path / "build"
     make_linearity_runs(build, steps={"00": 0.0, "01": 0.0, "10": -12.0, "11": -18.0})
@@ -426,6 +415,9 @@ def test_a_missing_level_fails_only_its_corner(runs, tmp_path):
     assert "| step 2 (10) | tt | 1.00 | -12.00 |" in text
     assert "| step 2 (10) | ff_hot | 1.30 | -12.00 |" in text
     assert text.count("FAILED") == 1
+    table = json.loads((tmp_path / "records" / "linearity.json").read_text())["p1db_dbm"]
+    assert table["10"]["ss_cold"] is None
+    assert table["10"]["tt"] is not None
 
 
 def test_a_garbled_two_tone_file_fails_its_setting(runs, tmp_path):
