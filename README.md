@@ -151,7 +151,7 @@ The extracted core differs from the schematic by its wiring and its devices. The
 
 The bias cell mirrors the 50 uA on `iref` into one replica diode for each bias node, each with a noise filter and a MIM decoupling capacitor. The replica of M1 stands under a copy of the cascode, and its source carries a scaled copy of the primary's DC resistance, so M1 keeps its current and its drain headroom at ss_cold. vb2 is set close to the supply, so that M1 stays out of triode at ss_cold. When EN rises, an RC one-shot asserts BOOST. For its length a second mirror 31 times wider recharges every bias node, and transmission gates short the filter resistors. A low EN discharges the one-shot's delay node at once, so the second enable after a 10 ns gap boosts as well. In power-down the IREF path opens at its source, every mirror leg is stacked off and the bias nodes of the core are pulled to ground.
 
-The gain step steers M1's current in the cascode. M2 is four groups (a 4.3 um, b 5.0 um, c 9.92 um, d 22.8 um, 42 um in all), and groups b to d each have a dump twin of the same width from `y` to vdd. Each group's gate line is switched between vb2 and vss by an inverter whose PMOS source sits on vb2, and is decoupled by a MIM beside its devices. A setting turns a group off and its twin on, so `y` always sees 42 um of conducting device and the input match holds: 01 turns d over to its twin, 10 turns c and d, and 11 turns b, c and d, which leaves a alone on `outd`. The widths are not in the ratio of the nominal steps, because the off groups and the twins still load `y`. They were trimmed on the extracted core so that each step lands within about 0.5 dB of nominal at every corner (`doc/failures.md`). In power-down the decoder pulls every gate line to vss. A change of `gs1` or `gs0` while EN is high fires the one-shot, as the rising edge of EN does, because the lines that switch on bring their uncharged decoupling onto vb2 (design review finding 28). The switched groups and the twins use the kit's plain device card, since an off device on the RF card stalls ngspice's transient while its source moves. The twins cost the full setting about 0.2 dB of NF over the core without them, which Lc at 7.0 nH does not win back (`signoff/pending`).
+The gain step steers M1's current in the cascode. M2 is four groups (a 4.3 um, b 5.0 um, c 9.92 um, d 22.8 um, 42 um in all), and groups b to d each have a dump twin of the same width from `y` to vdd. Each group's gate line is switched between vb2 and vss by an inverter whose PMOS source sits on vb2, and is decoupled by a MIM beside its devices. A setting turns a group off and its twin on, so `y` always sees 42 um of conducting device and the input match holds: 01 turns d over to its twin, 10 turns c and d, and 11 turns b, c and d, which leaves a alone on `outd`. The widths are not in the ratio of the nominal steps, because the off groups and the twins still load `y`. They were trimmed on the core extracted with capacitance only, so that each step lands within about 0.5 dB of nominal at every corner (`signoff sim signoff/lna.toml gainstep` on e2d545d, in Results and `doc/failures.md`). In power-down the decoder pulls every gate line to vss. A change of `gs1` or `gs0` while EN is high fires the one-shot, as the rising edge of EN does, because the lines that switch on bring their uncharged decoupling onto vb2 (design review finding 28). The switched groups and the twins use the kit's plain device card, since an off device on the RF card stalls ngspice's transient while its source moves. The twins cost the full setting about 0.2 dB of NF over the core without them (extracted with wire resistance, `.ci/run` on 80662f0 against the sign-off of fc35df4), which Lc at 7.0 nH does not win back (`signoff/pending`).
 
 The two-tone test drives three copies of the amplifier at -45, -40 and -35 dBm per tone in one transient. Between neighbouring levels the fundamental grows 0.995 and 0.983 dB/dB and IM3 3.002 and 2.999 dB/dB (`iip3` bench, extracted with capacitance only). `scripts/measure.py` gives no intercept when the fundamental strays from 1 dB/dB by more than 0.2 or IM3 from 3 dB/dB by more than 0.3, or when IM3 stands less than 40 dB over the floor of the windowed spectrum.
 
