@@ -189,3 +189,7 @@ On the extraction of commit 80662f0 KLU found no operating point of the rc netli
 ## CI past its 30 minutes with the gain step
 
 `.ci/run` on 80662f0 took 31 min 14 s (139 CPU-minutes), against 25 min 56 s before the gain step. The main sign-off's length is set by a few long transients: the two-tone bench (three amplifiers in one 30 ns run, 1,043 s at 2 ps steps) and the wake at ss_cold (720 to 985 s), then the one-shot fault's wakes, which signoff ran two corners at a time. The settling run was cut from 215 ns to a 75 ns wake in setting 11 and a 135 ns change run started enabled (266 s for both at ss_cold), the two-tone bench went to 3 ps steps (the intercept moved by less than 0.03 dB), and the rc sign-off now runs beside the main one on two more cores. The extra load made the long transients slower, so the run still ends about a minute past 30 minutes. Splitting the two-tone bench into three one-amplifier runs is the next step.
+
+## Model bench on KLU
+
+With KLU chosen in the configurations, `model_gain` gave no value at any corner in `.ci/run` on 80662f0 and 277e54f: the model bench refuses a run whose log has a "singular matrix" line, and KLU printed "Warning: singular matrix: check node xdut.xcore.xbias_bst0" in the transistor runs and in `compare.sp`, although those runs went on to the end. Fix: every deck of the model bench that holds the transistors, and the model's noise deck, runs on Sparse 1.3 (`.option sparse` after the header). The bench at tt then read gain_error_db 0.3211 dB (`signoff sim signoff/lna.toml model --corner tt`, on f1f9aef).
