@@ -193,3 +193,9 @@ On the extraction of commit 80662f0 KLU found no operating point of the rc netli
 ## Model bench on KLU
 
 With KLU chosen in the configurations, `model_gain` gave no value at any corner in `.ci/run` on 80662f0 and 277e54f: the model bench refuses a run whose log has a "singular matrix" line, and KLU printed "Warning: singular matrix: check node xdut.xcore.xbias_bst0" in the transistor runs and in `compare.sp`, although those runs went on to the end. Fix: every deck of the model bench that holds the transistors, and the model's noise deck, runs on Sparse 1.3 (`.option sparse` after the header). The bench at tt then read gain_error_db 0.3211 dB (`signoff sim signoff/lna.toml model --corner tt`, on f1f9aef).
+
+## Model fit at ff_hot with Lc at 7.0 nH
+
+In `.ci/run` on f1f9aef the model bench refused its own fit at ff_hot: the fitted gain is off the transistors' by 1.02 dB in band, over the fit's 1.0 dB limit, so `model_gain` has no value there. It read 0.32 dB at tt. The two-pole response with a zero was fitted at Lc 5.5 nH, where the fit already moved the excess phase into a left-out delay of about 65 ps (`doc/model.md`), and Lc at 7.0 nH adds more. Not mended yet. A third pole or an explicit delay in the fitted response is the next step, and the row stays in `signoff/pending`.
+
+On the same run the ac and sparam decks of the rc netlist found their operating point at ss_cold (gain 13.01 dB, S11 -10.34 dB, mu 1.554), which they had not on 80662f0 and 277e54f with the same drawing, while the noise bench's first pass did not.
