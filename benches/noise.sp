@@ -21,8 +21,9 @@ cmix out 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-* .noise runs only on Sparse 1.3, which finds its own operating point; on the
-* rc netlist scripts/noise_bench.py gives it KLU's node voltages as nodesets
+* .noise runs only on Sparse 1.3, which finds its own operating point; under
+* signoff scripts/two_pass.py gives it the node voltages of an op of the netlist
+* with its wires shorted as nodesets
 op
 option sparse
 noise v(out) vs lin 30 3.1e9 6e9

@@ -170,7 +170,7 @@ With the dump twins M2BD to M2DD on the kit's RF card (rfmode=1, as the signal g
 
 ## Operating point of the rc netlist at ss_cold
 
-With the gain step drawn, ngspice's default solver (Sparse 1.3) found no operating point for the core extracted with its wire resistance at ss_cold: dynamic gmin, true gmin and source stepping all failed, and the transient operating point that follows did not end within 20 minutes. More iterations (itl1 1000), more gmin steps and shunts on the floating metal pieces did not help; a shunt of 1 Tohm on every node (rshunt) did, after 134 s of gmin stepping. The KLU solver finds the same point (y at 0.2465 V) in 6 s. Fix: every configuration chooses KLU, which also ran a 20 ns transient of the extracted core in 78 s against 176 s (both while other runs shared the machine). ngspice does not run `.noise` with KLU, so the decks that run it switch to Sparse (`option sparse`) before `noise`, and on the capacitance-only netlist Sparse finds its own operating point there. On the rc netlist it still stalled in gmin stepping, so the `noise` bench of `signoff/lna_core.toml` runs `scripts/noise_bench.py`, which finds the operating point with KLU first and gives its 2,548 node voltages to the noise deck as nodesets for Sparse, which then converges at once: NF 3.698 / 3.271 / 4.122 dB at tt / ss_cold / ff_hot, 39 s of wall time for the three corners on three workers (`signoff sim signoff/lna_core.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j 3`).
+With the gain step drawn, ngspice's default solver (Sparse 1.3) found no operating point for the core extracted with its wire resistance at ss_cold: dynamic gmin, true gmin and source stepping all failed, and the transient operating point that follows did not end within 20 minutes. More iterations (itl1 1000), more gmin steps and shunts on the floating metal pieces did not help; a shunt of 1 Tohm on every node (rshunt) did, after 134 s of gmin stepping. The KLU solver finds the same point (y at 0.2465 V) in 6 s. Fix: every configuration chooses KLU, which also ran a 20 ns transient of the extracted core in 78 s against 176 s (both while other runs shared the machine). ngspice does not run `.noise` with KLU, so the decks that run it switch to Sparse (`option sparse`) before `noise`, and on the capacitance-only netlist Sparse finds its own operating point there. On the rc netlist it still stalled in gmin stepping, so the `noise` bench of `signoff/lna_core.toml` runs `scripts/noise_bench.py` (since renamed `scripts/two_pass.py`, next notes), which finds the operating point with KLU first and gives its 2,548 node voltages to the noise deck as nodesets for Sparse, which then converges at once: NF 3.698 / 3.271 / 4.122 dB at tt / ss_cold / ff_hot, 39 s of wall time for the three corners on three workers (`signoff sim signoff/lna_core.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j 3`).
 
 ## Noise of the full setting with the dump twins
 
@@ -199,3 +199,9 @@ With KLU chosen in the configurations, `model_gain` gave no value at any corner 
 In `.ci/run` on f1f9aef the model bench refused its own fit at ff_hot: the fitted gain is off the transistors' by 1.02 dB in band, over the fit's 1.0 dB limit, so `model_gain` has no value there. It read 0.32 dB at tt. The two-pole response with a zero was fitted at Lc 5.5 nH, where the fit already moved the excess phase into a left-out delay of about 65 ps (`doc/model.md`), and Lc at 7.0 nH adds more. Not mended yet. A third pole or an explicit delay in the fitted response is the next step, and the row stays in `signoff/pending`.
 
 On the same run the ac and sparam decks of the rc netlist found their operating point at ss_cold (gain 13.01 dB, S11 -10.34 dB, mu 1.554), which they had not on 80662f0 and 277e54f with the same drawing, while the noise bench's first pass did not.
+
+## Operating point of the rc netlist at ss_cold, mended
+
+In `.ci/run` on 9ca5c93 every bench of the rc netlist found its operating point at ss_cold, so the pending rows for `nf_core` and the `vb1_lane` fault failed signoff as rows with nothing open. On the extraction of f1f9aef the noise bench's first pass had failed there: its log shows the Newton steps running the kit resistors past their vmax, every node voltage NaN, and dynamic gmin, true gmin, source stepping and the transient op all failing. The same op on six copies of that netlist with its lines in random orders converged each time, so the order of the lines alone does not decide it; the outcome turns on small differences in a badly conditioned system, whose wire resistors on the vss and vdd planes run from 2 mohm to 1e15 ohm (420 of them over 1 Mohm, 307 on vss).
+
+Fix: `scripts/two_pass.py` (the noise bench's script, renamed and widened) runs every bench of `signoff/lna_core.toml` in two passes. The first finds the operating point of the same netlist with each net's wire resistors shorted (2,459 wire nodes into 122 nets, each port tied to its net by 1 mohm), which converges as the capacitance-only netlist does; the second runs the deck on the netlist as extracted, with every node of a net given its net's voltage as a nodeset. On the netlist of f1f9aef whose op had failed at ss_cold, the first pass took 8 s and the second converged at once; the shorted op put `x` at 0.260 V against 0.241 V as extracted, so the wires matter at DC and the nodesets only start Newton there. The two passes read gain 13.009 dB, S11 -10.337 dB and mu 1.5535 at ss_cold, equal to the one-pass figures of that run, and NF 3.2707 dB, and the same ac figures on the six reordered copies (`signoff sim signoff/lna_core.toml ac noise sparam --corner ss_cold` on the tree, and by hand on the copies).
