@@ -153,7 +153,16 @@ signoff: netlists venv layout model
 	@echo "Open items (signoff/pending):"
 	@grep -v -e '^#' -e '^$$' signoff/pending
 
-test: pytest signoff
+# The unit tests run beside the sign-off, whose length is set by a few long
+# transients; each one's output is printed once both have ended, the
+# sign-off's last.
+test: netlists venv layout model
+	@mkdir -p build
+	@$(MAKE) --no-print-directory pytest > build/pytest.out 2>&1 & tests=$$!; \
+	  $(MAKE) --no-print-directory signoff > build/signoff.out 2>&1; checks=$$?; \
+	  wait $$tests; unit=$$?; \
+	  cat build/pytest.out build/signoff.out; \
+	  test $$checks -eq 0 -a $$unit -eq 0
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ FRAME_DUTIES = (0.01, 0.10, 0.50)
 
 # gain settings in the order of the decks (gs1 gs0 = 00, 01, 10, 11)
 SETTINGS = ("full", "step1", "step2", "step3")
-SETTING_NAMES = fit.INPUT_NAMES + ("gm", "fp", "q", "fz", "f_low") + fit.NOISE_NAMES
+SETTING_NAMES = fit.INPUT_NAMES + ("gm", "fp", "q", "fz", "fz2", "f_low") + fit.NOISE_NAMES
 LEAST_STEP_DB = 1.0
 
 
@@ -155,7 +155,7 @@ def fit_setting(ac, noise, rout):
     s = 2j * np.pi * freq
     divider = fit.divider(fit.input_impedance(params, freq), freq, RS, CPAD)
     shape, gain_error = fit.fit_gain(freq, gain / divider * (1 + s * rout * CLOAD))
-    params.update(gm=shape["k"] / rout, fp=shape["fp"], q=shape["q"], fz=shape["fz"])
+    params.update(gm=shape["k"] / rout, fp=shape["fp"], q=shape["q"], fz=shape["fz"], fz2=shape["fz2"])
 
     noise_freq, factor = noise
     densities, noise_error = fit.fit_noise(noise_freq, factor, fit.input_impedance(params, noise_freq), RS, CPAD)
@@ -248,6 +248,9 @@ def fit_model(folder):
 
 
 def write_card(path, params):
+    endless = sorted(name for name, value in params.items() if not math.isfinite(value))
+    if endless:
+        raise BenchError(f"model card: {', '.join(endless)} not finite")
     lines = [f"+ {name}={value:.8g}" for name, value in sorted(params.items())]
     path.write_text("* lna_model parameters fitted by model/bench.py\n.model lna_fitted lna_model\n" + "\n".join(lines) + "\n")
 

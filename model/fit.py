@@ -85,42 +85,51 @@ def divider(zin, freq, rs=50.0, cpad=80e-15):
 # gain
 
 def gain_response(params, freq):
-    """k (1 + s / wz) / (1 + s / (q wp) + (s / wp)^2), times a pure delay that the model leaves out."""
+    """k (1 + s / wz + s^2 / (wz2 |wz2|)) / (1 + s / (q wp) + (s / wp)^2), times a pure delay that the model leaves out.
+
+    fz and fz2 carry their sign, and either may be infinite (no such term).
+    """
     s = 1j * np.asarray(freq, dtype=float)
     p = params
-    shape = (1 + s / p["fz"]) / (1 + s / (p["q"] * p["fp"]) + (s / p["fp"]) ** 2)
+    fz2 = p.get("fz2", math.inf)
+    shape = (1 + s / p["fz"] + s * s / (fz2 * abs(fz2))) / (1 + s / (p["q"] * p["fp"]) + (s / p["fp"]) ** 2)
     return p["k"] * shape * np.exp(-2j * np.pi * np.asarray(freq) * p["delay"])
 
 
 def fit_gain(freq, response, phase_weight=0.3):
-    """Two poles and a zero, with a free delay, fitted to a complex voltage response.
+    """Two poles over two zeros, with a free delay, fitted to a complex voltage response.
 
-    The delay takes up the phase of the stages that two poles can't follow, and
-    the model runs without it, so the model leads the transistors by that much.
+    The gain of the drawn core dips in mid-band and rises towards 6 GHz, which
+    two poles over one zero follow only within about 1 dB; the second-order
+    numerator follows it within about 0.3 dB. The delay takes up the phase
+    that the fitted response can't follow, and the model runs without it, so
+    the model leads the transistors by that much.
     """
     freq, response = _check(freq, response, "gain", 1.0)
     if np.any(response == 0):
         raise FitError("gain: the response is zero somewhere")
 
     def unpack(vector):
-        k, fp, q, iz, delay = vector
-        return {"k": k, "fp": fp * F0, "q": q, "fz": F0 / iz if iz else math.inf, "delay": delay / (2 * np.pi * F0)}
+        k, fp, q, iz, c2, delay = vector
+        return {"k": k, "fp": fp * F0, "q": q, "fz": F0 / iz if iz else math.inf,
+                "fz2": math.copysign(F0 / math.sqrt(abs(c2)), c2) if c2 else math.inf,
+                "delay": delay / (2 * np.pi * F0)}
 
     def residual(vector):
         ratio = gain_response(unpack(vector), freq) / response
         return np.concatenate([20 * np.log10(np.abs(ratio)), phase_weight * np.degrees(np.angle(ratio)) / 6.6])
 
     level = float(np.median(np.abs(response)))
-    lower, upper = [-1e4, 0.05, 0.05, -20, -5], [1e4, 20, 50, 20, 20]
+    lower, upper = [-1e4, 0.05, 0.05, -20, -20, -5], [1e4, 20, 50, 20, 20, 20]
     best = None
-    for sign, fp, q, iz, delay in itertools.product((1, -1), (0.7, 1.0), (1, 2), (-1, 1, 4), (0, 1)):
-        result = least_squares(residual, [sign * level, fp, q, iz, delay], bounds=(lower, upper), max_nfev=200)
+    for sign, fp, q, iz, c2 in itertools.product((1, -1), (0.7, 1.4), (1, 2), (-1, 1), (-1, 1)):
+        result = least_squares(residual, [sign * level, fp, q, iz, c2, 0], bounds=(lower, upper), max_nfev=200)
         if best is None or result.cost < best.cost:
             best = result
     best = least_squares(residual, best.x, bounds=(lower, upper), max_nfev=4000)
     params = unpack(best.x)
-    if abs(best.x[3]) < 1e-6:
-        raise FitError("gain: the fit put the zero at infinity")
+    if abs(best.x[3]) < 1e-6 and abs(best.x[4]) < 1e-6:
+        raise FitError("gain: the fit put both zeros at infinity")
     error = float(np.max(np.abs(20 * np.log10(np.abs(gain_response(params, freq) / response)))))
     if error > GAIN_TOLERANCE_DB:
         raise FitError(f"gain: the fit is off by {error:.2f} dB, more than {GAIN_TOLERANCE_DB} dB")

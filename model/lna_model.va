@@ -25,11 +25,14 @@ module lna_model(rfin, out, en, iref, gs1, gs0, vdd, vss);
     parameter real rc_in = 5 from (0:inf);
     parameter real g_in = 5e-3;
 
-    // gain: transconductance through two poles (fp, q) and a zero (fz) into rout
+    // gain: transconductance through two poles (fp, q) and two zeros into rout;
+    // the numerator is 1 + s / (2 pi fz) + s^2 / ((2 pi)^2 fz2 |fz2|), each
+    // term with the sign of its frequency, and a very large fz2 leaves it first-order
     parameter real gm = 0.1;
     parameter real fp = 4e9 from (0:inf);
     parameter real q = 1.5 from (0:inf);
     parameter real fz = 1e9 exclude 0;
+    parameter real fz2 = 1e15 exclude 0;
     parameter real rout = 50 from (0:inf);
     parameter real vout_dc = 0.33;
 
@@ -73,6 +76,7 @@ module lna_model(rfin, out, en, iref, gs1, gs0, vdd, vss);
     parameter real fp_step1 = fp from (0:inf), fp_step2 = fp from (0:inf), fp_step3 = fp from (0:inf);
     parameter real q_step1 = q from (0:inf), q_step2 = q from (0:inf), q_step3 = q from (0:inf);
     parameter real fz_step1 = fz exclude 0, fz_step2 = fz exclude 0, fz_step3 = fz exclude 0;
+    parameter real fz2_step1 = fz2 exclude 0, fz2_step2 = fz2 exclude 0, fz2_step3 = fz2 exclude 0;
     parameter real f_low_step1 = f_low from (0:inf), f_low_step2 = f_low from (0:inf), f_low_step3 = f_low from (0:inf);
     parameter real sv_step1 = sv from [0:inf), sv_step2 = sv from [0:inf), sv_step3 = sv from [0:inf);
     parameter real sv_rate_step1 = sv_rate from [0:inf), sv_rate_step2 = sv_rate from [0:inf), sv_rate_step3 = sv_rate from [0:inf);
@@ -83,14 +87,15 @@ module lna_model(rfin, out, en, iref, gs1, gs0, vdd, vss);
 
     real high1, high0, w_full, w_step1, w_step2, w_step3;
     real lead_r, lead_l, primary_l, primary_r, shunt_c, shunt_cr, shunt_g;
-    real transconductance, pole_f, pole_q, zero_time;
+    real transconductance, pole_f, pole_q, zero_time, zero_time2;
     real corner_f, v_white, v_rate, v_low, i_white, i_rate, i_low;
     real unit_time, low_time, wp, enabled, rising, rate, over, offset, fraction, pulse;
 
     analog begin
         // gain setting: at CMOS levels one weight is 1 and each element takes the
-        // value fitted in that setting. The zero is blended as its time constant,
-        // which stays finite if fz changes sign from one setting to the next.
+        // value fitted in that setting. The zeros are blended as the coefficients
+        // of the numerator, which stay finite if fz or fz2 changes sign from one
+        // setting to the next.
         high1 = 0.5 * (1 + tanh((V(gs1, vss) - vgs_th) / vgs_width));
         high0 = 0.5 * (1 + tanh((V(gs0, vss) - vgs_th) / vgs_width));
         w_full = (1 - high1) * (1 - high0);
@@ -109,6 +114,8 @@ module lna_model(rfin, out, en, iref, gs1, gs0, vdd, vss);
         pole_f = `BY_SETTING(fp, fp_step1, fp_step2, fp_step3);
         pole_q = `BY_SETTING(q, q_step1, q_step2, q_step3);
         zero_time = `BY_SETTING(1 / fz, 1 / fz_step1, 1 / fz_step2, 1 / fz_step3) / (2 * `M_PI);
+        zero_time2 = `BY_SETTING(1 / (fz2 * abs(fz2)), 1 / (fz2_step1 * abs(fz2_step1)),
+            1 / (fz2_step2 * abs(fz2_step2)), 1 / (fz2_step3 * abs(fz2_step3))) / (4 * `M_PI * `M_PI);
         corner_f = `BY_SETTING(f_low, f_low_step1, f_low_step2, f_low_step3);
         v_white = `BY_SETTING(sv, sv_step1, sv_step2, sv_step3);
         v_rate = `BY_SETTING(sv_rate, sv_rate_step1, sv_rate_step2, sv_rate_step3);
@@ -153,11 +160,13 @@ module lna_model(rfin, out, en, iref, gs1, gs0, vdd, vss);
         fraction = (over + sqrt(over * over + 1e-4) - offset)
             / (1 - threshold + sqrt((1 - threshold) * (1 - threshold) + 1e-4) - offset);
 
-        // gain
+        // gain: pole = sense / (1 + s / (q wp) + (s / wp)^2) and pole_rate = (s / wp) pole,
+        // so s pole = wp pole_rate and s^2 pole = wp^2 (sense - pole - pole_rate / q)
         I(pole, vss) <+ ddt(V(pole, vss)) / wp - V(pole_rate, vss);
         I(pole_rate, vss) <+ ddt(V(pole_rate, vss)) / wp + V(pole_rate, vss) / pole_q + V(pole, vss) - V(sense, vss);
         I(out, vss) <+ V(out, vss) / rout - vout_dc * fraction / rout
-            - transconductance * fraction * (V(pole, vss) + wp * zero_time * V(pole_rate, vss));
+            - transconductance * fraction * (V(pole, vss) + wp * zero_time * V(pole_rate, vss)
+                + wp * wp * zero_time2 * (V(sense, vss) - V(pole, vss) - V(pole_rate, vss) / pole_q));
 
         // supply, reference and the boost pulse after each rising edge
         I(onset, vss) <+ unit_time * (ddt(V(onset, vss)) + (V(onset, vss) - enabled) / tau_onset);

@@ -70,6 +70,16 @@ def resolve_includes(lines, folder):
     return resolved
 
 
+def header_params(header):
+    """The .param lines of signoff's header, to follow the deck's own.
+
+    signoff writes the corner's parameters (vdd, iref_ua, and any --at) both
+    before and after a deck's lines, so that they win over the defaults that
+    benches/fixture.spice sets; a deck written here does the same.
+    """
+    return [line for line in Path(header).read_text().splitlines() if line.split()[:1] in ([".param"], [".PARAM"])]
+
+
 def joined(text):
     """The netlist's lines with each '+' continuation joined to its line."""
     lines = []
@@ -245,7 +255,8 @@ def run(deck, kind, files, rs=None):
     data = [folder / name for name in files]
     for stale in (folder / LISTING, *data):
         stale.unlink(missing_ok=True)
-    rest = [f"* written by scripts/two_pass.py from {deck}", *resolve_includes(circuit, Path(deck).parent)]
+    rest = [f"* written by scripts/two_pass.py from {deck}", *resolve_includes(circuit, Path(deck).parent),
+            "* the corner's parameters again, after the deck's defaults", *header_params(header)]
 
     simulate(folder, "two_pass_op", [title, f".include {header}", f".include {folder / SHORTED}", *stdcells, *rest,
                                      ".control", "op", f"print all > {LISTING}", ".endc"])

@@ -273,3 +273,20 @@ def test_compiled_model_takes_each_setting_from_its_pins(tmp_path):
     _, step1_noise = model_at(tmp_path, 0, 1.2)
     assert noise / full_noise == pytest.approx(2.0, rel=1e-3)
     assert step1_noise == pytest.approx(full_noise, rel=1e-6)
+
+
+def test_compiled_model_follows_its_second_zero_pair(tmp_path):
+    # at 5 GHz the numerator 1 - (f / fz2)^2 is 0 for fz2 = 5 GHz and 2 for -5 GHz,
+    # so a wrong sign or a factor of 2 pi in the model shows
+    plain = {"gm": 0.05, "fp": 20e9, "q": 0.7, "fz": 1e15, "vgs_th": 0.6}
+    gains = {}
+    for fz2 in (1e15, 5e9, -5e9):
+        bench.write_card(tmp_path / "lna_model.card", {**plain, "fz2": fz2})
+        gains[fz2], _ = model_at(tmp_path, 0, 0)
+    assert gains[-5e9] / gains[1e15] == pytest.approx(2.0, rel=1e-6)
+    assert gains[5e9] / gains[1e15] < 1e-4  # fz at 1e15 Hz leaves s / fz = 5e-6 j
+
+
+def test_model_card_refuses_a_value_that_is_not_finite(tmp_path):
+    with pytest.raises(bench.BenchError, match="fz2"):
+        bench.write_card(tmp_path / "lna_model.card", {"gm": 0.05, "fz2": float("inf")})

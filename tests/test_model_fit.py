@@ -67,7 +67,25 @@ def test_known_two_pole_gain_is_recovered():
     assert error < 0.01
     for name in ("k", "fp", "q", "fz"):
         assert params[name] == pytest.approx(truth[name], rel=0.01)
+    assert abs(params["fz2"]) > 100 * truth["fp"]
     assert abs(params["delay"]) < 1e-12
+
+
+def test_known_gain_with_a_dip_in_band_is_recovered():
+    # the shape of the drawn core's gain: a pair of zeros near 5.6 GHz, poles at 8.5 GHz
+    truth = {"k": 2.0, "fp": 8.5e9, "q": 1.25, "fz": -7.5e9, "fz2": 5.6e9, "delay": 15e-12}
+    response = fit.gain_response(truth, BAND)
+    params, error = fit.fit_gain(BAND, response)
+    assert error < 0.01
+    for name in ("k", "fp", "q", "fz", "fz2", "delay"):
+        assert params[name] == pytest.approx(truth[name], rel=0.02)
+
+
+def test_second_zero_pair_carries_its_sign():
+    flat = {"k": 1.0, "fp": 1e15, "q": 1.0, "fz": float("inf"), "delay": 0.0}
+    at = np.array([5e9])
+    assert abs(fit.gain_response({**flat, "fz2": 5e9}, at)[0]) == pytest.approx(0.0, abs=1e-6)
+    assert abs(fit.gain_response({**flat, "fz2": -5e9}, at)[0]) == pytest.approx(2.0, rel=1e-6)
 
 
 def test_gain_fit_takes_a_pure_delay_apart():

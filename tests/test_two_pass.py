@@ -125,3 +125,14 @@ def test_one_net_node_naming_two_nets_is_refused():
     nets = {"core": {"n2": ["n2", "vss_1"]}, "other": {"n2": ["n2", "k"]}}
     with pytest.raises(two_pass.BenchError, match="n2 names different nets"):
         two_pass.nodesets("xtop.n2 = 0.0e+00\n", nets)
+
+
+def test_corner_parameters_follow_the_decks_defaults(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt_iref_45\n.lib models.lib mos_tt\n.option seed=1 klu\n.temp 27\n"
+                      ".param vdd=1.2\n.param iref_ua=45\n")
+    assert two_pass.header_params(header) == [".param vdd=1.2", ".param iref_ua=45"]
+    header.write_text("* no parameters\n.temp 27\n")
+    assert two_pass.header_params(header) == []
+    with pytest.raises(OSError):
+        two_pass.header_params(tmp_path / "missing.spice")

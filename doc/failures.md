@@ -198,6 +198,8 @@ With KLU chosen in the configurations, `model_gain` gave no value at any corner 
 
 In `.ci/run` on f1f9aef the model bench refused its own fit at ff_hot: the fitted gain is off the transistors' by 1.02 dB in band, over the fit's 1.0 dB limit, so `model_gain` has no value there. It read 0.32 dB at tt. The two-pole response with a zero was fitted at Lc 5.5 nH, where the fit already moved the excess phase into a left-out delay of about 65 ps (`doc/model.md`), and Lc at 7.0 nH adds more. Not mended yet. A third pole or an explicit delay in the fitted response is the next step, and the row stays in `signoff/pending`.
 
+Fix: the fitted numerator is second-order (a second zero pair, `fz2`), which follows the mid-band dip and the rise towards 6 GHz: the fit's worst gain error in band is 0.19 to 0.33 dB over the settings at the three corners, and the bench at ff_hot reads gain_error_db 0.116 dB (0.086 dB at tt) (`signoff sim signoff/lna.toml model --corner ff_hot,tt` on a32fb7c with the change; `doc/model.md`).
+
 On the same run the ac and sparam decks of the rc netlist found their operating point at ss_cold (gain 13.01 dB, S11 -10.34 dB, mu 1.554), which they had not on 80662f0 and 277e54f with the same drawing, while the noise bench's first pass did not.
 
 ## Operating point of the rc netlist at ss_cold, mended
@@ -205,3 +207,7 @@ On the same run the ac and sparam decks of the rc netlist found their operating 
 In `.ci/run` on 9ca5c93 every bench of the rc netlist found its operating point at ss_cold, so the pending rows for `nf_core` and the `vb1_lane` fault failed signoff as rows with nothing open. On the extraction of f1f9aef the noise bench's first pass had failed there: its log shows the Newton steps running the kit resistors past their vmax, every node voltage NaN, and dynamic gmin, true gmin, source stepping and the transient op all failing. The same op on six copies of that netlist with its lines in random orders converged each time, so the order of the lines alone does not decide it; the outcome turns on small differences in a badly conditioned system, whose wire resistors on the vss and vdd planes run from 2 mohm to 1e15 ohm (420 of them over 1 Mohm, 307 on vss).
 
 Fix: `scripts/two_pass.py` (the noise bench's script, renamed and widened) runs every bench of `signoff/lna_core.toml` in two passes. The first finds the operating point of the same netlist with each net's wire resistors shorted (2,459 wire nodes into 122 nets, each port tied to its net by 1 mohm), which converges as the capacitance-only netlist does; the second runs the deck on the netlist as extracted, with every node of a net given its net's voltage as a nodeset. On the netlist of f1f9aef whose op had failed at ss_cold, the first pass took 8 s and the second converged at once; the shorted op put `x` at 0.260 V against 0.241 V as extracted, so the wires matter at DC and the nodesets only start Newton there. The two passes read gain 13.009 dB, S11 -10.337 dB and mu 1.5535 at ss_cold, equal to the one-pass figures of that run, and NF 3.2707 dB, and the same ac figures on the six reordered copies (`signoff sim signoff/lna_core.toml ac noise sparam --corner ss_cold` on the tree, and by hand on the copies).
+
+## Corner parameters lost in the two-pass benches
+
+`make crossings` on a32fb7c gave the same gain, S11, NF and mu to four figures at the crossings tt_iref_45 and tt_iref_55 (13.98 dB, -8.649 dB, 3.695 dB, 1.545), while the power bench, a plain deck, read 5.11 and 5.965 mW there. signoff writes a corner's parameters (vdd, iref_ua and any `--at`) both before and after a deck's lines, so that they win over the defaults of `benches/fixture.spice`; the decks that `scripts/two_pass.py` wrote carried them only at the top, and the fixture's `iref_ua=50` won. The three corners of the sign-off use iref_ua at 50 uA, so their figures were not touched. Fix: the scripts write the header's `.param` lines again after the deck's own.

@@ -21,7 +21,7 @@ The `iref` pin wants the chip's 50 uA reference from a PMOS mirror on vdd, as in
 | Part | Equations | Fitted from |
 |---|---|---|
 | Input | a series lead (`rs_in`, `ls_in`), then the primary (`l_in` with `rl_in`), the input capacitance (`c_in` with `rc_in`) and a conductance `g_in` in parallel | Zin of the transistors' `.ac` run in each gain setting, 3.1 to 6 GHz, pad taken off |
-| Gain | a transconductance `gm` through two poles (`fp`, `q`) and a zero (`fz`) into `rout`, scaled by the gain fraction | the gain from the available source voltage to `out` in each gain setting, over the model's own input divider, with the 150 fF load taken off through `rout` |
+| Gain | a transconductance `gm` through two poles (`fp`, `q`) and two zeros (`fz`, `fz2`) into `rout`, scaled by the gain fraction | the gain from the available source voltage to `out` in each gain setting, over the model's own input divider, with the 150 fF load taken off through `rout` |
 | Output | `rout` and the DC level `vout_dc` | output impedance from a probe current at `out`, DC level from an enabled transient |
 | Noise | white, f-squared and low-pass noise voltages in series with the sensed input, and the same three currents into `rfin` | F from the transistors' `.noise` at 290 K in each gain setting, by non-negative least squares over the band |
 | Gain setting | `gs1` and `gs0` through smooth thresholds at `vgs_th`, which pick the input, gain and noise parameters of one setting | the three rows above, once for each setting |
@@ -47,7 +47,18 @@ Figures of the `model` bench in `signoff run signoff/lna.toml` on the sources of
 
 S11, NF and gain at 3.1, 5 and 6 GHz of both are tabled in `doc/datasheet.md`. The worst S11 of the model in band is 0.24 to 0.28 dB under the transistors' (at 6 GHz), and its least gain 0.3 to 0.5 dB under theirs (at 6 GHz). The bench also runs the model's own wake from a long sleep. It comes within 1 dB of its final gain after 21.2 / 29.2 / 16.6 ns at tt / ss_cold / ff_hot, against 22.4 / 30.2 / 17.8 ns for the transistors in the same bench, which starts them from the operating point with EN low and has one edge.
 
-The fitted two-pole response follows the transistors' gain within about 0.5 dB over the band once a pure delay of about 65 ps is taken out. With Lc at 5.5 nH and LD2 at 13 nH the response has more phase than two poles and a zero carry, so the fit moves that excess into the delay, and the damping of its poles sits at the bound of the fit. The model leaves the delay out (continuous-time Verilog-A has no delay line that OpenVAF compiles correctly), so its output leads the transistors' by about 65 ps in band. The input network follows Zin within about 3 %.
+The fitted two-pole response followed the transistors' gain within about 0.5 dB over the band once a pure delay of about 65 ps was taken out. With Lc at 5.5 nH and LD2 at 13 nH the response has more phase than two poles and a zero carry, so the fit moved that excess into the delay, and the damping of its poles sat at the bound of the fit. The model leaves the delay out (continuous-time Verilog-A has no delay line that OpenVAF compiles correctly), so its output leads the transistors'. The input network follows Zin within about 3 %.
+
+With the gain step and Lc at 7.0 nH the gain dips in mid-band and rises towards 6 GHz, and two poles over one zero followed it only within 1.02 dB at ff_hot, past the fit's 1.0 dB limit, so the bench refused its own fit there (`doc/failures.md`). The numerator is now second-order, 1 + s / (2 pi fz) + s^2 / ((2 pi)^2 fz2 |fz2|), with each term's sign carried by its frequency. The model needs no node for it: its pole network already holds s^2 times the pole voltage as wp^2 (sense - pole - pole_rate / q). Refitted to the runs of `.ci/run` on f1f9aef, the worst gain error of the fit in band over the four settings fell from 0.66 to 0.80 dB at tt and 0.77 to 1.02 dB at ff_hot to 0.19 to 0.33 dB at tt, ss_cold and ff_hot, and the delay left out from 77 to 87 ps to 6 to 34 ps (by hand, on the bench's data files).
+
+Figures of the `model` bench on the tree of commit a32fb7c with the second-order numerator, core extracted with capacitance only (`signoff sim signoff/lna.toml model --corner ff_hot,tt`); ss_cold was not run with it:
+
+| Corner | Gain error at 5 GHz (dB) | Worst NF error (dB) | Steps at 5 GHz, model / transistors (dB) | Delay left out (ps) | Wake, model / transistors (ns) |
+|---|---|---|---|---|---|
+| tt | 0.086 | 0.015 | -6.13 / -6.12, -12.16 / -12.14, -18.18 / -18.16 | 22 | 23.6 / 23.4 |
+| ff_hot | 0.116 | 0.025 | -5.74 / -5.72, -11.71 / -11.69, -17.69 / -17.66 | 11 | 19.8 / 18.8 |
+
+The worst NF error over the steps is larger than in the full setting: 0.35 dB at tt and 0.51 dB at ff_hot in setting 10.
 
 The model is linear and valid from 3.1 to 6 GHz only. For compression, intermodulation and the response out of band, use the transistors (`doc/records.md`).
 
@@ -58,7 +69,7 @@ The model reads `gs1` and `gs0` through tanh thresholds at half the supply (`vgs
 | `gs1` `gs0` | Setting | Fitted in the setting | Shared with the full setting |
 |---|---|---|---|
 | 0 0 | full | input network, gain, noise | |
-| 0 1, 1 0, 1 1 | `step1`, `step2`, `step3` | input network (`rs_in` to `g_in`), gain (`gm`, `fp`, `q`, `fz`), noise (`f_low`, `sv` to `si_low`) | `rout`, `vout_dc`, enable, supply and reference |
+| 0 1, 1 0, 1 1 | `step1`, `step2`, `step3` | input network (`rs_in` to `g_in`), gain (`gm`, `fp`, `q`, `fz`, `fz2`), noise (`f_low`, `sv` to `si_low`) | `rout`, `vout_dc`, enable, supply and reference |
 
 The follower sets `rout` and `vout_dc`, and the steering keeps M1's current, so the output resistance moves by less than 2 % over the settings (57.3 to 58.8 ohm at tt, on the netlists of the run below) and the supply current not at all. The wake is fitted in the full setting only.
 
