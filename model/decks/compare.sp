@@ -35,7 +35,10 @@ pre_osdi lna_model.osdi
 set wr_singlescale
 set wr_vecnames
 save v(src) v(out_core) v(out_model)
-tran 1p 12n 0 1p
+* a 2 ps step limit, 100 points a period: against 1 ps the transistors' and the
+* model's 5 GHz gains each moved by 0.008 dB and their difference by under
+* 0.0001 dB, in half the time (320 s against 640 s at tt)
+tran 1p 12n 0 2p
 wrdata compare.dat v(src) v(out_core) v(out_model)
 .endc
 .end

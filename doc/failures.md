@@ -190,6 +190,8 @@ On the extraction of commit 80662f0 KLU found no operating point of the rc netli
 
 `.ci/run` on 80662f0 took 31 min 14 s (139 CPU-minutes), against 25 min 56 s before the gain step. The main sign-off's length is set by a few long transients: the two-tone bench (three amplifiers in one 30 ns run, 1,043 s at 2 ps steps) and the wake at ss_cold (720 to 985 s), then the one-shot fault's wakes, which signoff ran two corners at a time. The settling run was cut from 215 ns to a 75 ns wake in setting 11 and a 135 ns change run started enabled (266 s for both at ss_cold), the two-tone bench went to 3 ps steps (the intercept moved by less than 0.03 dB), and the rc sign-off now runs beside the main one on two more cores. The extra load made the long transients slower, so the run still ends about a minute past 30 minutes. Splitting the two-tone bench into three one-amplifier runs is the next step.
 
+In `.ci/run` on f1f9aef (31 min 28 s) the spec stage of `signoff/lna.toml` was set by the two-tone bench (861 s) and the model bench at tt (855 s, started 228 s late behind the runs of the rows before it, of which 464 s in `compare.sp` on Sparse at a 1 ps step), read from the times of the files in its run folders. The project's CI run of 9ca5c93 took 2,299 s. Fix, in three parts: the two-tone bench runs each level as a one-amplifier deck in an ngspice of its own, side by side (`scripts/two_tone.py`; 7 min 51 s wall for the three at tt while two other sign-off runs shared the machine, IIP3 -10.994 dBm against -10.9945 dBm); `compare.sp` steps at most 2 ps (335 s against 640 s, the same gain error to 0.0001 dB); and `make test` runs the unit tests beside the sign-off instead of before it.
+
 ## Model bench on KLU
 
 With KLU chosen in the configurations, `model_gain` gave no value at any corner in `.ci/run` on 80662f0 and 277e54f: the model bench refuses a run whose log has a "singular matrix" line, and KLU printed "Warning: singular matrix: check node xdut.xcore.xbias_bst0" in the transistor runs and in `compare.sp`, although those runs went on to the end. Fix: every deck of the model bench that holds the transistors, and the model's noise deck, runs on Sparse 1.3 (`.option sparse` after the header). The bench at tt then read gain_error_db 0.3211 dB (`signoff sim signoff/lna.toml model --corner tt`, on f1f9aef).
