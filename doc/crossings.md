@@ -6,7 +6,7 @@ The corners of the specification (tt, ss_cold and ff_hot) move process, supply, 
 
 Every figure is from `lna_core` as Magic extracts it from its layout, in one of two ways. The small-signal benches (ac, noise and sparam) simulate the rc netlist, with the wire resistance as well as the capacitance, which is how `signoff/lna_core.toml` signs off the core. The transient benches (wake, pd and power) simulate the capacitance-only netlist of `signoff/lna.toml`, because one wake run on the rc netlist took 29 minutes at tt. The two configurations share their crossings, since `design/crossings_rc.toml` includes `design/crossings.toml` and only sets `parasitics = "rc"`. The netlist of every bench run is read back from the cells that signoff wrote for it. The bench's enable driver, the kit's sg13g2_buf_1, has no layout, which is why signoff's status words say 'on the schematic'.
 
-Runs, with signoff 1.6c, on the project at commit fc35df4:
+Runs, with signoff 1.6c, on the project at commit ffe27ee:
 
 - rc (wire resistance and capacitance): `signoff sim design/crossings_rc.toml ac noise sparam --corner CROSSING --samples 0 -j 1 --out build/crossings/rc/CROSSING`
 - c (capacitance only): `signoff sim design/crossings.toml wake pd power --corner CROSSING --samples 0 -j 1 --out build/crossings/c/CROSSING`
@@ -27,17 +27,18 @@ A figure marked missed fails its row at that crossing. A row that the specificat
 
 | Row | Limit | Unit | Stated at | Netlist | ss_hot_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ff_cold_bcs | tt_iref_45 | tt_iref_55 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_typ | at least 12 | dB | tt | rc | (11.61) | (12.13) | (13.49) | (11.19) | (15.52) | 14.1 | 13.43 |
-| gain | at least 11 | dB | every corner | rc | 11.61 | 12.13 | 13.49 | 11.19 | 15.52 | 14.1 | 13.43 |
-| s11 | at most -7 | dB | every corner | rc | -11.66 | -11.66 | -10.5 | -9.684 | **-6.417, missed** | -9.675 | -9.025 |
-| nf | at most 4.5 | dB | every corner | rc | 4.482 | 4.16 | 3.03 | 4.245 | 2.681 | 3.576 | 3.474 |
-| mu | at least 1 |  | every corner | rc | 1.538 | 1.578 | 1.55 | 1.546 | 1.493 | 1.568 | 1.521 |
-| wake | at most 60 | ns | every corner | c | 26.4 | 18.4 | 25.2 | 24 | 18.4 | 23.2 | 21.6 |
+| gain_typ | at least 12 | dB | tt | rc | (11.18) | (12.24) | (12.93) | (11.16) | (15.56) | 13.98 | 13.5 |
+| gain | at least 11 | dB | every corner | rc | 11.18 | 12.24 | 12.93 | 11.16 | 15.56 | 13.98 | 13.5 |
+| s11 | at most -7 | dB | every corner | rc | -11.93 | -11.72 | -10.6 | -8.513 | **-5.501, missed** | -9.109 | -8.421 |
+| nf | at most 4.5 | dB | every corner | rc | **4.754, missed** | 4.379 | 3.218 | 4.489 | 2.821 | 3.777 | 3.658 |
+| mu | at least 1 |  | every corner | rc | 1.546 | 1.58 | 1.552 | 1.548 | 1.496 | 1.57 | 1.523 |
+| wake | at most 60 | ns | every corner | c | 27.2 | 19.4 | 28.4 | 25 | 19.6 | 24.6 | 22.4 |
 | power | at most 7 | mW | tt | c | (3.902) | (4.716) | (4.091) | (6.944) | (6.957) | 5.11 | 5.965 |
-| pd_current | at most 2 | uA | ff_hot | c | (0.01432) | (0.4331) | (0.0002011) | 0.4855 | (0.007892) | (0.008637) | (0.008662) |
+| pd_current | at most 2 | uA | ff_hot | c | (0.01527) | (0.4733) | (0.0002916) | 0.5364 | (0.01148) | (0.01002) | (0.01004) |
 
 ## Failures
 
 These rows fail at a crossing:
 
-- s11 at ff_cold_bcs: -6.417 dB against at most -7 on the rc netlist, missed on the schematic
+- s11 at ff_cold_bcs: -5.501 dB against at most -7 on the rc netlist, missed
+- nf at ss_hot_low: 4.754 dB against at most 4.5 on the rc netlist, missed

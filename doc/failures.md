@@ -213,3 +213,7 @@ Fix: `scripts/two_pass.py` (the noise bench's script, renamed and widened) runs 
 ## Corner parameters lost in the two-pass benches
 
 `make crossings` on a32fb7c gave the same gain, S11, NF and mu to four figures at the crossings tt_iref_45 and tt_iref_55 (13.98 dB, -8.649 dB, 3.695 dB, 1.545), while the power bench, a plain deck, read 5.11 and 5.965 mW there. signoff writes a corner's parameters (vdd, iref_ua and any `--at`) both before and after a deck's lines, so that they win over the defaults of `benches/fixture.spice`; the decks that `scripts/two_pass.py` wrote carried them only at the top, and the fixture's `iref_ua=50` won. The three corners of the sign-off use iref_ua at 50 uA, so their figures were not touched. Fix: the scripts write the header's `.param` lines again after the deck's own.
+
+## Crossings with the gain step
+
+`make crossings` on ffe27ee, the drawing with the gain step and Lc at 7.0 nH, misses two rows where the drawing before it missed one. S11 at the fast cold crossing (ff, -40 C, 1.32 V, bcs) went from -6.42 dB to -5.50 dB, and NF at the slow hot crossing (ss, 85 C, 1.08 V, wcs) from 4.48 dB to 4.75 dB against its 4.5 dB row, with gain 11.18 dB there (`doc/crossings.md`). Lc at 7.0 nH and the dump twins on `y` moved every corner a little (NF 0.2 dB up at tt and ff_hot, `lna_step_full_nf`), and the crossings, which were already at their edges, moved past them. The bias holds M1's current fixed while the match and the gain follow gm, so the fast cold crossing has the most gm1 and the slow hot one the least headroom. Not mended here. Both crossings are listed in `signoff/pending`, and the bias shaped with temperature, which the plan gives for them, is the next step.
