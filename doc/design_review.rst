@@ -148,7 +148,7 @@ corner work, by reading and hand calculation.
      - A segment that ends unsettled gives its length as ``t_ready_ns``
        with a note that it is a lower bound. The first segment lasts
        70 ns, and the deck 150 ns, to hold CI within its 30 minutes.
-     - ``wake`` bench, ``oneshot_capacitor`` fault,
+     - ``wake`` and ``wakestep`` benches, ``oneshot_capacitor`` fault,
        ``tests/test_measure.py`` (an envelope that never settles)
    * - 15
      - The wake energy was missing from the model. During BOOST the supply

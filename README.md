@@ -47,25 +47,32 @@ The input is a cascode common-gate stage whose transconductance is raised past t
 
 ### With the gain step
 
-These figures are from runs on the drawing with the gain step (Lc 7.0 nH), each named. The table further down is from the sign-off before the gain step and has not been made again, because `.ci/run` on this drawing does not end SIGNOFF PASS yet (see below and `signoff/pending`).
+These figures are from `.ci/run` on a fresh clone of commit 2618805 with an empty HOME, in which `signoff run signoff/lna.toml` (core extracted with capacitance only, "c") and `signoff run signoff/lna_core.toml` (core extracted with its wire resistance, "rc") both ended SIGNOFF PASS, signoff 1.6c. The table further down is from the sign-off before the gain step. `doc/datasheet.md` has not been made again from this run (`signoff/pending`).
 
-| Figure | Limit | tt / ss_cold / ff_hot | Run |
+| Row | Limit | tt / ss_cold / ff_hot | Netlist |
 |---|---|---|---|
-| Step of setting 01 at 5 GHz (dB) | -7 to -5 | -6.12 / -6.41 / -5.72 | `signoff sim signoff/lna.toml gainstep` on e2d545d, extracted (c) |
-| Step of setting 10 at 5 GHz (dB) | -13 to -11 | -12.14 / -12.47 / -11.69 | same |
-| Step of setting 11 at 5 GHz (dB) | -19 to -17 | -18.16 / -18.51 / -17.67 | same |
-| S11 in every setting, greatest over the band (dB) | at most -7 | -8.86 / -9.63 / -8.56 | same |
-| NF of the full setting (dB) | at most 4.5 | 3.54 / 3.12 / 3.94 | same |
-| Wake in setting 11 (ns) | at most 60 | 22.4 / 29.8 / 18.6 | `.ci/run` on f94ac73, extracted (c) |
-| Settling after 00 to 11 and back while enabled (ns) | at most 60 | 36.0 at ss_cold | `signoff sim signoff/lna.toml gainchange` on e2d545d, extracted (c) |
-| Gain of the full setting, least over the band (dB) | at least 11 | 13.98 / 13.01 / 13.47 | `.ci/run` on f1f9aef, extracted (rc) |
-| S11 of the full setting (dB) | at most -7 | -8.65 / -10.34 / -8.22 | same |
-| NF of the full setting (dB) | at most 4.5 | 3.70 / not measured / 4.12 (3.27 at ss_cold on 80662f0) | same |
-| mu, least over 0.1 to 20 GHz | at least 1 | 1.545 / 1.554 / 1.547 | same |
+| Gain, least over the band (dB) | at least 11 | 13.98 / 13.01 / 13.46 | rc |
+| S11, greatest over the band (dB) | at most -7 | -8.65 / -10.34 / -8.22 | rc |
+| NF, greatest over the band (dB) | at most 4.5 | 3.70 / 3.27 / 4.12 | rc |
+| mu, least over 0.1 to 20 GHz | at least 1 | 1.545 / 1.554 / 1.547 | rc |
+| Gain (dB) | at least 11 | 14.70 / 13.85 / 14.53 | c |
+| S11 (dB) | at most -7 | -8.86 / -9.84 / -8.56 | c |
+| NF (dB) | at most 4.5 | 3.54 / 3.12 / 3.94 | c |
+| Step of setting 01 at 5 GHz (dB) | -7 to -5 | -6.12 / -6.41 / -5.72 | c |
+| Step of setting 10 at 5 GHz (dB) | -13 to -11 | -12.14 / -12.46 / -11.69 | c |
+| Step of setting 11 at 5 GHz (dB) | -19 to -17 | -18.16 / -18.51 / -17.66 | c |
+| S11 in every setting (dB) | at most -7 | -8.86 / -9.63 / -8.56 | c |
+| Wake (ns) | at most 60 | 23.2 / 31.6 / 18.6 | c |
+| Wake in setting 11 (ns) | at most 60 | 22.4 / 29.8 / 18.6 | c |
+| Settling after 00 to 11 and back while enabled (ns) | at most 60 | 36.0 at ss_cold | c |
+| IIP3 (dBm) | at least -18 | -10.99 at tt | c |
+| Supply power (mW) | at most 7 | 5.56 at tt | c |
+| Power-down current (uA) | at most 2 | 0.536 at ff, 1.32 V, 85 C | c |
+| Model gain error at 5 GHz (dB) | at most 1 | 0.086 / 0.052 / 0.116 | model against c |
 
-The steps at 3.1 and 6 GHz are printed by the gainstep bench beside each row. The planted fault `dump_to_outd` (group d's twin drained into `outd`) read the step of setting 01 as +0.03 dB at tt (`signoff sim` on a patched copy, before the last trim of the widths). On the rc netlist ngspice found no operating point at ss_cold on some runs, with either solver; the benches of `signoff/lna_core.toml` now find it on the netlist with its wires shorted first and give it to the deck as nodesets (`scripts/two_pass.py`, `doc/failures.md`).
+The steps at 3.1 and 6 GHz are printed by the gainstep bench beside each row. Every fault of both configurations was caught in the same run. The stretch rows nf_typ (3.54 dB against 3.5) and s11_typ (-8.86 dB against -10) are missed at tt, as before the gain step. On the rc netlist ngspice found no operating point at ss_cold on some runs, with either solver, so the small-signal benches now find it on the netlist with its wires shorted first and give it to the deck as nodesets (`scripts/two_pass.py`, `doc/failures.md`). The crossings of this drawing are in `doc/crossings.md`. Two of them miss, S11 at the fast cold crossing and NF at the slow hot one (`signoff/pending`).
 
-`.ci/run` on a fresh clone of f1f9aef with an empty HOME took 31 min 28 s of wall time and 135 CPU-minutes (user plus system, 8 cores), and exited 2. `signoff/lna.toml` ended SIGNOFF FAIL on `model_gain`, which has no value at ff_hot because the model bench refuses its own fit there (1.02 dB against its 1.0 dB limit), and `signoff/lna_core.toml` ended SIGNOFF FAIL because `vb1_lane` cannot be judged while `nf_core` gives no value at ss_cold. Both items are now in `signoff/pending`; no run has been made since. Before the gain step's transients were added, CI took 25 min 56 s and 78 CPU-minutes (commit d6ed424). The longest runs are the two-tone bench (about 17 minutes, at 3 ps steps) and the wake at ss_cold (about 16 minutes), so CI is over its 30 minutes by about a minute and a half. The CPU time stays under 180 minutes.
+`.ci/run` on 2618805 took 31 min 44 s of wall time and 144 CPU-minutes (8,531 s user and 63 s system, 8 cores). The sign-off's length is set by the wake at ss_cold in the spec stage (884 s) and the one-shot fault's wakes in the faults stage (734 s); see `doc/failures.md` for the cuts since.
 
 ### Before the gain step
 

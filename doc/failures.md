@@ -217,3 +217,7 @@ Fix: `scripts/two_pass.py` (the noise bench's script, renamed and widened) runs 
 ## Crossings with the gain step
 
 `make crossings` on ffe27ee, the drawing with the gain step and Lc at 7.0 nH, misses two rows where the drawing before it missed one. S11 at the fast cold crossing (ff, -40 C, 1.32 V, bcs) went from -6.42 dB to -5.50 dB, and NF at the slow hot crossing (ss, 85 C, 1.08 V, wcs) from 4.48 dB to 4.75 dB against its 4.5 dB row, with gain 11.18 dB there (`doc/crossings.md`). Lc at 7.0 nH and the dump twins on `y` moved every corner a little (NF 0.2 dB up at tt and ff_hot, `lna_step_full_nf`), and the crossings, which were already at their edges, moved past them. The bias holds M1's current fixed while the match and the gain follow gm, so the fast cold crossing has the most gm1 and the slow hot one the least headroom. Not mended here. Both crossings are listed in `signoff/pending`, and the bias shaped with temperature, which the plan gives for them, is the next step.
+
+## CI past its 30 minutes, again
+
+`.ci/run` on 2618805 ended with both configurations at SIGNOFF PASS, in 31 min 44 s and 144 CPU-minutes. The cuts above moved the spec stage's end from the two-tone bench to the model bench at ff_hot (started at 373 s behind the runs of the rows before it, ended at 1,102 s), with the wake at ss_cold (884 s) just under it, and the faults stage then waited 734 s on the one-shot fault's wakes at ss_cold. Fix: the one-shot fault is judged on `wake_step`, the 75 ns wake in setting 11, instead of the 150 ns wake. With the fault planted it read 69.86 / 69.83 / 59 ns at tt / ss_cold / ff_hot, the first two lower bounds (the run ends unsettled), so the row fails, in 3 min 51 s for the three corners (`signoff sim signoff/lna.toml wakestep` on a patched copy of 2618805).
