@@ -660,7 +660,7 @@ def gain_step_lines(sheet, markdown, pngs, names):
     for number, (code, label, _) in enumerate(SETTINGS):
         for corner in names:
             row = sheet["settings"][corner][number]
-            steps = ("| | |" if not number else
+            steps = ("| | | |" if not number else
                      f"| {row['step_low_db']:.2f} | {row['step_db']:.2f} | {row['step_high_db']:.2f} |")
             p1db = None if "missing" in linearity else linearity["p1db"][code, corner]
             p1db_text = ("not run" if "missing" in linearity else

@@ -242,11 +242,23 @@ def test_own_rows_stand_in_the_gain_step_section(generated):
 
 def test_settings_table_has_known_answers(generated):
     text = (generated / "datasheet.md").read_text()
-    assert "| 00 (full) | tt | | | -9.00 | 3.00 | -21.5 |" in text
+    assert "| 00 (full) | tt | | | | -9.00 | 3.00 | -21.5 |" in text
     assert "| 01 (step 1) | ss_cold | -5.50 | -5.50 | -5.50 | -9.50 | 9.00 | -18.5 |" in text
     assert "| 10 (step 2) | ff_hot | -11.20 | -11.20 | -11.20 | -10.00 | 14.00 | beyond the levels run |" in text
     assert "| 11 (step 3) | tt | -16.90 | -16.90 | -16.90 | -8.50 | 18.00 | beyond the levels run |" in text
     assert "(`tests/cases/datasheet/linearity.json`, commit 0000000)" in text
+
+
+def test_every_table_row_has_its_header_cells(generated):
+    header = None
+    for line in (generated / "datasheet.md").read_text().splitlines():
+        if not line.startswith("|"):
+            header = None
+            continue
+        cells = len(line.strip().strip("|").split("|"))
+        if header is None:
+            header = cells
+        assert cells == header, line
 
 
 def test_linearity_without_a_corner_fails(run, tmp_path, capsys):
@@ -264,7 +276,7 @@ def test_linearity_records_listed_as_pending_read_not_run(run, tmp_path):
     argv = arguments(run, tmp_path, linearity=tmp_path / "absent.json", pending=pending)
     assert datasheet.main(argv) == 0
     text = (tmp_path / "datasheet.md").read_text()
-    assert "| 00 (full) | tt | | | -9.00 | 3.00 | not run |" in text
+    assert "| 00 (full) | tt | | | | -9.00 | 3.00 | not run |" in text
     assert "`lna_records_linearity` in `signoff/pending`" in text
 
 

@@ -47,7 +47,7 @@ The input is a cascode common-gate stage whose transconductance is raised past t
 
 ### With the gain step
 
-These figures are from `.ci/run` on a fresh clone of commit 2618805 with an empty HOME, in which `signoff run signoff/lna.toml` (core extracted with capacitance only, "c") and `signoff run signoff/lna_core.toml` (core extracted with its wire resistance, "rc") both ended SIGNOFF PASS, signoff 1.6c. The table further down is from the sign-off before the gain step. `doc/datasheet.md` has not been made again from this run (`signoff/pending`).
+These figures are from `.ci/run` on a fresh clone of commit 2618805 with an empty HOME, in which `signoff run signoff/lna.toml` (core extracted with capacitance only, "c") and `signoff run signoff/lna_core.toml` (core extracted with its wire resistance, "rc") both ended SIGNOFF PASS, signoff 1.6c. The table further down is from the sign-off before the gain step. `doc/datasheet.md` is generated from the sign-off of `.ci/run` on 002ec3e below (`make datasheet` in that clone), with the settings table and the gain of each setting.
 
 | Row | Limit | tt / ss_cold / ff_hot | Netlist |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The steps at 3.1 and 6 GHz are printed by the gainstep bench beside each row. Ev
 Four sets of figures, all on the same circuit and drawing (commit 5b15c91 and the layout of fc35df4, which differ in no source of the runs):
 
 - **Extracted with wire resistance (rc)**: `signoff run signoff/lna_core.toml` (signoff 1.6c) on the sources of commit fc35df4. `lna_core` is extracted by Magic from the GDS of `layout/lna_core.tcl` with `parasitics = "rc"`, finger by finger with the resistance and capacitance of its wiring, and the lumped coils outside it. These are the specification's rows on the extracted core, `gain_core`, `s11_core`, `nf_core` and `mu_core`.
-- **Extracted, capacitance only (c)**: `signoff run signoff/lna.toml` on the sources of commit 5b15c91, the run that `doc/datasheet.md` is generated from. It judges every row of the specification with the core extracted with capacitance only, because its transients cannot run on the rc netlist within the 30 minutes of CI: one wake transient at tt took 1,753 s there (`doc/failures.md`). signoff's status words read "on the schematic" because the bench's enable driver, the kit's standard cell sg13g2_buf_1, has no layout; the core itself is the extracted netlist. The mismatch rows take 20 samples at tt.
+- **Extracted, capacitance only (c)**: `signoff run signoff/lna.toml` on the sources of commit 5b15c91, the run that `doc/datasheet.md` was generated from before the gain step. It judges every row of the specification with the core extracted with capacitance only, because its transients cannot run on the rc netlist within the 30 minutes of CI: one wake transient at tt took 1,753 s there (`doc/failures.md`). signoff's status words read "on the schematic" because the bench's enable driver, the kit's standard cell sg13g2_buf_1, has no layout; the core itself is the extracted netlist. The mismatch rows take 20 samples at tt.
 - **Schematic**: `signoff sim signoff/lna.toml ac noise sparam step iip3 wake power pd --schematic -j 4 --samples 0`, the leaf netlists from xschem with no wiring. The kit's RF card lumps about 40 ohm of gate resistance into each multi-finger RF device there, which the extracted fingers do not have, so the schematic reads worse on noise.
 - **Model**: the `model` bench of the capacitance-only run fits `lna_model` to the extracted transistors at each corner and compares the two at 5 GHz (`doc/model.md`). Its gain, S11 and NF come from the model's own `.ac` and `.noise` runs in that bench (`scripts/measure.py ac` and `noise` on `model_gain.dat` and `model_noise.dat`), and its wake time from the model's own wake transient there.
 
