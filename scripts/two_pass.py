@@ -80,6 +80,23 @@ def header_params(header):
     return [line for line in Path(header).read_text().splitlines() if line.split()[:1] in ([".param"], [".PARAM"])]
 
 
+def circuit_lines(deck, circuit, header, netlist, text, origin):
+    """A written deck's circuit: signoff's header and netlist, the standard cells unless the
+    netlist's text holds them, the deck's own lines, then the corner's parameters again."""
+    stdcells = [] if ".subckt sg13g2_buf_1 " in text.lower() else [f".include {STDCELLS}"]
+    return [f".include {header}", f".include {netlist}", *stdcells, f"* written by {origin} from {deck}",
+            *resolve_includes(circuit, Path(deck).parent),
+            "* the corner's parameters again, after the deck's defaults", *header_params(header)]
+
+
+def signoff_environment(parser):
+    """The run folder, header and netlist that signoff gives a command bench."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        parser.error(f"{', '.join(missing)} not set: run through signoff")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
+
+
 def joined(text):
     """The netlist's lines with each '+' continuation joined to its line."""
     lines = []
@@ -243,27 +260,23 @@ def simulate(folder, name, lines):
         raise BenchError(f"{name}: {errors[0] if errors else f'ngspice exit {done.returncode}'}; see {log}")
 
 
-def run(deck, kind, files, rs=None):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
+def run(folder, header, netlist, deck, kind, files, rs=None):
     title, circuit, control = split_deck(Path(deck).read_text())
     text = netlist.read_text()
     shorted, nets = short_wires(text)
     (folder / SHORTED).write_text(f"* written by scripts/two_pass.py: {netlist} with its wire resistors shorted\n"
                                   + shorted)
-    stdcells = [] if ".subckt sg13g2_buf_1 " in text.lower() else [f".include {STDCELLS}"]
     data = [folder / name for name in files]
     for stale in (folder / LISTING, *data):
         stale.unlink(missing_ok=True)
-    rest = [f"* written by scripts/two_pass.py from {deck}", *resolve_includes(circuit, Path(deck).parent),
-            "* the corner's parameters again, after the deck's defaults", *header_params(header)]
+    origin = "scripts/two_pass.py"
 
-    simulate(folder, "two_pass_op", [title, f".include {header}", f".include {folder / SHORTED}", *stdcells, *rest,
+    simulate(folder, "two_pass_op", [title, *circuit_lines(deck, circuit, header, folder / SHORTED, text, origin),
                                      ".control", "op", f"print all > {LISTING}", ".endc"])
     listing = folder / LISTING
     if not listing.is_file():
         raise BenchError(f"two_pass_op: no operating point listing {listing}")
-    simulate(folder, "two_pass_run", [title, f".include {header}", f".include {netlist}", *stdcells, *rest,
+    simulate(folder, "two_pass_run", [title, *circuit_lines(deck, circuit, header, netlist, text, origin),
                                       "* operating point of two_pass_op (wires shorted)",
                                       *nodesets(listing.read_text(), nets), *control])
     missing = [str(path) for path in data if not path.is_file()]
@@ -281,11 +294,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.rs is not None and args.kind != "noise":
         parser.error("--rs is for the noise measurement")
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
-    if missing:
-        parser.error(f"{', '.join(missing)} not set: run through signoff")
+    folder, header, netlist = signoff_environment(parser)
     try:
-        return run(args.deck, args.kind, args.files, args.rs)
+        return run(folder, header, netlist, args.deck, args.kind, args.files, args.rs)
     except (BenchError, OSError) as error:
         print(f"two-pass bench: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,6 @@ together. It prints the figures of measure.py iip3 on the runs' data files.
 """
 
 import argparse
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import measure  # noqa: E402
-from two_pass import STDCELLS, BenchError, header_params, resolve_includes, simulate, split_deck  # noqa: E402
+from two_pass import BenchError, circuit_lines, signoff_environment, simulate, split_deck  # noqa: E402
 
 DATA = "iip3.dat"
 
@@ -34,19 +33,13 @@ def level_deck(title, circuit, control, pin, deck):
     if not places:
         raise BenchError(f"{deck}: no .param pin_dbm=... line to set the level")
     at = places[-1]
-    return [title, f"* written by scripts/two_tone.py from {deck}, at {pin:g} dBm a tone",
+    return [title, f"* at {pin:g} dBm a tone",
             *circuit[:at + 1], f".param pin_dbm={pin:g}", *circuit[at + 1:], *control]
 
 
-def run(deck, pins, f1, f2):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
+def run(folder, header, netlist, deck, pins, f1, f2):
     title, circuit, control = split_deck(Path(deck).read_text())
-    cells = [f".include {header}", f".include {netlist}"]
-    if ".subckt sg13g2_buf_1 " not in netlist.read_text().lower():
-        cells.append(f".include {STDCELLS}")
-    circuit = [*cells, *resolve_includes(circuit, Path(deck).parent),
-               "* the corner's parameters again, after the deck's defaults", *header_params(header)]
+    circuit = circuit_lines(deck, circuit, header, netlist, netlist.read_text(), "scripts/two_tone.py")
     jobs = []
     for pin in pins:
         place = level_folder(folder, pin)
@@ -74,11 +67,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if len(set(args.pin)) != len(args.pin):
         parser.error(f"input levels repeat: {args.pin}")
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
-    if missing:
-        parser.error(f"{', '.join(missing)} not set: run through signoff")
+    folder, header, netlist = signoff_environment(parser)
     try:
-        return run(args.deck, args.pin, args.f1, args.f2)
+        return run(folder, header, netlist, args.deck, args.pin, args.f1, args.f2)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"two-tone bench: {error}", file=sys.stderr)
         return 1

@@ -136,3 +136,19 @@ def test_corner_parameters_follow_the_decks_defaults(tmp_path):
     assert two_pass.header_params(header) == []
     with pytest.raises(OSError):
         two_pass.header_params(tmp_path / "missing.spice")
+
+
+def test_written_decks_carry_the_corner_after_the_deck(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param iref_ua=45\n")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "fixture.spice").write_text(".param iref_ua=50\n")
+    deck = tmp_path / "benches" / "ac.sp"
+    lines = two_pass.circuit_lines(deck, [".include fixture.spice", "vdd vdd 0 {vdd}"], header,
+                                   tmp_path / "cells.spice", ".subckt lna_core a b\n.ends\n", "test")
+    assert lines[:2] == [f".include {header}", f".include {tmp_path / 'cells.spice'}"]
+    assert lines[2] == f".include {two_pass.STDCELLS}"
+    assert lines.index(".param iref_ua=45") > lines.index(f".include {tmp_path / 'benches' / 'fixture.spice'}")
+    held = two_pass.circuit_lines(deck, [], header, tmp_path / "cells.spice",
+                                  ".SUBCKT sg13g2_buf_1 A X VDD VSS\n.ends\n", "test")
+    assert f".include {two_pass.STDCELLS}" not in held
