@@ -72,7 +72,7 @@ These figures are from `.ci/run` on a fresh clone of commit 2618805 with an empt
 
 The steps at 3.1 and 6 GHz are printed by the gainstep bench beside each row. Every fault of both configurations was caught in the same run. The stretch rows nf_typ (3.54 dB against 3.5) and s11_typ (-8.86 dB against -10) are missed at tt, as before the gain step. On the rc netlist ngspice found no operating point at ss_cold on some runs, with either solver, so the small-signal benches now find it on the netlist with its wires shorted first and give it to the deck as nodesets (`scripts/two_pass.py`, `doc/failures.md`). The crossings of this drawing are in `doc/crossings.md`. Two of them miss, S11 at the fast cold crossing and NF at the slow hot one (`signoff/pending`).
 
-`.ci/run` on 2618805 took 31 min 44 s of wall time and 144 CPU-minutes, over the 30 minutes, because the faults stage waited on the one-shot fault's 150 ns wakes (734 s). That fault is now judged on the 75 ns wake in setting 11 (`doc/failures.md`), and `.ci/run` on a fresh clone of 002ec3e with an empty HOME took 26 min 40 s of wall time and 138 CPU-minutes (8,214 s user and 67 s system, 8 cores), with both configurations at SIGNOFF PASS and every figure above within 0.001 dB (the rc extraction differs a little from run to run). Its spec stage took 1,164 s and its faults stage 362 s. After the datasheet was generated, `.ci/run` on a fresh clone of c0e3679 took 26 min 15 s and 136 CPU-minutes (8,071 s user and 64 s system), again with both configurations at SIGNOFF PASS.
+`.ci/run` on 2618805 took 31 min 44 s of wall time and 144 CPU-minutes, over the 30 minutes, because the faults stage waited on the one-shot fault's 150 ns wakes (734 s). That fault is now judged on the 75 ns wake in setting 11 (`doc/failures.md`), and `.ci/run` on a fresh clone of 002ec3e with an empty HOME took 26 min 40 s of wall time and 138 CPU-minutes (8,214 s user and 67 s system, 8 cores), with both configurations at SIGNOFF PASS and every figure above within 0.001 dB (the rc extraction differs a little from run to run). Its spec stage took 1,164 s and its faults stage 362 s. After the datasheet was generated, `.ci/run` on a fresh clone of c0e3679 took 26 min 15 s and 136 CPU-minutes (8,071 s user and 64 s system), again with both configurations at SIGNOFF PASS. `.ci/run` on a fresh clone of c970af5, whose changes against c0e3679 are the two bench scripts' shared deck assembly (the same decks but for comment lines), a test and `signoff/pending`, took 32 min 13 s and 169 CPU-minutes (10,060 s user and 88 s system), with both configurations at SIGNOFF PASS. The unit tests took 480 s there against 330 s, so the machine ran slower on the same work, and CI sits at the edge of its 30 minutes.
 
 ### Before the gain step
 

@@ -221,3 +221,5 @@ Fix: `scripts/two_pass.py` (the noise bench's script, renamed and widened) runs 
 ## CI past its 30 minutes, again
 
 `.ci/run` on 2618805 ended with both configurations at SIGNOFF PASS, in 31 min 44 s and 144 CPU-minutes. The cuts above moved the spec stage's end from the two-tone bench to the model bench at ff_hot (started at 373 s behind the runs of the rows before it, ended at 1,102 s), with the wake at ss_cold (884 s) just under it, and the faults stage then waited 734 s on the one-shot fault's wakes at ss_cold. Fix: the one-shot fault is judged on `wake_step`, the 75 ns wake in setting 11, instead of the 150 ns wake. With the fault planted it read 69.86 / 69.83 / 59 ns at tt / ss_cold / ff_hot, the first two lower bounds (the run ends unsettled), so the row fails, in 3 min 51 s for the three corners (`signoff sim signoff/lna.toml wakestep` on a patched copy of 2618805).
+
+The next runs on the same work took 26 min 40 s (002ec3e), 26 min 15 s (c0e3679) and 32 min 13 s (c970af5), with 138, 136 and 169 CPU-minutes. c970af5 changed no deck but for comment lines, and its unit tests alone took 480 s against 330 s, so the spread is the machine's. Not mended: the spec stage (1,166 to 1,485 s) is set by the model bench and the wake at ss_cold, and a run on a slower machine passes 30 minutes. The model bench's transistor runs, two at a time, and its compare transient are the next to shorten.
