@@ -131,6 +131,8 @@ set devices {
     {MTnP   pmos  16     0.13 2   p_mirror 8   bst_b   {vbn rbn}}
 
     {MP1B   pmos  336    0.3  42  p_boost1 0   vpbb    {vdd pb1}}
+    {MCL    pmos  5      0.13 1   p_boost1 1   vb3     {r2 vss}}
+    {MCLB   pmos  35     0.13 5   p_boost1 2   rb3     {rb2 vss}}
     {MP0B   pmos  310    0.3  40  p_boost2 0   vpbb    {vdd vpbb}}
     {MD1B   pmos  28     0.13 4   p_boost2 1   bstd_b  {pb1 rb1}}
     {MP4B   pmos  224    0.3  28  p_boost3 0   vpbb    {vdd pb4}}
