@@ -390,3 +390,10 @@ the gain step and are not built yet.
      - ``step_6db``, ``step_12db``, ``step_18db``, ``s11_settings`` and
        ``mu_settings`` (``gainstep`` and ``gainstep_sp`` benches, every
        corner) in ``signoff run signoff/lna.toml``, the ``model`` bench
+   * - –
+     - vb2 followed vdd: S11 -6.08 dB at tt, 1.32 V, -40 C; NF 4.56 dB at
+       tt, 1.08 V, 85 C (rc).
+     - moderate
+     - PMOS clamp on both vb2 legs, gated by vb3. Two crossings stay open
+       (``signoff/pending``).
+     - ``make crossings``

@@ -27,8 +27,8 @@ The input is a cascode common-gate stage whose transconductance is raised past t
 | `lna_cascode` | xschem | cascode M2 in four groups (4.3, 5.0, 9.92 and 22.8 um / 0.13 um, 16 fingers in all) with their gate resistors, dump twins of groups b to d into vdd, the gate-line switches with 0.80 pF of line decoupling, and the load resistor RD2 (330 ohm) |
 | `lna_feedback` | xschem | feedback device M3 (3.2 um / 0.4 um, about 85 uA), RD3 (8 kohm), CD3, CC3 (0.15 pF), RB3 (32 kohm) |
 | `lna_follower` | xschem | follower M4 (60 um / 0.13 um, 24 fingers, 2.6 mA) with its gate resistor RG4 (37 ohm), sink M5 (30 um / 0.4 um), CC4, RB4 |
-| `lna_bias` | xschem | reference mirror, replica bias, power-down switches, gain setting decoder, setting change detector, one-shot and boosted recharge |
-| `lna_core` | SPICE and layout | the five leaves; drawn by `layout/lna_core.tcl` (179.6 x 501.5 um, `doc/layout.md`) |
+| `lna_bias` | xschem | reference mirror, replica bias with the vb2 clamp, power-down switches, gain setting decoder, setting change detector, one-shot and boosted recharge |
+| `lna_core` | SPICE and layout | the five leaves; drawn by `layout/lna_core.tcl` (179.6 x 505.5 um, `doc/layout.md`) |
 | `lna_coils` | SPICE | lumped coil and transformer models, Q of 10 at 5 GHz, stated DC resistance and winding capacitance |
 | `lna_top` | SPICE | `lna_core`, the transformer, Lc and LD2 |
 
@@ -45,34 +45,36 @@ The input is a cascode common-gate stage whose transconductance is raised past t
 
 ## Results
 
-### With the gain step
+### With the gain step and the vb2 clamp
 
-These figures are from `.ci/run` on a fresh clone of commit 2618805 with an empty HOME, in which `signoff run signoff/lna.toml` (core extracted with capacitance only, "c") and `signoff run signoff/lna_core.toml` (core extracted with its wire resistance, "rc") both ended SIGNOFF PASS, signoff 1.6c. The table further down is from the sign-off before the gain step. `doc/datasheet.md` is generated from the sign-off of `.ci/run` on 002ec3e below (`make datasheet` in that clone), with the settings table and the gain of each setting.
+These figures are from `make signoff` on commit ec9864d, in which `signoff run signoff/lna.toml` (core extracted with capacitance only, "c") and `signoff run signoff/lna_core.toml` (core extracted with its wire resistance, "rc") both ended SIGNOFF PASS, signoff 1.6c. `doc/datasheet.md` is generated from the same run (`make datasheet`), with the settings table and the gain of each setting. The table further down is from the sign-off before the gain step.
 
 | Row | Limit | tt / ss_cold / ff_hot | Netlist |
 |---|---|---|---|
-| Gain, least over the band (dB) | at least 11 | 13.98 / 13.01 / 13.46 | rc |
-| S11, greatest over the band (dB) | at most -7 | -8.65 / -10.34 / -8.22 | rc |
-| NF, greatest over the band (dB) | at most 4.5 | 3.70 / 3.27 / 4.12 | rc |
+| Gain, least over the band (dB) | at least 11 | 13.95 / 13.00 / 13.66 | rc |
+| S11, greatest over the band (dB) | at most -7 | -10.02 / -10.36 / -11.95 | rc |
+| NF, greatest over the band (dB) | at most 4.5 | 3.69 / 3.27 / 4.13 | rc |
 | mu, least over 0.1 to 20 GHz | at least 1 | 1.545 / 1.554 / 1.547 | rc |
-| Gain (dB) | at least 11 | 14.70 / 13.85 / 14.53 | c |
-| S11 (dB) | at most -7 | -8.86 / -9.84 / -8.56 | c |
-| NF (dB) | at most 4.5 | 3.54 / 3.12 / 3.94 | c |
-| Step of setting 01 at 5 GHz (dB) | -7 to -5 | -6.12 / -6.41 / -5.72 | c |
-| Step of setting 10 at 5 GHz (dB) | -13 to -11 | -12.14 / -12.46 / -11.69 | c |
-| Step of setting 11 at 5 GHz (dB) | -19 to -17 | -18.16 / -18.51 / -17.66 | c |
-| S11 in every setting (dB) | at most -7 | -8.86 / -9.63 / -8.56 | c |
-| Wake (ns) | at most 60 | 23.2 / 31.6 / 18.6 | c |
+| Gain (dB) | at least 11 | 14.58 / 13.85 / 14.28 | c |
+| S11 (dB) | at most -7 | -9.91 / -9.86 / -11.74 | c |
+| NF (dB) | at most 4.5 | 3.55 / 3.12 / 3.98 | c |
+| Step of setting 01 at 5 GHz (dB) | -7 to -5 | -6.34 / -6.41 / -6.37 | c |
+| Step of setting 10 at 5 GHz (dB) | -13 to -11 | -12.37 / -12.47 / -12.38 | c |
+| Step of setting 11 at 5 GHz (dB) | -19 to -17 | -18.41 / -18.51 / -18.40 | c |
+| S11 in every setting (dB) | at most -7 | -9.20 / -9.63 / -8.96 | c |
+| Wake (ns) | at most 60 | 24.0 / 32.2 / 19.6 | c |
 | Wake in setting 11 (ns) | at most 60 | 22.4 / 29.8 / 18.6 | c |
 | Settling after 00 to 11 and back while enabled (ns) | at most 60 | 36.0 at ss_cold | c |
 | IIP3 (dBm) | at least -18 | -10.99 at tt | c |
 | Supply power (mW) | at most 7 | 5.56 at tt | c |
-| Power-down current (uA) | at most 2 | 0.536 at ff, 1.32 V, 85 C | c |
-| Model gain error at 5 GHz (dB) | at most 1 | 0.086 / 0.052 / 0.116 | model against c |
+| Power-down current (uA) | at most 2 | 0.539 at ff, 1.32 V, 85 C | c |
+| Gain under mismatch, least of 20 (dB) | at least 11 | 14.23 at tt | c |
+| S11 under mismatch, greatest of 20 (dB) | at most -7 | -9.64 at tt | c |
+| Model gain error at 5 GHz (dB) | at most 1 | 0.066 / 0.052 / 0.139 | model against c |
 
-The steps at 3.1 and 6 GHz are printed by the gainstep bench beside each row. Every fault of both configurations was caught in the same run. The stretch rows nf_typ (3.54 dB against 3.5) and s11_typ (-8.86 dB against -10) are missed at tt, as before the gain step. On the rc netlist ngspice found no operating point at ss_cold on some runs, with either solver, so the small-signal benches now find it on the netlist with its wires shorted first and give it to the deck as nodesets (`scripts/two_pass.py`, `doc/failures.md`). The crossings of this drawing are in `doc/crossings.md`. Two of them miss, S11 at the fast cold crossing and NF at the slow hot one (`signoff/pending`).
+The steps at 3.1 and 6 GHz are printed by the gainstep bench beside each row. Every fault of both configurations was caught in the same run. The stretch rows are missed at tt with capacitance only, nf_typ by 0.05 dB (3.55 dB against 3.5) and s11_typ by 0.09 dB (-9.91 dB against -10); on the rc netlist S11 at tt reads -10.02 dB. The small-signal benches find their operating point on the netlist with its wires shorted first and give it to the deck as nodesets (`scripts/two_pass.py`, `doc/failures.md`), because ngspice found none on the rc netlist at ss_cold on some runs.
 
-`.ci/run` on 2618805 took 31 min 44 s of wall time and 144 CPU-minutes, over the 30 minutes, because the faults stage waited on the one-shot fault's 150 ns wakes (734 s). That fault is now judged on the 75 ns wake in setting 11 (`doc/failures.md`), and `.ci/run` on a fresh clone of 002ec3e with an empty HOME took 26 min 40 s of wall time and 138 CPU-minutes (8,214 s user and 67 s system, 8 cores), with both configurations at SIGNOFF PASS and every figure above within 0.001 dB (the rc extraction differs a little from run to run). Its spec stage took 1,164 s and its faults stage 362 s. After the datasheet was generated, `.ci/run` on a fresh clone of c0e3679 took 26 min 15 s and 136 CPU-minutes (8,071 s user and 64 s system), again with both configurations at SIGNOFF PASS. `.ci/run` on a fresh clone of c970af5, whose changes against c0e3679 are the two bench scripts' shared deck assembly (the same decks but for comment lines), a test and `signoff/pending`, took 32 min 13 s and 169 CPU-minutes (10,060 s user and 88 s system), with both configurations at SIGNOFF PASS. The unit tests took 480 s there against 330 s, so the machine ran slower on the same work, and CI sits at the edge of its 30 minutes.
+The crossings of this drawing are in `doc/crossings.md`. Three of them miss on the rc netlist and are listed in `signoff/pending`: S11 at ss, -40 C, 1.32 V with wcs passives (-6.74 dB), NF at tt, 85 C, 1.08 V (4.59 dB) and NF at ss, 85 C, 1.08 V with wcs passives (4.76 dB). `doc/failures.md` gives the trials behind each.
 
 ### Before the gain step
 
@@ -105,9 +107,7 @@ Both configurations end SIGNOFF PASS. In `signoff/lna_core.toml` the kit's KLayo
 
 Magic's high-resistance style, run once outside CI (`make wiring-hr`), reads gain 12.10 dB, S11 -9.03 dB and NF 4.11 dB at ff_hot, against 13.42 dB, -9.05 dB and 3.92 dB in the same flow at the typical style, so the rows hold on it too. The wiring table of `doc/layout.md` gives each RF net's resistance, capacitance and the dB that shorting its wires gives back.
 
-One result is not met and is listed in `signoff/pending` under a key of the project's own, which signoff leaves out of its verdict and `make signoff` prints after it:
-
-- **Match at the fast cold crossing.** `make crossings` runs the shortest benches at seven crossings of the specification's ranges, the small-signal ones on the rc netlist (`doc/crossings.md`). Every row holds there except S11 at ff, -40 C, 1.32 V with bcs passives, -6.42 dB. The values that closed the noise and gain rows at ss, 85 C, 1.08 V (11.61 dB, 4.48 dB) moved it there, and three recorded attempts did not bring both back (`doc/failures.md`).
+On that drawing `make crossings` missed one row, S11 at ff, -40 C, 1.32 V with bcs passives (-6.42 dB). The vb2 clamp brings it to -7.29 dB on the present drawing (`doc/crossings.md`).
 
 The linearity records of `doc/records.md` (input P1dB and the two-tone sweep) were run on commit 3fe49f1, before the present values of Lc, LD2, RD2, RG and the transformer, and have not been run again. The wideband records were. `make records-linearity` now sweeps each of the four gain settings, with the P1dB tone at 5.2 GHz, and waits for the drawn core with the gain step.
 
@@ -156,7 +156,7 @@ On the extracted core (capacitance only), the `noise_shares` design run gives F 
 
 The extracted core differs from the schematic by its wiring and its devices. The wiring capacitance lowers the gain at 6 GHz (about 1 dB for each 10 fF on `outd`, by the estimate of design review finding 23), and the wire resistance costs a little more gain and noise again, so Lc, LD2 and the transformer, outside the core, were set on the core extracted with its wire resistance. NF gains through the gate resistance that the single fingers no longer carry.
 
-The bias cell mirrors the 50 uA on `iref` into one replica diode for each bias node, each with a noise filter and a MIM decoupling capacitor. The replica of M1 stands under a copy of the cascode, and its source carries a scaled copy of the primary's DC resistance, so M1 keeps its current and its drain headroom at ss_cold. vb2 is set close to the supply, so that M1 stays out of triode at ss_cold. When EN rises, an RC one-shot asserts BOOST. For its length a second mirror 31 times wider recharges every bias node, and transmission gates short the filter resistors. A low EN discharges the one-shot's delay node at once, so the second enable after a 10 ns gap boosts as well. In power-down the IREF path opens at its source, every mirror leg is stacked off and the bias nodes of the core are pulled to ground.
+The bias cell mirrors the 50 uA on `iref` into one replica diode for each bias node, each with a noise filter and a MIM decoupling capacitor. The replica of M1 stands under a copy of the cascode, and its source carries a scaled copy of the primary's DC resistance, so M1 keeps its current and its drain headroom at ss_cold. vb2 is set close to the supply at 1.08 V, so that M1 stays out of triode at ss_cold. Above that, a PMOS clamp (MCL, gated by vb3) takes the vb2 leg's current once vb2 reaches about vb3 + 0.45 V, so that `x` and `y` stop rising with the supply. Without it, x rose from 0.30 V at 1.08 V to 0.46 V at 1.32 V (tt), the gain from `in` to `outd` and the current that M3 returns rose with it, and S11 at 6 GHz reached -6.08 dB at tt, 1.32 V, -40 C. With it, x reads 0.273 / 0.308 / 0.331 V at 1.08 / 1.2 / 1.32 V (schematic op of ec9864d). The clamp's level falls with temperature as M2's gate-source voltage does, and a copy seven times wider clamps the boost leg, so BOOST charges vb2 to the level it keeps. When EN rises, an RC one-shot asserts BOOST. For its length a second mirror 31 times wider recharges every bias node, and transmission gates short the filter resistors. A low EN discharges the one-shot's delay node at once, so the second enable after a 10 ns gap boosts as well. In power-down the IREF path opens at its source, every mirror leg is stacked off and the bias nodes of the core are pulled to ground.
 
 The gain step steers M1's current in the cascode. M2 is four groups (a 4.3 um, b 5.0 um, c 9.92 um, d 22.8 um, 42 um in all), and groups b to d each have a dump twin of the same width from `y` to vdd. Each group's gate line is switched between vb2 and vss by an inverter whose PMOS source sits on vb2, and is decoupled by a MIM beside its devices. A setting turns a group off and its twin on, so `y` always sees 42 um of conducting device and the input match holds: 01 turns d over to its twin, 10 turns c and d, and 11 turns b, c and d, which leaves a alone on `outd`. The widths are not in the ratio of the nominal steps, because the off groups and the twins still load `y`. They were trimmed on the core extracted with capacitance only, so that each step lands within about 0.5 dB of nominal at every corner (`signoff sim signoff/lna.toml gainstep` on e2d545d, in Results and `doc/failures.md`). In power-down the decoder pulls every gate line to vss. A change of `gs1` or `gs0` while EN is high fires the one-shot, as the rising edge of EN does, because the lines that switch on bring their uncharged decoupling onto vb2 (design review finding 28). The switched groups and the twins use the kit's plain device card, since an off device on the RF card stalls ngspice's transient while its source moves. The twins cost the full setting about 0.2 dB of NF over the core without them (extracted with wire resistance, `.ci/run` on 80662f0 against the sign-off of fc35df4), which Lc at 7.0 nH does not win back (`signoff/pending`).
 

@@ -6,7 +6,7 @@ The corners of the specification (tt, ss_cold and ff_hot) move process, supply, 
 
 Every figure is from `lna_core` as Magic extracts it from its layout, in one of two ways. The small-signal benches (ac, noise and sparam) simulate the rc netlist, with the wire resistance as well as the capacitance, which is how `signoff/lna_core.toml` signs off the core. The transient benches (wake, pd and power) simulate the capacitance-only netlist of `signoff/lna.toml`, because one wake run on the rc netlist took 29 minutes at tt. The two configurations share their crossings, since `design/crossings_rc.toml` includes `design/crossings.toml` and only sets `parasitics = "rc"`. The netlist of every bench run is read back from the cells that signoff wrote for it. The bench's enable driver, the kit's sg13g2_buf_1, has no layout, which is why signoff's status words say 'on the schematic'.
 
-Runs, with signoff 1.6c, on the project at commit ffe27ee:
+Runs, with signoff 1.6c, on the project at commit ec9864d:
 
 - rc (wire resistance and capacitance): `signoff sim design/crossings_rc.toml ac noise sparam --corner CROSSING --samples 0 -j 1 --out build/crossings/rc/CROSSING`
 - c (capacitance only): `signoff sim design/crossings.toml wake pd power --corner CROSSING --samples 0 -j 1 --out build/crossings/c/CROSSING`
@@ -18,6 +18,13 @@ Runs, with signoff 1.6c, on the project at commit ffe27ee:
 | ss_cold_bcs | ss | 1.08 | -40 | bcs | 50 |
 | ff_hot_wcs | ff | 1.32 | 85 | wcs | 50 |
 | ff_cold_bcs | ff | 1.32 | -40 | bcs | 50 |
+| tt_cold_high | tt | 1.32 | -40 | typ | 50 |
+| tt_hot_low | tt | 1.08 | 85 | typ | 50 |
+| tt_cold_low | tt | 1.08 | -40 | typ | 50 |
+| tt_hot_high | tt | 1.32 | 85 | typ | 50 |
+| ss_cold_high | ss | 1.32 | -40 | wcs | 50 |
+| ss_hot_high | ss | 1.32 | 85 | wcs | 50 |
+| ff_cold_low | ff | 1.08 | -40 | bcs | 50 |
 | tt_iref_45 | tt | 1.2 | 27 | typ | 45 |
 | tt_iref_55 | tt | 1.2 | 27 | typ | 55 |
 
@@ -25,20 +32,21 @@ Runs, with signoff 1.6c, on the project at commit ffe27ee:
 
 A figure marked missed fails its row at that crossing. A row that the specification states at one corner only is judged where a crossing has that corner's process, supply and temperature, and elsewhere its figure is given in parentheses for reference. Stretch rows are left out. The netlist column says which extraction the row's bench simulated.
 
-| Row | Limit | Unit | Stated at | Netlist | ss_hot_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ff_cold_bcs | tt_iref_45 | tt_iref_55 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_typ | at least 12 | dB | tt | rc | (11.18) | (12.24) | (12.93) | (11.16) | (15.56) | 13.98 | 13.5 |
-| gain | at least 11 | dB | every corner | rc | 11.18 | 12.24 | 12.93 | 11.16 | 15.56 | 13.98 | 13.5 |
-| s11 | at most -7 | dB | every corner | rc | -11.93 | -11.72 | -10.6 | -8.513 | **-5.501, missed** | -9.109 | -8.421 |
-| nf | at most 4.5 | dB | every corner | rc | **4.754, missed** | 4.379 | 3.218 | 4.489 | 2.821 | 3.777 | 3.658 |
-| mu | at least 1 |  | every corner | rc | 1.546 | 1.58 | 1.552 | 1.548 | 1.496 | 1.57 | 1.523 |
-| wake | at most 60 | ns | every corner | c | 27.2 | 19.4 | 28.4 | 25 | 19.6 | 24.6 | 22.4 |
-| power | at most 7 | mW | tt | c | (3.902) | (4.716) | (4.091) | (6.944) | (6.957) | 5.11 | 5.965 |
-| pd_current | at most 2 | uA | ff_hot | c | (0.01527) | (0.4733) | (0.0002916) | 0.5364 | (0.01148) | (0.01002) | (0.01004) |
+| Row | Limit | Unit | Stated at | Netlist | ss_hot_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ff_cold_bcs | tt_cold_high | tt_hot_low | tt_cold_low | tt_hot_high | ss_cold_high | ss_hot_high | ff_cold_low | tt_iref_45 | tt_iref_55 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_typ | at least 12 | dB | tt | rc | (11.08) | (11.59) | (12.93) | (13.52) | (15.59) | (15.59) | (11.4) | (13.41) | (13.71) | (15.65) | (13.65) | (13.82) | 13.77 | 13.9 |
+| gain | at least 11 | dB | every corner | rc | 11.08 | 11.59 | 12.93 | 13.52 | 15.59 | 15.59 | 11.4 | 13.41 | 13.71 | 15.65 | 13.65 | 13.82 | 13.77 | 13.9 |
+| s11 | at most -7 | dB | every corner | rc | -11.85 | -11.78 | -10.61 | -12.34 | -7.288 | -7.112 | -11.93 | -9.689 | -11.65 | **-6.738, missed** | -10.69 | -9.327 | -10.46 | -9.809 |
+| nf | at most 4.5 | dB | every corner | rc | **4.765, missed** | 4.444 | 3.218 | 4.23 | 2.832 | 2.907 | **4.589, missed** | 3.153 | 4.224 | 2.967 | 4.335 | 3.034 | 3.789 | 3.638 |
+| mu | at least 1 |  | every corner | rc | 1.546 | 1.58 | 1.552 | 1.547 | 1.496 | 1.508 | 1.58 | 1.539 | 1.562 | 1.517 | 1.577 | 1.524 | 1.57 | 1.523 |
+| wake | at most 60 | ns | every corner | c | 27.6 | 19.6 | 29 | 25 | 20.2 | 24 | 22.8 | 26.4 | 23.2 | 28 | 26.6 | 21.8 | 25 | 23.2 |
+| power | at most 7 | mW | tt | c | (3.904) | (4.719) | (4.091) | (6.914) | (6.95) | (6.708) | (4.34) | (4.468) | (6.568) | (6.483) | (6.295) | (4.806) | 5.114 | 5.974 |
+| pd_current | at most 2 | uA | ff_hot | c | (0.01595) | (0.4756) | (0.0002939) | 0.5389 | (0.0115) | (0.00297) | (0.1023) | (0.001141) | (0.1179) | (0.0008003) | (0.0193) | (0.00484) | (0.01004) | (0.01007) |
 
 ## Failures
 
 These rows fail at a crossing:
 
-- s11 at ff_cold_bcs: -5.501 dB against at most -7 on the rc netlist, missed
-- nf at ss_hot_low: 4.754 dB against at most 4.5 on the rc netlist, missed
+- s11 at ss_cold_high: -6.738 dB against at most -7 on the rc netlist, missed
+- nf at ss_hot_low: 4.765 dB against at most 4.5 on the rc netlist, missed
+- nf at tt_hot_low: 4.589 dB against at most 4.5 on the rc netlist, missed

@@ -36,7 +36,7 @@ The figures below are simulated at these corners:
 
 ## Performance
 
-Every row of the specification is listed below with its value from `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 002ec3e. The margin is the distance to the limit, positive when the row is met. A mismatch row gives the worst of its samples, and a stretch row gates nothing.
+Every row of the specification is listed below with its value from `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit ec9864d. The margin is the distance to the limit, positive when the row is met. A mismatch row gives the worst of its samples, and a stretch row gates nothing.
 
 signoff writes schematic in its own netlist column for every row, because the benches' enable driver (the kit's standard cell sg13g2_buf_1) has no layout. Here a row is marked extracted when its bench simulated `lna_core` as Magic extracted it from the layout, with capacitance only.
 
@@ -60,49 +60,49 @@ signoff writes schematic in its own netlist column for every row, because the be
 
 | Row | Corner | Limit | Value | Margin | Simulated on | Status |
 |---|---|---|---|---|---|---|
-| `gain_typ` | tt | at least 12 dB | 14.7 | +2.7 | extracted | met |
-| `gain` | tt | at least 11 dB | 14.7 | +3.7 | extracted | met |
+| `gain_typ` | tt | at least 12 dB | 14.58 | +2.58 | extracted | met |
+| `gain` | tt | at least 11 dB | 14.58 | +3.58 | extracted | met |
 | `gain` | ss_cold | at least 11 dB | 13.85 | +2.85 | extracted | met |
-| `gain` | ff_hot | at least 11 dB | 14.53 | +3.53 | extracted | met |
-| `s11` | tt | at most -7 dB | -8.856 | +1.86 | extracted | met |
-| `s11` | ss_cold | at most -7 dB | -9.842 | +2.84 | extracted | met |
-| `s11` | ff_hot | at most -7 dB | -8.563 | +1.56 | extracted | met |
-| `nf` | tt | at most 4.5 dB | 3.541 | +0.959 | extracted | met |
-| `nf` | ss_cold | at most 4.5 dB | 3.115 | +1.38 | extracted | met |
-| `nf` | ff_hot | at most 4.5 dB | 3.936 | +0.564 | extracted | met |
+| `gain` | ff_hot | at least 11 dB | 14.28 | +3.28 | extracted | met |
+| `s11` | tt | at most -7 dB | -9.907 | +2.91 | extracted | met |
+| `s11` | ss_cold | at most -7 dB | -9.859 | +2.86 | extracted | met |
+| `s11` | ff_hot | at most -7 dB | -11.74 | +4.74 | extracted | met |
+| `nf` | tt | at most 4.5 dB | 3.548 | +0.952 | extracted | met |
+| `nf` | ss_cold | at most 4.5 dB | 3.116 | +1.38 | extracted | met |
+| `nf` | ff_hot | at most 4.5 dB | 3.98 | +0.52 | extracted | met |
 | `mu` | tt | at least 1 | 1.527 | +0.527 | extracted | met |
 | `mu` | ss_cold | at least 1 | 1.533 | +0.533 | extracted | met |
 | `mu` | ff_hot | at least 1 | 1.529 | +0.529 | extracted | met |
 | `iip3` | tt | at least -18 dBm | -10.99 | +7.01 | extracted | met |
-| `wake` | tt | at most 60 ns | 23.2 | +36.8 | extracted | met |
-| `wake` | ss_cold | at most 60 ns | 31.6 | +28.4 | extracted | met |
-| `wake` | ff_hot | at most 60 ns | 18.6 | +41.4 | extracted | met |
-| `power` | tt | at most 7 mW | 5.557 | +1.44 | extracted | met |
-| `pd_current` | ff_hot | at most 2 uA | 0.5364 | +1.46 | extracted | met |
-| `ringing` | tt | at most -40 dB | -109.5 | +69.5 | extracted | met |
+| `wake` | tt | at most 60 ns | 24 | +36 | extracted | met |
+| `wake` | ss_cold | at most 60 ns | 32.2 | +27.8 | extracted | met |
+| `wake` | ff_hot | at most 60 ns | 19.6 | +40.4 | extracted | met |
+| `power` | tt | at most 7 mW | 5.563 | +1.44 | extracted | met |
+| `pd_current` | ff_hot | at most 2 uA | 0.5389 | +1.46 | extracted | met |
+| `ringing` | tt | at most -40 dB | -109.6 | +69.6 | extracted | met |
 | `ringing` | ss_cold | at most -40 dB | -109.8 | +69.8 | extracted | met |
-| `ringing` | ff_hot | at most -40 dB | -109.7 | +69.7 | extracted | met |
-| `gain_mismatch` | tt, worst of 20 samples | at least 11 dB | 14.47 | +3.47 | extracted | met |
-| `s11_mismatch` | tt, worst of 20 samples | at most -7 dB | -8.359 | +1.36 | extracted | met |
-| `model_gain` | tt | at most 1 dB | 0.0864 | +0.914 | model against extracted | met |
-| `model_gain` | ss_cold | at most 1 dB | 0.0524 | +0.948 | model against extracted | met |
-| `model_gain` | ff_hot | at most 1 dB | 0.1163 | +0.884 | model against extracted | met |
-| `nf_typ` | tt | at most 3.5 dB | 3.541 | -0.0408 | extracted | **missed** (stretch) |
-| `s11_typ` | tt | at most -10 dB | -8.856 | -1.14 | extracted | **missed** (stretch) |
+| `ringing` | ff_hot | at most -40 dB | -109.8 | +69.8 | extracted | met |
+| `gain_mismatch` | tt, worst of 20 samples | at least 11 dB | 14.23 | +3.23 | extracted | met |
+| `s11_mismatch` | tt, worst of 20 samples | at most -7 dB | -9.643 | +2.64 | extracted | met |
+| `model_gain` | tt | at most 1 dB | 0.0662 | +0.934 | model against extracted | met |
+| `model_gain` | ss_cold | at most 1 dB | 0.0522 | +0.948 | model against extracted | met |
+| `model_gain` | ff_hot | at most 1 dB | 0.1394 | +0.861 | model against extracted | met |
+| `nf_typ` | tt | at most 3.5 dB | 3.548 | -0.048 | extracted | **missed** (stretch) |
+| `s11_typ` | tt | at most -10 dB | -9.907 | -0.0926 | extracted | **missed** (stretch) |
 
 ## Curves
 
 ![Gain, S11 and NF](datasheet/small_signal.png)
 
-Gain from the available source voltage to `out` (20 log10 of twice v(out) over v(src)), S11 and NF at tt, ss_cold and ff_hot, from the ac and noise benches of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 002ec3e, on the extracted core. Dashed lines are the limits of every corner.
+Gain from the available source voltage to `out` (20 log10 of twice v(out) over v(src)), S11 and NF at tt, ss_cold and ff_hot, from the ac and noise benches of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit ec9864d, on the extracted core. Dashed lines are the limits of every corner.
 
 ![Stability factor mu](datasheet/mu.png)
 
-Edwards-Sinsky stability factor mu from 0.1 to 20 GHz, from the sparam bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 002ec3e, on the extracted core.
+Edwards-Sinsky stability factor mu from 0.1 to 20 GHz, from the sparam bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit ec9864d, on the extracted core.
 
 ![Wake envelope](datasheet/wake.png)
 
-Output amplitude at 5 GHz over each cycle after the first rising edge of `en`, from the wake bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 002ec3e, on the extracted core. Dotted lines mark the wake time of each corner, after which the gain stays within 1 dB of its final value.
+Output amplitude at 5 GHz over each cycle after the first rising edge of `en`, from the wake bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit ec9864d, on the extracted core. Dotted lines mark the wake time of each corner, after which the gain stays within 1 dB of its final value.
 
 ## Gain step
 
@@ -115,7 +115,7 @@ The gain is set by the static pins `gs1` and `gs0` by steering part of the casco
 | 1 0 | step 2 | -12 |
 | 1 1 | step 3 | -18 |
 
-The project holds the gain step to these rows of its own, with their values from `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 002ec3e:
+The project holds the gain step to these rows of its own, with their values from `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit ec9864d:
 
 | Row | Figure |
 |---|---|
@@ -129,18 +129,18 @@ The project holds the gain step to these rows of its own, with their values from
 
 | Row | Corner | Limit | Value | Margin | Simulated on | Status |
 |---|---|---|---|---|---|---|
-| `step_6db` | tt | -7 to -5 dB | -6.121 | +0.879 | extracted | met |
-| `step_6db` | ss_cold | -7 to -5 dB | -6.405 | +0.595 | extracted | met |
-| `step_6db` | ff_hot | -7 to -5 dB | -5.723 | +0.723 | extracted | met |
-| `step_12db` | tt | -13 to -11 dB | -12.14 | +0.864 | extracted | met |
-| `step_12db` | ss_cold | -13 to -11 dB | -12.46 | +0.535 | extracted | met |
-| `step_12db` | ff_hot | -13 to -11 dB | -11.69 | +0.691 | extracted | met |
-| `step_18db` | tt | -19 to -17 dB | -18.16 | +0.843 | extracted | met |
+| `step_6db` | tt | -7 to -5 dB | -6.338 | +0.662 | extracted | met |
+| `step_6db` | ss_cold | -7 to -5 dB | -6.406 | +0.594 | extracted | met |
+| `step_6db` | ff_hot | -7 to -5 dB | -6.368 | +0.632 | extracted | met |
+| `step_12db` | tt | -13 to -11 dB | -12.37 | +0.634 | extracted | met |
+| `step_12db` | ss_cold | -13 to -11 dB | -12.47 | +0.535 | extracted | met |
+| `step_12db` | ff_hot | -13 to -11 dB | -12.38 | +0.62 | extracted | met |
+| `step_18db` | tt | -19 to -17 dB | -18.41 | +0.591 | extracted | met |
 | `step_18db` | ss_cold | -19 to -17 dB | -18.51 | +0.494 | extracted | met |
-| `step_18db` | ff_hot | -19 to -17 dB | -17.66 | +0.665 | extracted | met |
-| `s11_settings` | tt | at most -7 dB | -8.856 | +1.86 | extracted | met |
-| `s11_settings` | ss_cold | at most -7 dB | -9.631 | +2.63 | extracted | met |
-| `s11_settings` | ff_hot | at most -7 dB | -8.563 | +1.56 | extracted | met |
+| `step_18db` | ff_hot | -19 to -17 dB | -18.4 | +0.599 | extracted | met |
+| `s11_settings` | tt | at most -7 dB | -9.205 | +2.2 | extracted | met |
+| `s11_settings` | ss_cold | at most -7 dB | -9.629 | +2.63 | extracted | met |
+| `s11_settings` | ff_hot | at most -7 dB | -8.964 | +1.96 | extracted | met |
 | `mu_settings` | tt | at least 1 | 1.527 | +0.527 | extracted | met |
 | `mu_settings` | ss_cold | at least 1 | 1.532 | +0.532 | extracted | met |
 | `mu_settings` | ff_hot | at least 1 | 1.529 | +0.529 | extracted | met |
@@ -149,58 +149,58 @@ The project holds the gain step to these rows of its own, with their values from
 | `wake_step` | ff_hot | at most 60 ns | 18.6 | +41.4 | extracted | met |
 | `setting_change` | ss_cold | at most 60 ns | 36 | +24 | extracted | met |
 
-Each setting at each corner, from the gainstep bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 002ec3e, on the extracted core. The step is the gain against the full setting at the same frequency, S11 and NF are the greatest over 3.1 to 6 GHz, and the input P1dB is not given, because the linearity records were not run on this drawing (`lna_records_linearity` in `signoff/pending`).
+Each setting at each corner, from the gainstep bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit ec9864d, on the extracted core. The step is the gain against the full setting at the same frequency, S11 and NF are the greatest over 3.1 to 6 GHz, and the input P1dB is not given, because the linearity records were not run on this drawing (`lna_records_linearity` in `signoff/pending`).
 
 | Setting | Corner | Step at 3.1 GHz (dB) | Step at 5 GHz (dB) | Step at 6 GHz (dB) | S11 (dB) | NF (dB) | Input P1dB (dBm) |
 |---|---|---|---|---|---|---|---|
-| 00 (full) | tt | | | | -8.86 | 3.54 | not run |
-| 00 (full) | ss_cold | | | | -9.84 | 3.12 | not run |
-| 00 (full) | ff_hot | | | | -8.56 | 3.94 | not run |
-| 01 (step 1) | tt | -8.04 | -6.12 | -5.82 | -9.28 | 9.45 | not run |
-| 01 (step 1) | ss_cold | -8.18 | -6.41 | -6.02 | -10.45 | 8.46 | not run |
-| 01 (step 1) | ff_hot | -7.78 | -5.72 | -5.55 | -8.82 | 10.29 | not run |
-| 10 (step 2) | tt | -14.08 | -12.14 | -11.66 | -9.39 | 13.61 | not run |
-| 10 (step 2) | ss_cold | -14.34 | -12.46 | -11.91 | -9.91 | 12.65 | not run |
-| 10 (step 2) | ff_hot | -13.71 | -11.69 | -11.34 | -8.86 | 14.41 | not run |
-| 11 (step 3) | tt | -20.11 | -18.16 | -17.53 | -9.28 | 17.99 | not run |
-| 11 (step 3) | ss_cold | -20.46 | -18.51 | -17.79 | -9.63 | 17.17 | not run |
-| 11 (step 3) | ff_hot | -19.64 | -17.66 | -17.17 | -8.87 | 18.63 | not run |
+| 00 (full) | tt | | | | -9.91 | 3.55 | not run |
+| 00 (full) | ss_cold | | | | -9.86 | 3.12 | not run |
+| 00 (full) | ff_hot | | | | -11.74 | 3.98 | not run |
+| 01 (step 1) | tt | -8.25 | -6.34 | -5.99 | -10.02 | 9.43 | not run |
+| 01 (step 1) | ss_cold | -8.18 | -6.41 | -6.02 | -10.47 | 8.46 | not run |
+| 01 (step 1) | ff_hot | -8.33 | -6.37 | -6.05 | -9.68 | 10.22 | not run |
+| 10 (step 2) | tt | -14.31 | -12.37 | -11.85 | -9.46 | 13.63 | not run |
+| 10 (step 2) | ss_cold | -14.34 | -12.47 | -11.91 | -9.91 | 12.65 | not run |
+| 10 (step 2) | ff_hot | -14.34 | -12.38 | -11.93 | -9.19 | 14.43 | not run |
+| 11 (step 3) | tt | -20.36 | -18.41 | -17.75 | -9.20 | 18.05 | not run |
+| 11 (step 3) | ss_cold | -20.46 | -18.51 | -17.79 | -9.63 | 17.18 | not run |
+| 11 (step 3) | ff_hot | -20.32 | -18.40 | -17.83 | -8.96 | 18.80 | not run |
 
 ![Gain in each setting](datasheet/settings.png)
 
-Gain from the available source voltage to `out` in each setting at tt, ss_cold and ff_hot, from the gainstep bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 002ec3e, on the extracted core.
+Gain from the available source voltage to `out` in each setting at tt, ss_cold and ff_hot, from the gainstep bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit ec9864d, on the extracted core.
 
 ## Model against the extracted transistors
 
-The Verilog-A model is compared at each corner with the transistors it was fitted to. The figures come from the model bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit 002ec3e. The gain error at 5 GHz is the row `model_gain`.
+The Verilog-A model is compared at each corner with the transistors it was fitted to. The figures come from the model bench of `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS) on the sources of commit ec9864d. The gain error at 5 GHz is the row `model_gain`.
 
 | Corner | Transistors | Gain error at 5 GHz (dB) | NF error (dB) |
 |---|---|---|---|
-| tt | extracted | 0.08637 | 0.0151 |
-| ss_cold | extracted | 0.05239 | 0.00825 |
-| ff_hot | extracted | 0.1163 | 0.02514 |
+| tt | extracted | 0.06619 | 0.006505 |
+| ss_cold | extracted | 0.05219 | 0.008205 |
+| ff_hot | extracted | 0.1394 | 0.003874 |
 
 | Corner | Frequency (GHz) | Gain, model / transistors (dB) | S11, model / transistors (dB) | NF, model / transistors (dB) |
 |---|---|---|---|---|
-| tt | 3.1 | 17.58 / 17.33 | -13.4 / -13.05 | 3.526 / 3.541 |
-| tt | 5 | 15.01 / 14.94 | -11.88 / -12.03 | 3.052 / 3.063 |
-| tt | 6 | 14.66 / 14.73 | -9.12 / -8.856 | 3.023 / 3.011 |
-| ss_cold | 3.1 | 17.05 / 16.88 | -13.7 / -13.39 | 3.107 / 3.115 |
-| ss_cold | 5 | 14.46 / 14.43 | -12.96 / -13.12 | 2.72 / 2.727 |
-| ss_cold | 6 | 13.9 / 13.85 | -10.08 / -9.842 | 2.721 / 2.716 |
-| ff_hot | 3.1 | 17.45 / 17.14 | -13.1 / -12.77 | 3.911 / 3.936 |
-| ff_hot | 5 | 14.8 / 14.69 | -11.62 / -11.76 | 3.391 / 3.407 |
-| ff_hot | 6 | 14.55 / 14.71 | -8.85 / -8.563 | 3.347 / 3.325 |
+| tt | 3.1 | 17.8 / 17.54 | -13.21 / -12.89 | 3.542 / 3.548 |
+| tt | 5 | 15.13 / 15.08 | -12.67 / -12.81 | 3.068 / 3.074 |
+| tt | 6 | 14.59 / 14.58 | -10.18 / -9.907 | 3.058 / 3.055 |
+| ss_cold | 3.1 | 17.05 / 16.88 | -13.7 / -13.39 | 3.107 / 3.116 |
+| ss_cold | 5 | 14.46 / 14.42 | -12.98 / -13.14 | 2.721 / 2.727 |
+| ss_cold | 6 | 13.89 / 13.85 | -10.1 / -9.859 | 2.721 / 2.717 |
+| ff_hot | 3.1 | 17.77 / 17.67 | -12.49 / -12.23 | 3.978 / 3.98 |
+| ff_hot | 5 | 15.19 / 15.06 | -14.09 / -14.18 | 3.455 / 3.459 |
+| ff_hot | 6 | 14.12 / 14.28 | -12.12 / -11.74 | 3.468 / 3.471 |
 
 ## Radar frame
 
-The frame run (`build/frame/frame.json`) simulates the model at tt over a frame of 1000 ns. The enabled amplifier draws 5.557 mW and the sleeping one 0.01181 uW. `en` rises 23.4 ns, one wake time, before the listening window, and the average power counts that time and the wake energy. Devices are silent in transient, so the frame NF is an estimate from .noise.
+The frame run (`build/frame/frame.json`) simulates the model at tt over a frame of 1000 ns. The enabled amplifier draws 5.563 mW and the sleeping one 0.01184 uW. `en` rises 24 ns, one wake time, before the listening window, and the average power counts that time and the wake energy. Devices are silent in transient, so the frame NF is an estimate from .noise.
 
 | Duty cycle (%) | Window (ns) | Enabled (ns) | Average power (uW) | Wake energy (pJ) | NF (dB) |
 |---|---|---|---|---|---|
-| 1 | 10 | 33.4 | 166.4 | 108.1 | 3.647 |
-| 10 | 100 | 123.4 | 666.5 | 107.6 | 3.541 |
-| 50 | 500 | 523.4 | 2889 | 107.6 | 3.53 |
+| 1 | 10 | 34 | 171.1 | 110.7 | 3.667 |
+| 10 | 100 | 124 | 671.8 | 111 | 3.558 |
+| 50 | 500 | 524 | 2897 | 111 | 3.546 |
 
 The frame run notes: power from the model's transient over the second of two frames; noise from the model's .noise, worst over 3.1 to 6 GHz, with its excess over 1 scaled by the gain fraction in the window (an estimate, since devices are silent in transient)
 
@@ -220,9 +220,10 @@ These items of `signoff/pending` are open:
 
 | Item | Reason |
 |---|---|
-| `lna_crossing_ff_cold_bcs` | S11 -5.50 dB (at most -7) at ff, -40 C, 1.32 V, bcs passives, on the core extracted with its wire resistance (make crossings on ffe27ee, doc/crossings.md); -6.42 dB before the gain step; gm1 is largest there and the input resistance at 6 GHz falls to about 18 ohm; three recorded attempts (a 2.7 nH primary, Lc at 4.5 nH, a stronger M3) each cost the noise or gain row at ss, 85 C, 1.08 V (doc/failures.md); the bias that shapes M1's current with temperature is the next step |
-| `lna_crossing_ss_hot_low` | NF 4.754 dB (at most 4.5) at ss, 85 C, 1.08 V, wcs passives, on the core extracted with its wire resistance (make crossings on ffe27ee, doc/crossings.md); 4.48 dB before the gain step, whose dump twins load y (lna_step_full_nf); gain 11.18 dB there, 0.18 dB over its row |
+| `lna_crossing_ss_hot_low` | NF 4.765 dB (at most 4.5) at ss, 85 C, 1.08 V, wcs passives, on the core extracted with its wire resistance (make crossings on ec9864d, doc/crossings.md); 4.48 dB before the gain step, whose dump twins load y (lna_step_full_nf); gain 11.08 dB there, 0.08 dB over its row, so M1 can take no more current at this crossing |
+| `lna_crossing_ss_cold_high` | S11 -6.74 dB (at most -7) at ss, -40 C, 1.32 V, wcs passives, on the core extracted with its wire resistance (make crossings on ec9864d, doc/crossings.md); -6.36 dB before the vb2 clamp; the clamp's level follows a PMOS threshold that M2 does not, so y sits 0.035 V higher on slow transistors; RS2 at 40 um, the clamp at 5 and 6 um, and the clamp with 9 % less M1 current each fell short or cost the 1.08 V, 85 C crossings (doc/failures.md); 20 % less M1 current at -40 C alone would close it, and that share is not built |
+| `lna_crossing_tt_hot_low` | NF 4.589 dB (at most 4.5) at tt, 85 C, 1.08 V, on the core extracted with its wire resistance (make crossings on ec9864d, doc/crossings.md); 4.559 dB before the vb2 clamp; RD2's drop leaves outd at 0.578 V, so M1 and M2 are at their headroom; M1's current 10 and 20 uA higher, vb2 higher and lower, and more follower current reached 4.533 dB at best, each with less gain (doc/failures.md); the bleed source at y is the step that frees headroom there |
 | `lna_step_full_nf` | full setting NF 3.70 dB at tt and 4.12 dB at ff_hot on the core extracted with its wire resistance, against 3.50 and 3.92 dB without the gain step (aim within 0.1 dB; the rows of signoff/lna_core.toml are met); the dump twins double the device capacitance on y; three recorded attempts (Lc from 4.5 to 8.5 nH, less wiring on y, every group at 0.85 of its width) left it 0.18 to 0.20 dB over (doc/failures.md) |
 | `lna_records_linearity` | make records-linearity (input P1dB and two tones in each gain setting, 141 transients on the extracted core) not yet run on this drawing: a run on a32fb7c was stopped after 30 of its transients in 70 minutes on its 3 workers, about 5 hours for the whole at that pace; doc/records.md holds the sweep of an earlier design |
+| `lna_bias_temperature` | the bias that shapes M1's current with temperature and holds it against the supply is not on this drawing: M1's current moves -8.8 % / +6.7 % from 1.2 V to 1.08 / 1.32 V at tt (aim 3 %, schematic op of ec9864d), and MP2 (the vb2 leg) is in triode at 1.08 and 1.2 V and MP4 at ss_cold; vb2 itself is held by its clamp above about 1.2 V |
 | `lna_diff_top` | the differential version with the gain step: not built yet |
-| `lna_datasheet` | doc/datasheet.md and the results of README.md's table are from the sign-off of commit 5b15c91, before the gain step; make datasheet has not been run on the drawing with the gain step |

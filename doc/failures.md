@@ -223,3 +223,21 @@ Fix: `scripts/two_pass.py` (the noise bench's script, renamed and widened) runs 
 `.ci/run` on 2618805 ended with both configurations at SIGNOFF PASS, in 31 min 44 s and 144 CPU-minutes. The cuts above moved the spec stage's end from the two-tone bench to the model bench at ff_hot (started at 373 s behind the runs of the rows before it, ended at 1,102 s), with the wake at ss_cold (884 s) just under it, and the faults stage then waited 734 s on the one-shot fault's wakes at ss_cold. Fix: the one-shot fault is judged on `wake_step`, the 75 ns wake in setting 11, instead of the 150 ns wake. With the fault planted it read 69.86 / 69.83 / 59 ns at tt / ss_cold / ff_hot, the first two lower bounds (the run ends unsettled), so the row fails, in 3 min 51 s for the three corners (`signoff sim signoff/lna.toml wakestep` on a patched copy of 2618805).
 
 The next runs on the same work took 26 min 40 s (002ec3e), 26 min 15 s (c0e3679) and 32 min 13 s (c970af5), with 138, 136 and 169 CPU-minutes. c970af5 changed no deck but for comment lines, and its unit tests alone took 480 s against 330 s, so the spread is the machine's. Not mended: the spec stage (1,166 to 1,485 s) is set by the model bench and the wake at ss_cold, and a run on a slower machine passes 30 minutes. The model bench's transistor runs, two at a time, and its compare transient are the next to shorten.
+
+## Match at -40 C and 1.32 V, and noise at 85 C and 1.08 V
+
+The crossings of ffe27ee paired -40 C only with 1.08 V on typical and slow transistors, and 85 C only with 1.32 V on typical ones. The missing ends, added to `design/crossings.toml`, missed three rows on the rc netlist of d388846: S11 -6.08 dB at tt, 1.32 V, -40 C, S11 -6.36 dB at ss, 1.32 V, -40 C with wcs passives, and NF 4.56 dB at tt, 1.08 V, 85 C (`signoff sim design/crossings_rc.toml ac noise sparam --corner CROSSING --samples 0 -j 1`).
+
+M1's current follows the supply (1.435 / 1.574 / 1.680 mA at 1.08 / 1.2 / 1.32 V at tt, schematic op), but trials on the rc netlist of d388846 showed that the current was not what moved the match. Each trial edited the extracted netlist by hand and ran the ac and noise decks through `scripts/two_pass.py` at the crossing's models:
+
+- MN1 replaced by a fixed 24 uA sink, so that every mirror leg held its tt current: S11 -6.26 dB at tt, 1.32 V, -40 C, -6.40 dB at ss, 1.32 V, -40 C, NF 4.536 dB at tt, 1.08 V, 85 C, and the gain at the slow hot crossing fell to 10.99 dB.
+- RS2 shortened from 67.2 to 40 um, which lowers vb2 at every supply: S11 -7.08 and -7.10 dB at the two cold high-supply crossings and -6.75 dB at the fast cold crossing, but gain 10.71 dB at the slow hot crossing and NF 4.60 dB at tt, 1.08 V, 85 C.
+
+vb2 came from MP2 in triode into the replica diode and RS2, so it sat about 0.1 V under vdd at every supply, and x rose from 0.300 V at 1.08 V to 0.460 V at 1.32 V (tt, schematic op). With more drain headroom M1's gain from `in` to `outd` rises, M3 returns more current, and the input resistance at 6 GHz falls. The same vb2 put M2 136 mV under Vdsat at ff, 85 C, 1.32 V with wcs passives, where the gain was 11.16 dB. At 1.08 V vb2 has to stay where it was, because a lower x costs the slow hot crossing its gain.
+
+Fix: a PMOS clamp MCL from the vb2 leg's diode node to vss, gated by vb3, takes the leg's current once vb2 reaches about vb3 + 0.45 V, and a copy seven times wider does the same on the boost leg, gated by its vb3 copy. The clamp level falls with temperature as M2's gate-source voltage does, so y stays at 0.33 to 0.34 V at 1.32 V from -40 to 85 C at tt. At 1.08 V the clamp is nearly off. At tt, x now reads 0.273 / 0.308 / 0.331 V at 1.08 / 1.2 / 1.32 V (schematic op of ec9864d). On the rc netlist of ec9864d, S11 reads -7.11 dB at tt, 1.32 V, -40 C and -7.29 dB at the fast cold crossing, and the gain at ff, 85 C, 1.32 V, wcs 13.52 dB (`doc/crossings.md`), and S11 at tt -10.02 dB (`make signoff` on ec9864d). Every row of both configurations holds at the three corners there.
+
+Still missed after the fix:
+
+- S11 -6.74 dB at ss, 1.32 V, -40 C, wcs. The clamp tracks two thresholds and M2 one, so y sits 0.035 V higher on slow transistors. A 6 um clamp gave -6.79 dB there and took NF at ff, 85 C, 1.08 V to 4.46 dB. The clamp with 10 uA drawn from M1's replica diode (about 9 % less current in M1 at every corner) gave -7.00 dB there, but NF 4.655 dB at tt, 1.08 V, 85 C, NF 4.48 dB at ff, 85 C, 1.08 V and gain 11.02 dB at the slow hot crossing, so it was left out. Less current at cold alone would close it (20 % less gave -7.67 dB), and the MOS-only share that falls toward cold is still to be built: an IREF mirror with a tenfold density step reached only 0.90 of its 27 C current at -40 C, and 1.10 at 85 C, where the slow hot crossing has no gain to spare.
+- NF 4.589 dB at tt, 1.08 V, 85 C (4.559 dB before the clamp). There the stack is out of headroom: RD2's drop leaves `outd` at 0.578 V, and M1 and M2 had 88 and 21 mV over Vdsat. 10 and 20 uA more into M1's replica diode gave NF 4.543 and 4.591 dB with gain 11.47 and 10.97 dB, vb2 higher or lower by RS2 gave 4.563 and 4.564 dB, and 5 uA more in M5 gave 4.533 dB with 0.19 dB less gain. F - 1 at 3.1 GHz is 1.73 there, of which M1 holds 0.69, RD2 0.29, RG 0.13 and M4 0.13 (`noise_shares` at that crossing, capacitance only, d388846). RG at half its resistance (40 um wide) gave 4.48 dB there, 3.58 dB at tt and 4.02 dB at ff_hot, with mu unchanged at the cold crossings (trial on the rc netlist of ec9864d), but the wider resistor runs into M1's gate ring on the present floorplan (34 errors in Magic's DRC), so it needs RG placed anew. The bleed source at `y` of the plan is the other step, since it frees headroom there.
