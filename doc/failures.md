@@ -239,5 +239,5 @@ Fix: a PMOS clamp MCL from the vb2 leg's diode node to vss, gated by vb3, takes 
 
 Still missed after the fix:
 
-- S11 -6.74 dB at ss, 1.32 V, -40 C, wcs. The clamp tracks two thresholds and M2 one, so y sits 0.035 V higher on slow transistors. A 6 um clamp gave -6.79 dB there and took NF at ff, 85 C, 1.08 V to 4.46 dB. The clamp with 10 uA drawn from M1's replica diode (about 9 % less current in M1 at every corner) gave -7.00 dB there, but NF 4.655 dB at tt, 1.08 V, 85 C, NF 4.48 dB at ff, 85 C, 1.08 V and gain 11.02 dB at the slow hot crossing, so it was left out. Less current at cold alone would close it (20 % less gave -7.67 dB), and the MOS-only share that falls toward cold is still to be built: an IREF mirror with a tenfold density step reached only 0.90 of its 27 C current at -40 C, and 1.10 at 85 C, where the slow hot crossing has no gain to spare.
-- NF 4.589 dB at tt, 1.08 V, 85 C (4.559 dB before the clamp). There the stack is out of headroom: RD2's drop leaves `outd` at 0.578 V, and M1 and M2 had 88 and 21 mV over Vdsat. 10 and 20 uA more into M1's replica diode gave NF 4.543 and 4.591 dB with gain 11.47 and 10.97 dB, vb2 higher or lower by RS2 gave 4.563 and 4.564 dB, and 5 uA more in M5 gave 4.533 dB with 0.19 dB less gain. F - 1 at 3.1 GHz is 1.73 there, of which M1 holds 0.69, RD2 0.29, RG 0.13 and M4 0.13 (`noise_shares` at that crossing, capacitance only, d388846). RG at half its resistance (40 um wide) gave 4.48 dB there, 3.58 dB at tt and 4.02 dB at ff_hot, with mu unchanged at the cold crossings (trial on the rc netlist of ec9864d), but the wider resistor runs into M1's gate ring on the present floorplan (34 errors in Magic's DRC), so it needs RG placed anew. The bleed source at `y` of the plan is the other step, since it frees headroom there.
+- S11 -6.74 dB at ss, 1.32 V, -40 C, wcs. The clamp tracks two thresholds and M2 one, so y sits 0.035 V higher on slow transistors. A 6 um clamp gave -6.79 dB there and took NF at ff, 85 C, 1.08 V to 4.46 dB. The 4 um clamp with 10 uA drawn from M1's replica diode (about 9 % less current in M1 at every corner) gave -7.00 dB there, but NF 4.655 dB at tt, 1.08 V, 85 C, NF 4.48 dB at ff, 85 C, 1.08 V and gain 11.02 dB at the slow hot crossing, so it was left out. Less current at cold alone would close it (about 20 % less gave -7.67 dB with the 4 um clamp), and the MOS-only share that falls toward cold is still to be built: in a deck of the IREF mirror alone at tt, a copy at a tenth of the reference's current density or less, with the reference undegenerated, reached only 0.90 of its 27 C current at -40 C, and 1.10 at 85 C, where the slow hot crossing has no gain to spare.
+- NF 4.589 dB at tt, 1.08 V, 85 C (4.559 dB before the clamp). There the stack is out of headroom: RD2's drop leaves `outd` at 0.578 V, and M1 and M2 had 88 and 21 mV over Vdsat. 10 and 20 uA more into M1's replica diode gave NF 4.543 and 4.591 dB with gain 11.47 and 10.97 dB, vb2 higher or lower by RS2 gave 4.563 and 4.564 dB, and 5 uA more in M5 gave 4.533 dB with 0.19 dB less gain. F - 1 at 3.1 GHz is 1.73 there, of which M1 holds 0.69, RD2 0.29, RG 0.13 and M4 0.13 (`noise_shares` at that crossing, capacitance only, d388846). RG at half its resistance (40 um wide) gave 4.48 dB there, 3.58 dB at tt and 4.02 dB at ff_hot, with mu unchanged at ff_cold_bcs, ff_cold_low and ss_cold (trial on the rc netlist of ec9864d), but the wider resistor runs into M1's gate ring on the present floorplan (34 errors in Magic's DRC), so it needs RG placed anew. The bleed source at `y` of the plan is the other step, since it frees headroom there.
