@@ -158,7 +158,7 @@ On the extracted core (capacitance only), the `noise_shares` design run gives F 
 
 The extracted core differs from the schematic by its wiring and its devices. The wiring capacitance lowers the gain at 6 GHz (about 1 dB for each 10 fF on `outd`, by the estimate of design review finding 23), and the wire resistance costs a little more gain and noise again, so Lc, LD2 and the transformer, outside the core, were set on the core extracted with its wire resistance. NF gains through the gate resistance that the single fingers no longer carry.
 
-The bias cell mirrors the 50 uA on `iref` into one replica diode for each bias node, each with a noise filter and a MIM decoupling capacitor. The replica of M1 stands under a copy of the cascode, and its source carries a scaled copy of the primary's DC resistance, so M1 keeps its current and its drain headroom at ss_cold. vb2 is set close to the supply at 1.08 V, so that M1 stays out of triode at ss_cold. Above that, a PMOS clamp (MCL, gated by vb3) takes the vb2 leg's current once vb2 reaches about vb3 + 0.45 V, so that `x` and `y` stop rising with the supply. Without it, x rose from 0.30 V at 1.08 V to 0.46 V at 1.32 V (tt), the gain from `in` to `outd` and the current that M3 returns rose with it, and S11 at 6 GHz reached -6.08 dB at tt, 1.32 V, -40 C. With it, x reads 0.273 / 0.308 / 0.331 V at 1.08 / 1.2 / 1.32 V (schematic op of ec9864d). The clamp's level falls with temperature as M2's gate-source voltage does, and a copy seven times wider clamps the boost leg, so BOOST charges vb2 to the level it keeps. When EN rises, an RC one-shot asserts BOOST. For its length a second mirror 31 times wider recharges every bias node, and transmission gates short the filter resistors. A low EN discharges the one-shot's delay node at once, so the second enable after a 10 ns gap boosts as well. In power-down the IREF path opens at its source, every mirror leg is stacked off and the bias nodes of the core are pulled to ground.
+The bias cell mirrors the 50 uA on `iref` into one replica diode for each bias node, each with a noise filter and a MIM decoupling capacitor. The replica of M1 stands under a copy of the cascode, and its source carries a scaled copy of the primary's DC resistance, so M1 keeps its current and its drain headroom at ss_cold. vb2 is set close to the supply at 1.08 V, so that M1 stays out of triode at ss_cold. Above that, a PMOS clamp (MCL, gated by vb3) takes the vb2 leg's current once vb2 reaches about vb3 + 0.45 V, so that `x` and `y` stop rising with the supply. With more headroom at `x`, the gain from `in` to `outd` and the current that M3 returns would rise with the supply, and the input resistance at 6 GHz would fall. With it, x reads 0.273 / 0.308 / 0.331 V at 1.08 / 1.2 / 1.32 V (schematic op of ec9864d). The clamp's level falls with temperature as M2's gate-source voltage does, and a copy seven times wider clamps the boost leg, so BOOST charges vb2 to the level it keeps. When EN rises, an RC one-shot asserts BOOST. For its length a second mirror 31 times wider recharges every bias node, and transmission gates short the filter resistors. A low EN discharges the one-shot's delay node at once, so the second enable after a 10 ns gap boosts as well. In power-down the IREF path opens at its source, every mirror leg is stacked off and the bias nodes of the core are pulled to ground.
 
 The gain step steers M1's current in the cascode. M2 is four groups (a 4.3 um, b 5.0 um, c 9.92 um, d 22.8 um, 42 um in all), and groups b to d each have a dump twin of the same width from `y` to vdd. Each group's gate line is switched between vb2 and vss by an inverter whose PMOS source sits on vb2, and is decoupled by a MIM beside its devices. A setting turns a group off and its twin on, so `y` always sees 42 um of conducting device and the input match holds: 01 turns d over to its twin, 10 turns c and d, and 11 turns b, c and d, which leaves a alone on `outd`. The widths are not in the ratio of the nominal steps, because the off groups and the twins still load `y`. They were trimmed on the core extracted with capacitance only, so that each step lands within about 0.5 dB of nominal at every corner (`signoff sim signoff/lna.toml gainstep` on e2d545d, in Results and `doc/failures.md`). In power-down the decoder pulls every gate line to vss. A change of `gs1` or `gs0` while EN is high fires the one-shot, as the rising edge of EN does, because the lines that switch on bring their uncharged decoupling onto vb2 (design review finding 28). The switched groups and the twins use the kit's plain device card, since an off device on the RF card stalls ngspice's transient while its source moves. The twins cost the full setting about 0.2 dB of NF over the core without them (extracted with wire resistance, `.ci/run` on 80662f0 against the sign-off of fc35df4), which Lc at 7.0 nH does not win back (`signoff/pending`).
 
