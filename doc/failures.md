@@ -235,7 +235,7 @@ M1's current follows the supply (1.435 / 1.574 / 1.680 mA at 1.08 / 1.2 / 1.32 V
 
 vb2 came from MP2 in triode into the replica diode and RS2, so it sat about 0.1 V under vdd at every supply, and x rose from 0.300 V at 1.08 V to 0.460 V at 1.32 V (tt, schematic op). With more drain headroom M1's gain from `in` to `outd` rises, M3 returns more current, and the input resistance at 6 GHz falls. The same vb2 put M2 136 mV under Vdsat at ff, 85 C, 1.32 V with wcs passives, where the gain was 11.16 dB. At 1.08 V vb2 has to stay where it was, because a lower x costs the slow hot crossing its gain.
 
-Fix: a PMOS clamp MCL from the vb2 leg's diode node to vss, gated by vb3, takes the leg's current once vb2 reaches about vb3 + 0.45 V, and a copy seven times wider does the same on the boost leg, gated by its vb3 copy. The clamp level falls with temperature as M2's gate-source voltage does, so y stays at 0.33 to 0.34 V at 1.32 V from -40 to 85 C at tt. At 1.08 V the clamp is nearly off. At tt, x now reads 0.273 / 0.308 / 0.331 V at 1.08 / 1.2 / 1.32 V (schematic op of ec9864d). On the rc netlist of ec9864d, S11 reads -7.11 dB at tt, 1.32 V, -40 C and -7.29 dB at the fast cold crossing, and the gain at ff, 85 C, 1.32 V, wcs 13.52 dB (`doc/crossings.md`), and S11 at tt -10.02 dB (`make signoff` on ec9864d). Every row of both configurations holds at the three corners there.
+Fix: a PMOS clamp MCL from the vb2 leg's diode node to vss, gated by vb3, takes the leg's current once vb2 reaches about vb3 + 0.45 V, and a copy seven times wider does the same on the boost leg, gated by its vb3 copy. The clamp level falls with temperature as M2's gate-source voltage does, so y stays at 0.33 to 0.34 V at 1.32 V from -40 to 85 C at tt. At 1.08 V it still conducts a little and takes x down by 0.027 V at 27 C and 0.041 V at 85 C (tt, schematic op), which costs NF at the 1.08 V, 85 C crossings 0.01 to 0.07 dB (`doc/crossings.md` against the crossings of d388846). At tt, x now reads 0.273 / 0.308 / 0.331 V at 1.08 / 1.2 / 1.32 V (schematic op of ec9864d). On the rc netlist of ec9864d, S11 reads -7.11 dB at tt, 1.32 V, -40 C and -7.29 dB at the fast cold crossing, and the gain at ff, 85 C, 1.32 V, wcs 13.52 dB (`doc/crossings.md`), and S11 at tt -10.02 dB (`make signoff` on ec9864d). Every row of both configurations holds at the three corners there.
 
 Still missed after the fix:
 
