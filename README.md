@@ -74,7 +74,7 @@ These figures are from `make signoff` on commit ec9864d, in which `signoff run s
 
 The steps at 3.1 and 6 GHz are printed by the gainstep bench beside each row. Every fault of both configurations was caught in the same run. The stretch rows are missed at tt with capacitance only, nf_typ by 0.05 dB (3.55 dB against 3.5) and s11_typ by 0.09 dB (-9.91 dB against -10); on the rc netlist S11 at tt reads -10.02 dB. The small-signal benches find their operating point on the netlist with its wires shorted first and give it to the deck as nodesets (`scripts/two_pass.py`, `doc/failures.md`), because ngspice found none on the rc netlist at ss_cold on some runs.
 
-`.ci/run` on a fresh clone of c6ece04 with an empty HOME and `../shared` beside it took 20 min 1 s of wall time and 76 CPU-minutes (4,507 s user and 41 s system, 8 cores), with both configurations at SIGNOFF PASS, the lock passed, every fault caught and 338 tests passed. Its spec stage took 966 s and its faults stage 203 s. On a machine with 2 cores the same CPU time is about 38 minutes of wall time at best.
+`.ci/run` on a fresh clone of fc4ffc5 with an empty HOME and `../shared` beside it took 27 min 38 s of wall time and 103 CPU-minutes (6,142 s user and 58 s system, 8 cores), with both configurations at SIGNOFF PASS and 338 tests passed. An earlier run on c6ece04, whose circuit and drawing are the same, took 20 min 1 s and 76 CPU-minutes, so the wall time moves with the machine's load. On a machine with 2 cores 103 CPU-minutes is about 52 minutes of wall time at best, inside CI's 120 minutes.
 
 The crossings of this drawing are in `doc/crossings.md`. Three of them miss on the rc netlist and are listed in `signoff/pending`: S11 at ss, -40 C, 1.32 V with wcs passives (-6.74 dB), NF at tt, 85 C, 1.08 V (4.59 dB) and NF at ss, 85 C, 1.08 V with wcs passives (4.76 dB). `doc/failures.md` gives the trials behind each.
 
